@@ -1,0 +1,34 @@
+PYTHON ?= python3
+VENV := build/venv
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all sim test pytest signoff pending clean
+
+all: logic
+
+include mk/logic.mk
+
+$(VENV)/done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# whole circuit at the typical corner
+sim: logic
+	$(SIGNOFF) sim signoff/tokar.toml system --corner tt
+
+pytest: logic $(VENV)/done
+	$(VENV)/bin/python -m pytest -q tests
+
+signoff: logic
+	@set -e; for config in $(RUNS); do $(SIGNOFF) run $$config; done
+
+pending:
+	@echo "open items (signoff/pending):"; cat signoff/pending
+
+test: pytest signoff pending
+
+clean:
+	rm -rf build

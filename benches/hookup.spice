@@ -1,0 +1,28 @@
+* tester reference, held half a step above 0.900 V
+vtst vtst0 0 0.9017
+rtst vtst0 vref 50
+ctst vref 0 1.5p
+
+* preamplifier input stage drawing iload, through an ammeter
+vld vreg vload 0
+* the reference current fades below 50 mV so that it cannot hold vreg negative
+vils ilset 0 {iload/10}
+bil vload ref i=v(ilset)*(1-exp(-max(v(vload),0)/0.05))
+vcm cm 0 0.45
+XLOAD vload 0 ref cm preamp_load
+
+* trim pins at vreg level, set by the code on node codev
+vcode codev 0 {code}
+rt0 t0s t0 1k
+rt1 t1s t1 1k
+rt2 t2s t2 1k
+rt3 t3s t3 1k
+rt4 t4s t4 1k
+bt0 t0s 0 v=0.9*(floor(v(codev)+0.5)-2*floor((floor(v(codev)+0.5))/2))
+bt1 t1s 0 v=0.9*(floor((v(codev)+0.5)/2)-2*floor((v(codev)+0.5)/4))
+bt2 t2s 0 v=0.9*(floor((v(codev)+0.5)/4)-2*floor((v(codev)+0.5)/8))
+bt3 t3s 0 v=0.9*(floor((v(codev)+0.5)/8)-2*floor((v(codev)+0.5)/16))
+bt4 t4s 0 v=0.9*floor((v(codev)+0.5)/16)
+
+XDUT vdd 0 vreg t0 t1 t2 t3 t4 clk cmpout vref tokar
+.include nodeset.spice

@@ -1,0 +1,17 @@
+.subckt tokar_mirror vdd vreg vss sense ilim
+
+* sense mirror 1:4 returns ibias into s
+XM4 sense sense vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.8u pd=4.8u
+XM5a ilim sense vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.8u pd=4.8u
+XM5b ilim sense vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.8u pd=4.8u
+XM5c ilim sense vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.8u pd=4.8u
+XM5d ilim sense vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.8u pd=4.8u
+
+* amplifying mirror 1:30
+* short and narrow so that s stays light: m6 carries only 0.5 uA at no load
+* and the pole at s must sit well above the 2 MHz crossover
+XM6 ilim ilim vdd vdd sg13_hv_pmos w=3u l=0.5u ng=1 as=1.14p ad=1.14p ps=6.8u pd=6.8u
+* 110 uA at 1.2 V, ss, 0 C with vdd - vreg of 0.3 V
+XM7 vreg ilim vdd vdd sg13_hv_pmos w=90u l=0.5u ng=30 as=34.2p ad=34.2p ps=203u pd=203u
+
+.ends

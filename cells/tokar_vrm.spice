@@ -1,0 +1,83 @@
+.subckt tokar_vrm vdd vreg vss b ib2 trim0 trim1 trim2 trim3 trim4
+
+* vbe/r source, ic = vbe(qc)/r2 near 1.5 uA
+* qc runs at 50 nA (20:1 from ib2) to keep the local loop gain-bandwidth low
+XMb1 ib2 ib2 vdd vdd sg13_hv_pmos w=20u l=10u ng=2 as=7.6p ad=7.6p ps=41u pd=41u
+XMb2 nc ib2 vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XQc nc nbc vss vss npn13G2 Nx=1
+* 414 kohm, ratio to rtop sets the vbe share of vreg
+XR2 nbc vss vss rppd w=1u l=1593u
+XMn ng nc vss vss sg13_hv_nmos w=20u l=2u ng=2 as=7.6p ad=7.6p ps=41u pd=41u
+* 400 um2 each, md mc1 mo carry ic and set its flicker
+XMd ng ng vdd vdd sg13_hv_pmos w=40u l=10u ng=4 as=15.2p ad=15.2p ps=83u pd=83u
+XMc1 nbc ng vdd vdd sg13_hv_pmos w=40u l=10u ng=4 as=15.2p ad=15.2p ps=83u pd=83u
+XMo tap ng vdd vdd sg13_hv_pmos w=40u l=10u ng=4 as=15.2p ad=15.2p ps=83u pd=83u
+* dominant pole of the local loop, 3.75 pF
+XCn nc vss cap_cmim w=50u l=50u
+
+* r1: rtop, fixed part and 31 trim units from tap to b
+XRt vreg tap vss rppd w=1u l=178.5u
+XRf tap s5 vss rppd w=1u l=1u
+* bit 4, 16 units of 3.4 mV at 6 uA
+XRu4_0 s5 u4_1 vss rppd w=2u l=4.1u
+XRu4_1 u4_1 u4_2 vss rppd w=2u l=4.1u
+XRu4_2 u4_2 u4_3 vss rppd w=2u l=4.1u
+XRu4_3 u4_3 u4_4 vss rppd w=2u l=4.1u
+XRu4_4 u4_4 u4_5 vss rppd w=2u l=4.1u
+XRu4_5 u4_5 u4_6 vss rppd w=2u l=4.1u
+XRu4_6 u4_6 u4_7 vss rppd w=2u l=4.1u
+XRu4_7 u4_7 u4_8 vss rppd w=2u l=4.1u
+XRu4_8 u4_8 u4_9 vss rppd w=2u l=4.1u
+XRu4_9 u4_9 u4_10 vss rppd w=2u l=4.1u
+XRu4_10 u4_10 u4_11 vss rppd w=2u l=4.1u
+XRu4_11 u4_11 u4_12 vss rppd w=2u l=4.1u
+XRu4_12 u4_12 u4_13 vss rppd w=2u l=4.1u
+XRu4_13 u4_13 u4_14 vss rppd w=2u l=4.1u
+XRu4_14 u4_14 u4_15 vss rppd w=2u l=4.1u
+XRu4_15 u4_15 s4 vss rppd w=2u l=4.1u
+* bit 3, 8 units of 3.4 mV at 6 uA
+XRu3_0 s4 u3_1 vss rppd w=2u l=4.1u
+XRu3_1 u3_1 u3_2 vss rppd w=2u l=4.1u
+XRu3_2 u3_2 u3_3 vss rppd w=2u l=4.1u
+XRu3_3 u3_3 u3_4 vss rppd w=2u l=4.1u
+XRu3_4 u3_4 u3_5 vss rppd w=2u l=4.1u
+XRu3_5 u3_5 u3_6 vss rppd w=2u l=4.1u
+XRu3_6 u3_6 u3_7 vss rppd w=2u l=4.1u
+XRu3_7 u3_7 s3 vss rppd w=2u l=4.1u
+* bit 2, 4 units of 3.4 mV at 6 uA
+XRu2_0 s3 u2_1 vss rppd w=2u l=4.1u
+XRu2_1 u2_1 u2_2 vss rppd w=2u l=4.1u
+XRu2_2 u2_2 u2_3 vss rppd w=2u l=4.1u
+XRu2_3 u2_3 s2 vss rppd w=2u l=4.1u
+* bit 1, 2 units of 3.4 mV at 6 uA
+XRu1_0 s2 u1_1 vss rppd w=2u l=4.1u
+XRu1_1 u1_1 s1 vss rppd w=2u l=4.1u
+* bit 0, 1 unit of 3.4 mV at 6 uA
+XRu0_0 s1 b vss rppd w=2u l=4.1u
+
+* trim switches, ron near 15 ohm, under rlsb/20 at ss 0 C
+* each in its own well tied to its source to avoid body effect
+XS4 s4 g4 s5 s5 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
+XS3 s3 g3 s4 s4 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
+XS2 s2 g2 s3 s3 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
+XS1 s1 g1 s2 s2 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
+XS0 b g0 s1 s1 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
+
+* bypass across r1, b follows vreg above a few khz
+XCb vreg b cap_cmim w=50u l=50u
+
+* pin buffers on vreg
+XB0 trim0 g0 vreg vss tokar_vrm_buf
+XB1 trim1 g1 vreg vss tokar_vrm_buf
+XB2 trim2 g2 vreg vss tokar_vrm_buf
+XB3 trim3 g3 vreg vss tokar_vrm_buf
+XB4 trim4 g4 vreg vss tokar_vrm_buf
+
+.ends
+
+.subckt tokar_vrm_buf a y vreg vss
+XMp1 n a vreg vreg sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMn1 n a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.114p ad=0.114p ps=1.36u pd=1.36u
+XMp2 y n vreg vreg sg13_lv_pmos w=1u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMn2 y n vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.228p ad=0.228p ps=1.96u pd=1.96u
+.ends

@@ -1,0 +1,109 @@
+Design failures
+===============
+
+Each entry gives what failed, the cause, and the fix that is now in the design.
+
+Junction areas entered in square micrometres
+--------------------------------------------
+
+The first follower bench showed microamps flowing through an hv PMOS whose gate
+sat 22 mV from its source, decaying over tens of microseconds after the supply
+ramp. The ``as`` and ``ad`` values had been written as ``3.8u``, which the kit
+reads as 3.8e-6 m2, a junction a million times too large. Every MOS instance now
+gives ``as``, ``ad`` in m2 (W times 0.38 um) and ``ps``, ``pd`` in m.
+
+Follower loop oscillated at 250 kHz
+-----------------------------------
+
+With the plan's sizes (Q1 and Q3 undegenerated, M6:M7 of 20u/2u units, Cm of
+5 pF from S to vreg, Cc of 3.75 pF) the start-up transient rang without end and
+the loop gain, opened at the joint base of Q1 and Q3, crossed 0 dB near 2 MHz
+with 1 degree of margin at no load and 16 degrees at 100 uA. At no load M6
+carries only about 0.5 uA, so the pole at S sits near 0.3 MHz, inside the
+crossover of the current path, whose gain is 31 times that of the shunt. A
+larger Cm made it worse: opened, vreg is a high-impedance node and the Miller
+capacitance lands on the slow node. The fix caps the transconductance of the
+shunt and sense transistors with 52 kohm rppd emitter resistors (gm R near 5),
+so the loop gain falls to unity near 2 MHz whatever the load, and keeps S light
+(M6 and M7 of 3u/0.5u units, Cm removed) so its pole lies above 10 MHz. The
+margin is now 61 to 77 degrees over the three corners and both loads.
+
+Vbe/R source relaxed at 250 kHz
+-------------------------------
+
+The local loop that forces Vbe(Qc) across R2 has a gain near 6e4 and three
+poles: the collector of Qc, the gate line of Md and the 414 kohm node at the
+base. With Qc at 1 uA and 0.6 pF at its collector it oscillated between the
+rails, and even 7 pF of Miller capacitance across Qc did not settle it. Qc now
+runs at 50 nA (Mb1:Mb2 of 20:1 from ib2), which lowers its transconductance
+twentyfold, and 3.75 pF at its collector sets the dominant pole. The loop
+settles at all three corners.
+
+Trim steps up to 5.1 mV
+-----------------------
+
+With 100u/0.13u switches whose wells sat at vreg, each switch had 91 ohm on,
+so the carry steps of the sweep grew by three switch resistances (5.1 mV at
+code 15 to 16) and the single-bit steps shrank to 2.9 mV. The switches are now
+400u/0.13u, each in its own well tied to its source so that the body effect is
+gone; about 15 ohm on gives steps of 3.2 mV to 3.9 mV at the typical corner.
+
+Zero-length resistor
+--------------------
+
+An rppd instance with ``l=0u`` (a fixed segment set to nothing) makes ngspice
+end with a segmentation fault and no message. Every resistor in the string now
+has a length.
+
+Whole-chip operating point did not converge
+-------------------------------------------
+
+Once the transistor bias cell and comparator replaced the first stand-ins,
+every dc analysis of the whole chip failed after gmin and source stepping, and
+the transient fallback stopped on timestep too small in the self-heating
+npn13G2 models of the bias cell. The bias cell alone and the core alone both
+converge, and the start-up transient reaches the right state. The benches now
+include ``benches/nodeset.spice``, a starting guess taken from the typical
+start-up run (bias line, core nodes and the comparator's clock-low state), and
+the operating point converges in about a second at all three corners.
+
+Bias cell sinks and start-up
+----------------------------
+
+A one-unit npn copy with a small emitter resistor could not sink ip from the
+bias cell's base line, because it runs at a higher current density than the
+four-unit diode and needs more Vbe than the line gives. The ip sinks are two
+exact copies of the 96-unit side with their own Rp, and the pair current was
+raised to 3 uA per side. A first start-up, an hv NMOS follower from the mirror
+gate to the base line, stalled at ss and 0 C with picoampere cell currents; it
+was replaced by a weak hv PMOS pull-up gated by the NMOS reference line, which
+drives an hv NMOS that pulls the mirror gate down. An L = 2 um hv NMOS sink
+moved ib2 by 8 %/V when its pin follows vdd; a 400u/2u cascode with its gate on
+the base line brought it to 0.44 %/V.
+
+dc sweep after a transient
+--------------------------
+
+In one control block, a dc sweep that follows a transient returned a
+non-physical bias cell state (ip of 43 uA, then negative). A ``reset`` before
+the dc analysis gives the right result, and the bias cell bench does this.
+
+Comparator offset of 3.5 mV
+---------------------------
+
+The first comparator, a plain StrongARM with its NMOS pair at the top of the
+0.9 V rail, had an offset sigma of 3.5 mV over 30 samples at the typical
+corner, against the 1 mV of the specification. With about 0.6 V of overdrive
+the input pair enters triode before the latch regenerates, and the decision is
+then set by the cross-coupled NMOS, whose mismatch reaches the input about
+three times larger. Sizing alone stayed between 2.5 mV and 4.5 mV.
+
+Co-simulated logic without its timescale or file
+------------------------------------------------
+
+Without a timescale in the d_cosim adapter, Icarus never advanced within the
+run and the search ended silently at code 0. With the compiled logic missing,
+ngspice only warned of mismatched port counts, exited 0 and in about half the
+runs hung in the co-simulation shim. The adapter carries its timescale, the
+benches that co-simulate depend on the built file, and an unfinished search
+gives no figure.

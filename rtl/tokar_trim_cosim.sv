@@ -1,0 +1,25 @@
+`timescale 1ns / 1ps
+
+// din = {cmp_out, start, rst_n, clk}, dout = {done, cmp_clk, trim[4:0]}
+// The ivlng shim maps the first node of a d_cosim vector to the msb, so the
+// node lists in the deck follow these concatenations from left to right.
+module tokar_trim_cosim #(
+    parameter int SETTLE = 16
+) (
+    input  wire [3:0] din,
+    output wire [6:0] dout
+);
+
+    tokar_trim #(
+        .SETTLE(SETTLE)
+    ) trim_logic (
+        .clk(din[0]),
+        .rst_n(din[1]),
+        .start(din[2]),
+        .cmp_out(din[3]),
+        .trim(dout[4:0]),
+        .cmp_clk(dout[5]),
+        .done(dout[6])
+    );
+
+endmodule

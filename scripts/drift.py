@@ -1,0 +1,138 @@
+#!/usr/bin/env python3
+"""Trim at 27 C, 1.3 V and 50 uA, then hold the code over temperature, supply and load."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET = 0.900
+MID_CODE = 16
+TEMPERATURES = (0, 27, 70)
+SUPPLIES = (1.2, 1.45)
+LOADS = (0.0, 100e-6)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_header(text, temperature, vdd):
+    """The tool's header with this run's temperature and supply in place of the corner's."""
+    lines = [line for line in text.splitlines() if not re.match(r"(?i)\s*\.temp\b|\s*\.param\s+vdd\s*=", line)]
+    if not any(re.match(r"(?i)\s*\.lib\b|\s*\.include\b", line) for line in lines):
+        raise SimulationError("the header loads no device models")
+    return "\n".join(lines + [f".temp {temperature:g}", f".param vdd={vdd:g}"]) + "\n"
+
+
+def values(text, name):
+    """Every number printed as 'name = number'; a line of that name without a number is an error."""
+    found = []
+    for line in text.splitlines():
+        match = re.match(rf"\s*{re.escape(name)}\s*=\s*(\S+)", line)
+        if match:
+            if not re.fullmatch(NUMBER, match[1]):
+                raise SimulationError(f"{name} is not a number: {line.strip()}")
+            found.append(float(match[1]))
+    return found
+
+
+def worst_error_mv(volts, target=TARGET):
+    if not volts:
+        raise SimulationError("no output voltage to judge")
+    return 1000 * max(abs(v - target) for v in volts)
+
+
+def code_from_pins(levels, threshold):
+    """The trim code from the five pin voltages, bit 0 first."""
+    if len(levels) != 5:
+        raise SimulationError(f"expected five trim pins, got {len(levels)}")
+    return sum(1 << bit for bit, level in enumerate(levels) if level > threshold)
+
+
+def simulate(deck, folder, stem):
+    path = folder / f"{stem}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{stem}.log").write_text(log)
+    problems = [line for line in log.splitlines()
+                if re.search(r"(?i)^\s*error\b|timestep too small|simulation\(s\) aborted|no such vector", line)]
+    if done.returncode or problems:
+        raise SimulationError(f"{stem}: " + (problems[0] if problems else f"ngspice exit {done.returncode}"))
+    return log
+
+
+def includes(netlist):
+    cells = ROOT / "cells"
+    benches = ROOT / "benches"
+    return "\n".join([f'.include "{netlist}"', f'.include "{cells}/tokar_core.spice"', f'.include "{cells}/tokar.spice"',
+                      f'.include "{benches}/preamp_load.spice"']) + "\n"
+
+
+def trim_deck(header, netlist, logic):
+    body = (ROOT / "benches" / "trim_run.spice").read_text().replace("$ROOT/build/cosim/tokar_trim.vvp", logic)
+    if logic not in body:
+        raise SimulationError("the trim run names no co-simulated logic")
+    pins = "\n".join(f"meas tran trim_pin_v find v(t{bit}) at=178u" for bit in range(5))
+    control = f".control\ntran 20n 180u\n{pins}\nmeas tran trim_done_v find v(done) at=178u\n.endc"
+    return f"* drift trim\n{header}{includes(netlist)}.param iload=50u\n{body}\n{control}\n.end\n"
+
+
+def hold_deck(header, netlist, codes):
+    hookup = (ROOT / "benches" / "hookup.spice").read_text()
+    sweeps = []
+    for code in codes:
+        for vdd in SUPPLIES:
+            for load in LOADS:
+                sweeps += [f"alter vcode dc = {code}", f"alter vsup dc = {vdd}", f"alter vils dc = {load / 10:g}", "op",
+                           f"let hold_code = {code}", "let hold_vreg = v(vreg)", "print hold_code hold_vreg"]
+    control = "\n".join([".control", *sweeps, ".endc"])
+    return (f"* drift hold\n{header}{includes(netlist)}.param iload=0 code={codes[0]}\n{hookup}\n"
+            f"vsup vdd0 0 1.3\nrsup vdd0 vdd 20\nvclk clk 0 0\n.option reltol=1e-4\n{control}\n.end\n")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+
+    # ngspice lowers the case of a d_cosim path, so the logic is linked beside the deck
+    logic = folder / "tokar_trim.vvp"
+    logic.unlink(missing_ok=True)
+    built = ROOT / "build" / "cosim" / "tokar_trim.vvp"
+    if not built.is_file():
+        raise SimulationError(f"{built} is not built (make logic)")
+    logic.symlink_to(built)
+    log = simulate(trim_deck(corner_header(header, 27, 1.3), netlist, "./tokar_trim.vvp"), folder, "trim")
+    pins = values(log, "trim_pin_v")
+    code = code_from_pins(pins, threshold=0.45)
+    if values(log, "trim_done_v")[-1] < 0.45:
+        raise SimulationError("the trim search did not finish")
+
+    trimmed, untrimmed = [], []
+    for temperature in TEMPERATURES:
+        log = simulate(hold_deck(corner_header(header, temperature, 1.3), netlist, [code, MID_CODE]), folder, f"hold{temperature}")
+        codes, volts = values(log, "hold_code"), values(log, "hold_vreg")
+        if len(codes) != len(volts) or len(volts) != 2 * len(SUPPLIES) * len(LOADS):
+            raise SimulationError(f"hold at {temperature} C printed {len(volts)} points")
+        half = len(volts) // 2
+        if codes[:half] != [code] * half or codes[half:] != [MID_CODE] * half:
+            raise SimulationError(f"hold at {temperature} C printed the codes out of order")
+        trimmed += volts[:half]
+        untrimmed += volts[half:]
+
+    print(f"code = {code}")
+    print(f"error_mv = {worst_error_mv(trimmed):.4f}")
+    print(f"untrimmed_mv = {worst_error_mv(untrimmed):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, KeyError, OSError, IndexError) as error:
+        print(f"drift: {error}", file=sys.stderr)
+        sys.exit(1)
