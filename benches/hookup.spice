@@ -3,16 +3,15 @@ vtst vtst0 0 0.9017
 rtst vtst0 vref 50
 ctst vref 0 1.5p
 
-* preamplifier input stage drawing iload, through an ammeter
+* preamplifier input stage, through an ammeter
+* each bench sets the reference as v(ilset); the stage draws 9.5 times it
 vld vreg vload 0
 * the reference current fades below 50 mV so that it cannot hold vreg negative
-vils ilset 0 {iload/10}
 bil vload ref i=v(ilset)*(1-exp(-max(v(vload),0)/0.05))
-vcm cm 0 0.45
+vcm cm 0 0.6
 XLOAD vload 0 ref cm preamp_load
 
-* trim pins at vreg level, set by the code on node codev
-vcode codev 0 {code}
+* trim pins at vreg level, set by the code on node codev (each bench drives it)
 rt0 t0s t0 1k
 rt1 t1s t1 1k
 rt2 t2s t2 1k

@@ -7,6 +7,8 @@ TOKAR quiescent current at no load, comparator idle
 vsup vdd0 0 pwl(0 0.05 10u {vdd})
 rsup vdd0 vdd 20
 vclk clk 0 0
+vcode codev 0 {code}
+vils ilset 0 {iload/9.5}
 .option reltol=1e-4 method=gear
 
 .control

@@ -3,36 +3,30 @@ TOKAR current limit and short circuit
 .include hookup.spice
 .param iload=0 code=16
 
-vsup vdd0 0 {vdd}
+* supply ramp; the load then rises to 700 uA, and at 420 us the output is shorted
+vsup vdd0 0 pwl(0 0.05 10u {vdd})
 rsup vdd0 vdd 20
 vclk clk 0 0
-* output short, opened by a large resistance until the short is applied
-vsh vreg shn 0
-rsh shn 0 1e12
-.option reltol=1e-4
+vcode codev 0 {code}
+vils ilset 0 pwl(0 0 100u 0 400u 70u 410u 0)
+* the short: 1 ohm to ground from 420 us
+vgs gshort 0 pwl(0 0 420u 0 421u 1)
+vshm vreg shn 0
+bsh shn 0 i=v(shn)*v(gshort)
+.option reltol=1e-4 method=gear
+.tran 50n 480u
 
 .control
-* load current drawn through the preamplifier stage
-dc vils 0 70u 0.25u
-let iout = i(vld)
-let vr = v(vreg)
-let vdrop = vr[0] - vr
-let k = 0
-let knee_ua = -1
-while k < length(vr)
-  if vdrop[k] ge 0.05
-    let knee_ua = 1e6*iout[k]
-    break
-  end
-  let k = k + 1
-end
-print knee_ua
-alter vils dc = 0
-alter rsh = 1
-op
-let short_ua = 1e6*i(vsh)
-print short_ua
-let vreg_short_mv = 1000*v(vreg)
-print vreg_short_mv
+run
+meas tran v0 avg v(vreg) from=90u to=100u
+let vknee = v0 - 0.05
+meas tran tknee when v(vreg)=vknee fall=1 from=100u to=405u
+meas tran iknee find i(vld) at=tknee
+meas tran ishort avg i(vshm) from=460u to=480u
+meas tran vmax max v(vreg)
+let knee_ua = 1e6*iknee
+let short_ua = 1e6*ishort
+let lv_max_v = vmax
+print knee_ua short_ua lv_max_v
 .endc
 .end

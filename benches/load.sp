@@ -3,17 +3,22 @@ TOKAR load regulation, 0 to 100 uA
 .include hookup.spice
 .param iload=0 code=16
 
-vsup vdd0 0 {vdd}
+* supply ramp, then the load rises from 0 to 100 uA once the output has settled
+vsup vdd0 0 pwl(0 0.05 10u {vdd})
 rsup vdd0 vdd 20
 vclk clk 0 0
-.option reltol=1e-4
+vcode codev 0 {code}
+vils ilset 0 pwl(0 0 100u 0 140u 10.5u)
+.option reltol=1e-4 method=gear
+.tran 50n 200u
 
 .control
-dc vils 0 10u 0.5u
-let vr = v(vreg)
-let delta_mv = 1000*(vecmax(vr) - vecmin(vr))
-let vreg_noload_v = vr[0]
-let vreg_fullload_v = vr[length(vr)-1]
-print delta_mv vreg_noload_v vreg_fullload_v
+run
+meas tran v_noload avg v(vreg) from=90u to=100u
+meas tran v_fullload avg v(vreg) from=190u to=200u
+meas tran i_fullload avg i(vld) from=190u to=200u
+let delta_mv = 1000*abs(v_fullload - v_noload)
+let iload_ua = 1e6*i_fullload
+print delta_mv iload_ua
 .endc
 .end

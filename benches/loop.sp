@@ -34,9 +34,9 @@ rtst vtst0 vref 50
 ctst vref 0 1.5p
 vld vreg vload 0
 * the reference current fades below 50 mV so that it cannot hold vreg negative
-vils ilset 0 {iload/10}
+vils ilset 0 {iload/9.5}
 bil vload ref i=v(ilset)*(1-exp(-max(v(vload),0)/0.05))
-vcm cm 0 0.45
+vcm cm 0 0.6
 XLOAD vload 0 ref cm preamp_load
 vcode codev 0 {code}
 bt0 t0 0 v=0.9*(floor(v(codev)+0.5)-2*floor((floor(v(codev)+0.5))/2))

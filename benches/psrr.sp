@@ -6,6 +6,8 @@ TOKAR supply rejection, DC to 10 kHz
 vsup vdd0 0 dc {vdd} ac 1
 rsup vdd0 vdd 20
 vclk clk 0 0
+vcode codev 0 {code}
+vils ilset 0 {iload/9.5}
 .option reltol=1e-4
 
 .control

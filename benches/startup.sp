@@ -6,6 +6,8 @@ TOKAR start-up from a supply ramp
 vsup vdd0 0 pwl(0 0.05 {tramp} {vdd})
 rsup vdd0 vdd 20
 vclk clk 0 0
+vcode codev 0 {code}
+vils ilset 0 {iload/9.5}
 .option reltol=1e-4 method=gear
 .tran 50n {tramp+150u}
 .save v(vreg) v(vdd) v(trn) v(xdut.xcore.xvbe.e1a) v(xdut.xcore.xvbe.nc2) v(xdut.xcore.sense) v(xdut.xcore.xvbe.e3) v(xdut.xcore.xvrm.nc)

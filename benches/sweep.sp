@@ -3,21 +3,42 @@ TOKAR trim sweep, codes 0 to 31
 .include hookup.spice
 .param iload=50u code=0
 
-vsup vdd0 0 {vdd}
+* supply ramp, then code k from 100 us + 8k us, each change over 1 us
+vsup vdd0 0 pwl(0 0.05 10u {vdd})
 rsup vdd0 vdd 20
 vclk clk 0 0
-.option reltol=1e-4
+vcode codev 0 pwl(0 0 108u 0 109u 1 116u 1 117u 2 124u 2 125u 3 132u 3 133u 4 140u 4 141u 5 148u 5 149u 6 156u 6 157u 7 164u 7 165u 8 172u 8 173u 9 180u 9 181u 10 188u 10 189u 11
++ 196u 11 197u 12 204u 12 205u 13 212u 13 213u 14 220u 14 221u 15 228u 15 229u 16 236u 16 237u 17 244u 17 245u 18 252u 18 253u 19 260u 19 261u 20 268u 20 269u 21 276u 21 277u 22
++ 284u 22 285u 23 292u 23 293u 24 300u 24 301u 25 308u 25 309u 26 316u 26 317u 27 324u 27 325u 28 332u 28 333u 29 340u 29 341u 30 348u 30 349u 31)
+vils ilset 0 {iload/9.5}
+.option reltol=1e-4 method=gear
+.tran 50n 356u
 
 .control
-dc vcode 0 31 1
-let vr = v(vreg)
-let n = length(vr)
-let step = vr[1,n-1] - vr[0,n-2]
-let span_mv = 1000*(vr[n-1] - vr[0])
-let step_min_mv = 1000*vecmin(step)
-let step_max_mv = 1000*vecmax(step)
-let vreg_code0_v = vr[0]
-let vreg_code31_v = vr[n-1]
-print span_mv step_min_mv step_max_mv vreg_code0_v vreg_code31_v
+run
+* the output 5 us to 8 us after each code change
+let k = 0
+let step_min_mv = 1e9
+let step_max_mv = -1e9
+while k lt 32
+  let t1 = 105u + 8u*k
+  let t2 = 108u + 8u*k
+  meas tran vcode_k avg v(vreg) from=$&t1 to=$&t2
+  if k gt 0
+    let step = 1000*(vcode_k - vprev)
+    if step lt step_min_mv
+      let step_min_mv = step
+    end
+    if step gt step_max_mv
+      let step_max_mv = step
+    end
+  else
+    let vfirst = vcode_k
+  end
+  let vprev = vcode_k
+  let k = k + 1
+end
+let span_mv = 1000*(vprev - vfirst)
+print span_mv step_min_mv step_max_mv
 .endc
 .end

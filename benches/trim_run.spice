@@ -30,8 +30,8 @@ XDUT vdd 0 vreg t0 t1 t2 t3 t4 cmpclk cmpout vref tokar
 
 * preamplifier stage: iload while trimming, then 0 and 100 uA
 vld vreg vload 0
-vils ilset 0 pwl(0 {iload/10} 180u {iload/10} 185u 0 230u 0 235u 10u)
+vils ilset 0 pwl(0 {iload/9.5} 180u {iload/9.5} 185u 0 230u 0 235u 10.5u)
 bil vload ref i=v(ilset)*(1-exp(-max(v(vload),0)/0.05))
-vcm cm 0 0.45
+vcm cm 0 0.6
 XLOAD vload 0 ref cm preamp_load
 .option reltol=1e-4 method=gear

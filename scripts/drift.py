@@ -11,8 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TARGET = 0.900
 MID_CODE = 16
 TEMPERATURES = (0, 27, 70)
-SUPPLIES = (1.2, 1.45)
-LOADS = (0.0, 100e-6)
+POINTS = 4
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -83,16 +82,18 @@ def trim_deck(header, netlist, logic):
 
 
 def hold_deck(header, netlist, codes):
+    """A transient for each code: 1.2 V at no load and 100 uA, then 1.45 V at 100 uA and no load."""
     hookup = (ROOT / "benches" / "hookup.spice").read_text()
-    sweeps = []
+    supply = "vsup vdd0 0 pwl(0 0.05 10u 1.2 200u 1.2 210u 1.45)"
+    load = "vils ilset 0 pwl(0 0 130u 0 140u 10.5u 260u 10.5u 270u 0)"
+    windows = ((120e-6, 130e-6), (190e-6, 200e-6), (250e-6, 260e-6), (310e-6, 320e-6))
+    control = []
     for code in codes:
-        for vdd in SUPPLIES:
-            for load in LOADS:
-                sweeps += [f"alter vcode dc = {code}", f"alter vsup dc = {vdd}", f"alter vils dc = {load / 10:g}", "op",
-                           f"let hold_code = {code}", "let hold_vreg = v(vreg)", "print hold_code hold_vreg"]
-    control = "\n".join([".control", *sweeps, ".endc"])
+        control += [f"alter vcode dc = {code}", "tran 50n 320u", f"let hold_code = {code}", "print hold_code"]
+        control += [f"meas tran hold_vreg avg v(vreg) from={start:g} to={stop:g}" for start, stop in windows]
+    control = "\n".join([".control", *control, ".endc"])
     return (f"* drift hold\n{header}{includes(netlist)}.param iload=0 code={codes[0]}\n{hookup}\n"
-            f"vsup vdd0 0 1.3\nrsup vdd0 vdd 20\nvclk clk 0 0\n.option reltol=1e-4\n{control}\n.end\n")
+            f"{supply}\nrsup vdd0 vdd 20\nvclk clk 0 0\nvcode codev 0 {codes[0]}\n{load}\n.option reltol=1e-4 chgtol=1e-16 method=gear\n{control}\n.end\n")
 
 
 def main():
@@ -117,11 +118,9 @@ def main():
     for temperature in TEMPERATURES:
         log = simulate(hold_deck(corner_header(header, temperature, 1.3), netlist, [code, MID_CODE]), folder, f"hold{temperature}")
         codes, volts = values(log, "hold_code"), values(log, "hold_vreg")
-        if len(codes) != len(volts) or len(volts) != 2 * len(SUPPLIES) * len(LOADS):
-            raise SimulationError(f"hold at {temperature} C printed {len(volts)} points")
+        if codes != [code, MID_CODE] or len(volts) != 2 * POINTS:
+            raise SimulationError(f"hold at {temperature} C printed {len(volts)} points for codes {codes}")
         half = len(volts) // 2
-        if codes[:half] != [code] * half or codes[half:] != [MID_CODE] * half:
-            raise SimulationError(f"hold at {temperature} C printed the codes out of order")
         trimmed += volts[:half]
         untrimmed += volts[half:]
 

@@ -59,3 +59,4 @@ def test_code_from_pins_weights_bit_zero_first():
 def test_code_from_pins_needs_five_pins():
     with pytest.raises(drift.SimulationError):
         drift.code_from_pins([0.9, 0.0, 0.0, 0.0], 0.45)
+
