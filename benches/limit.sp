@@ -15,6 +15,8 @@ vshm vreg shn 0
 bsh shn 0 i=v(shn)*v(gshort)
 .option reltol=1e-4 method=gear
 .tran 50n 480u
+.save v(vreg) v(vdd) i(vld) i(vshm) v(xdut.xcore.xvbe.e1a) v(xdut.xcore.xvbe.nc2) v(xdut.xcore.sense) v(xdut.xcore.xvbe.e3) v(xdut.xcore.xvrm.nc)
+.save @q.xdut.xcore.xvbe.xq1a.qnpn13g2[ic] @q.xdut.xcore.xvbe.xq2.qnpn13g2[ic] @q.xdut.xcore.xvbe.xq3.qnpn13g2[ic] @q.xdut.xcore.xvrm.xqc.qnpn13g2[ic]
 
 .control
 run
@@ -27,6 +29,21 @@ meas tran vmax max v(vreg)
 let knee_ua = 1e6*iknee
 let short_ua = 1e6*ishort
 let lv_max_v = vmax
-print knee_ua short_ua lv_max_v
+* largest vce of a core npn that carries more than 1 uA, through the limit and the short
+let vce1 = (v(vreg) - v(xdut.xcore.xvbe.e1a))*(@q.xdut.xcore.xvbe.xq1a.qnpn13g2[ic] gt 1e-6)
+let vce2 = v(xdut.xcore.xvbe.nc2)*(@q.xdut.xcore.xvbe.xq2.qnpn13g2[ic] gt 1e-6)
+let vce3 = (v(xdut.xcore.sense) - v(xdut.xcore.xvbe.e3))*(@q.xdut.xcore.xvbe.xq3.qnpn13g2[ic] gt 1e-6)
+let vcec = v(xdut.xcore.xvrm.nc)*(@q.xdut.xcore.xvrm.xqc.qnpn13g2[ic] gt 1e-6)
+let npn_vce_max_v = vecmax(vce1)
+if vecmax(vce2) gt npn_vce_max_v
+  let npn_vce_max_v = vecmax(vce2)
+end
+if vecmax(vce3) gt npn_vce_max_v
+  let npn_vce_max_v = vecmax(vce3)
+end
+if vecmax(vcec) gt npn_vce_max_v
+  let npn_vce_max_v = vecmax(vcec)
+end
+print knee_ua short_ua lv_max_v npn_vce_max_v
 .endc
 .end

@@ -5,8 +5,8 @@
 XMb1 ib2 ib2 vdd vdd sg13_hv_pmos w=20u l=10u ng=2 as=7.6p ad=7.6p ps=41u pd=41u
 XMb2 nc ib2 vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 XQc nc nbc vss vss npn13G2 Nx=1
-* 414 kohm, ratio to rtop sets the vbe share of vreg
-XR2 nbc vss vss rppd w=1u l=1593u
+* 360 kohm, its ratio to rtop sets the vbe share of vreg and so the temperature coefficient
+XR2 nbc vss vss rppd w=1u l=1383u
 XMn ng nc vss vss sg13_hv_nmos w=20u l=2u ng=2 as=7.6p ad=7.6p ps=41u pd=41u
 * 400 um2 each, md mc1 mo carry ic and set its flicker
 XMd ng ng vdd vdd sg13_hv_pmos w=40u l=10u ng=4 as=15.2p ad=15.2p ps=83u pd=83u
@@ -16,7 +16,7 @@ XMo tap ng vdd vdd sg13_hv_pmos w=40u l=10u ng=4 as=15.2p ad=15.2p ps=83u pd=83u
 XCn nc vss cap_cmim w=50u l=50u
 
 * r1: rtop, fixed part and 31 trim units from tap to b
-XRt vreg tap vss rppd w=1u l=178.5u
+XRt vreg tap vss rppd w=1u l=188.9u
 XRf tap s5 vss rppd w=1u l=1u
 * bit 4, 16 units of 3.4 mV at 6 uA
 XRu4_0 s5 u4_1 vss rppd w=2u l=4.1u
