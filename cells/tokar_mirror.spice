@@ -1,11 +1,12 @@
 .subckt tokar_mirror vdd vreg vss sense ilim
 
 * sense mirror 1:4 returns ibias into s
-XM4 sense sense vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.8u pd=4.8u
-XM5a ilim sense vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.8u pd=4.8u
-XM5b ilim sense vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.8u pd=4.8u
-XM5c ilim sense vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.8u pd=4.8u
-XM5d ilim sense vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.8u pd=4.8u
+* wide, so that q3 keeps its collector within 0.4 V of its base at 1.2 V, ss, 0 C
+XM4 sense sense vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=7.6p ad=7.6p ps=41u pd=41u
+XM5a ilim sense vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=7.6p ad=7.6p ps=41u pd=41u
+XM5b ilim sense vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=7.6p ad=7.6p ps=41u pd=41u
+XM5c ilim sense vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=7.6p ad=7.6p ps=41u pd=41u
+XM5d ilim sense vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=7.6p ad=7.6p ps=41u pd=41u
 
 * amplifying mirror 1:30
 * short and narrow so that s stays light: m6 carries only 0.5 uA at no load

@@ -15,6 +15,12 @@ XMo tap ng vdd vdd sg13_hv_pmos w=40u l=10u ng=4 as=15.2p ad=15.2p ps=83u pd=83u
 * dominant pole of the local loop, 3.75 pF
 XCn nc vss cap_cmim w=50u l=50u
 
+* start-up: while nbc is low, qs is off and ms pulls the gate line down
+* 50 nA into 3.75 pF alone takes some 100 us to wake the loop at ss and 0 C
+XMsl nsu vss vdd vdd sg13_hv_pmos w=0.3u l=50u ng=1 as=0.114p ad=0.114p ps=1.36u pd=1.36u
+XQs nsu nbc vss vss npn13G2 Nx=1
+XMs ng nsu vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+
 * r1: rtop, fixed part and 31 trim units from tap to b
 XRt vreg tap vss rppd w=1u l=188.9u
 XRf tap s5 vss rppd w=1u l=1u
