@@ -65,7 +65,13 @@ npn13G2 models of the bias cell. The bias cell alone and the core alone both
 converge, and the start-up transient reaches the right state. The benches now
 include ``benches/nodeset.spice``, a starting guess taken from the typical
 start-up run (bias line, core nodes and the comparator's clock-low state), and
-the operating point converges in about a second at all three corners.
+the operating point converges in about a second at the typical corner. It
+still failed, or landed on a wrong state, at the slow corner and for some dc
+sweeps, and ngspice's transient operating point (optran) gave wrong states at
+the slow corner. The benches for load regulation, current limit and the trim
+sweep were therefore rewritten as transients from a supply ramp, which reach
+the right state at every corner; psrr, noise and loop still need the dc
+operating point and keep the starting guess.
 
 Bias cell sinks and start-up
 ----------------------------
@@ -107,3 +113,22 @@ ngspice only warned of mismatched port counts, exited 0 and in about half the
 runs hung in the co-simulation shim. The adapter carries its timescale, the
 benches that co-simulate depend on the built file, and an unfinished search
 gives no figure.
+
+Vbe/R source woke up 100 us late at the slow corner
+---------------------------------------------------
+
+In the whole-circuit run at ss, 1.2 V and 0 C the bias cell started about 40 us
+after the supply ramp, and the Vbe/R source then needed another 100 us, since
+its only wake-up path was 40 nA from Mb2 charging the 3.75 pF at the collector
+of Qc. The trim search ran with no Ic, so vreg sat 95 mV high and the search
+ended at code 3 with 27 mV of error. A start-up was added: an npn13G2 on the
+node nbc with a weak hv PMOS load, which turns on an hv NMOS that pulls the gate
+line of Md down while nbc is low. The same run now trims to 2.1 mV.
+
+Preamplifier load drew 95 uA for 100 uA
+---------------------------------------
+
+The bench's preamplifier stage has a 9:1 tail mirror whose tail sits at a lower
+drain voltage than its reference, so it drew 9.55 times its reference. The
+benches now set the reference to iload/9.5, and the microphone bias of the stage
+was raised from 0.45 V to 0.6 V so that the tail stays saturated.
