@@ -18,9 +18,28 @@ The circuit is the current-mode series regulator of van der Woerd, Serdijn, van 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tokar.toml` on the schematic (transistors, with estimated wire loads); no layout is drawn yet, and no figure comes from the model, which is not built yet. RUNNOTE
+Every figure below comes from the schematic (transistors with estimated wire loads): no layout is drawn yet and the model is not built yet. The figures marked sim come from `signoff sim signoff/tokar.toml BENCH --corner C` on the last commit of 2026-12-21; those marked bench come from the same decks run through ngspice by hand with the corner's models, on the design state of that day named in the note. A whole `signoff run` of this state has not completed yet, so no row is signed off.
 
-RESULTS
+| Row | Limit | Figure | Corner | Source |
+|---|---|---|---|---|
+| function_typ, system.error_mv | 15 mV | 1.7 mV (code 14) | tt | bench, before the Vbe/R start-up was added |
+| function, system.error_mv | 15 mV | 1.6 mV (code 4), 1.3 mV (code 15) | slow, fast | signoff run in progress, bench |
+| comparator_offset | 1 mV sigma | 0.50 mV over 30 samples | tt | sim |
+| comparator_polarity (own row) | 0 | 0 | tt | sim |
+| noise | 20 uV | 14.5 uV (tt), 15.2 uV (fast) | tt, fast | bench, sim |
+| noise_low (stretch) | 8 uV | 14.5 uV | tt | bench, missed |
+| psrr at 1.2 V, 100 uA | 40 dB | 51.9 dB | tt | bench |
+| phase_margin at 0 and 100 uA | 45 deg | 58.4 and 73.7 deg | tt | bench |
+| quiescent | 60 uA | 40.1 uA | tt | bench |
+| load_regulation | 10 mV | 0.48 mV | tt | bench |
+| current_limit, current_limit_short | 150 to 600 uA | 279 uA, 282 uA | tt | bench |
+| startup (10 us and 1 ms ramps) | 100 us | 49 us, 0 us | tt | bench |
+| no_oscillation | 1 mV | below 1 uV | tt | bench |
+| trim_span | 100 mV | 104.4, 103.4, 105.0 mV | tt, slow, fast | bench |
+| trim_step_min, trim_step_max | 2.4 mV, 4.0 mV | 3.16 to 4.15 mV | all | bench, 4.15 mV missed at fast |
+| accuracy (drift) | 15 mV | 6.7 to 12.5 mV over 4 samples | tt | signoff run, not completed |
+
+The ac benches (psrr, noise, loop) need a dc operating point of the whole chip, which converges from the starting guess in `benches/nodeset.spice` at the typical corner but is not reliable at the slow corner yet; see doc/failures.rst.
 
 ## Blocks
 
