@@ -22,8 +22,8 @@ Every figure below comes from the schematic (transistors with estimated wire loa
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| function_typ, system.error_mv | 15 mV | 1.7 mV (code 14) | tt | bench, before the Vbe/R start-up was added |
-| function, system.error_mv | 15 mV | 1.6 mV (code 4), 1.3 mV (code 15) | slow, fast | signoff run in progress, bench |
+| function_typ, system.error_mv | 15 mV | 1.6 mV (code 12) | tt | signoff run of the last commit, system bench, schematic |
+| function, system.error_mv | 15 mV | 1.6 mV (code 4), 1.3 mV (code 15) | slow, fast | same run |
 | comparator_offset | 1 mV sigma | 0.50 mV over 30 samples | tt | sim |
 | comparator_polarity (own row) | 0 | 0 | tt | sim |
 | noise | 20 uV | 14.5 uV (tt), 15.2 uV (fast) | tt, fast | bench, sim |
