@@ -132,3 +132,12 @@ The bench's preamplifier stage has a 9:1 tail mirror whose tail sits at a lower
 drain voltage than its reference, so it drew 9.55 times its reference. The
 benches now set the reference to iload/9.5, and the microphone bias of the stage
 was raised from 0.45 V to 0.6 V so that the tail stays saturated.
+
+Co-simulation stopped on a step back in time
+--------------------------------------------
+
+Some drift and whole-circuit runs ended with "time reversal in Icarus Shim VPI",
+which the sign-off reads as an error. ngspice had rejected an analog step a few
+tenths of a nanosecond after the logic had already advanced. The d_cosim adapter
+now runs on a 10 ns tick, which absorbs such steps; the whole-circuit runs then
+finished at all three corners.

@@ -1,8 +1,8 @@
 `timescale 10ns / 10ns
 
-// The shim reports an error whenever ngspice steps back by more than one tick
+// the shim reports an error whenever ngspice steps back by more than one tick
 // after the logic has advanced; a 10 ns tick absorbs the sub-nanosecond steps
-// back of rejected analog timesteps and is far below the 1 us clock.
+// back of rejected analog timesteps and is far below the 1 us clock
 
 // din = {cmp_out, start, rst_n, clk}, dout = {done, cmp_clk, trim[4:0]}
 // The ivlng shim maps the first node of a d_cosim vector to the msb, so the
