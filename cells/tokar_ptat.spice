@@ -115,10 +115,11 @@ XM2C base mirror base_cascode vdd sg13_hv_pmos w=200u l=1u ng=1 as=76p ad=76p ps
 XM3C nref mirror nref_cascode vdd sg13_hv_pmos w=60u l=1u ng=1 as=22.8p ad=22.8p ps=120.8u pd=120.8u
 
 * start-up
-* xmsu leaks a few nA while the cell runs, and lifts start within a
-* microsecond or two while nref is low
-XMSU start nref vdd vdd sg13_hv_pmos w=0.3u l=100u ng=1 as=0.114p ad=0.114p ps=1.36u pd=1.36u
-* outweighs xmsu as soon as nref carries current
+* xmsu sources a steady 20 nA (ss) to 130 nA (ff) into start; xmsd copies the
+* 1 uA reference and holds start low while the cell runs, and lets it rise while
+* the reference carries less than xmsu; with its gate on nref, xmsu turned off in
+* a state near 10 pA (nref at 0.47 V, ss and 0 C) that crept for 400 us
+XMSU start vss vdd vdd sg13_hv_pmos w=0.3u l=50u ng=1 as=0.114p ad=0.114p ps=1.36u pd=1.36u
 XMSD start nref vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 * pulls the mirror gate down until nref rises
 XMS mirror start vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u

@@ -7,19 +7,35 @@ XMb2 nc ib2 vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2
 XQc nc nbc vss vss npn13G2 Nx=1
 * 360 kohm, its ratio to rtop sets the vbe share of vreg and so the temperature coefficient
 XR2 nbc vss vss rppd w=1u l=1383u
-XMn ng nc vss vss sg13_hv_nmos w=20u l=2u ng=2 as=7.6p ad=7.6p ps=41u pd=41u
+XMn ng nc ns vss sg13_hv_nmos w=20u l=2u ng=2 as=7.6p ad=7.6p ps=41u pd=41u
+* 50 kohm cuts the gm of mn three to four times, so that the local loop crosses
+* near 0.3 MHz, below its poles at ng and nbc (1.5 to 2.6 MHz); without it the
+* loop rang at 1.4 MHz at ss and 0 C
+XRs ns vss vss rppd w=1u l=192u
 * 400 um2 each, md mc1 mo carry ic and set its flicker
 XMd ng ng vdd vdd sg13_hv_pmos w=40u l=10u ng=4 as=15.2p ad=15.2p ps=83u pd=83u
 XMc1 nbc ng vdd vdd sg13_hv_pmos w=40u l=10u ng=4 as=15.2p ad=15.2p ps=83u pd=83u
 XMo tap ng vdd vdd sg13_hv_pmos w=40u l=10u ng=4 as=15.2p ad=15.2p ps=83u pd=83u
-* dominant pole of the local loop, 3.75 pF
-XCn nc vss cap_cmim w=50u l=50u
+* dominant pole of the local loop, 7.5 pF
+XCn nc vss cap_cmim w=50u l=100u
 
-* start-up: while nbc is low, qs is off and ms pulls the gate line down
-* 50 nA into 3.75 pF alone takes some 100 us to wake the loop at ss and 0 C
-XMsl nsu vss vdd vdd sg13_hv_pmos w=0.3u l=50u ng=1 as=0.114p ad=0.114p ps=1.36u pd=1.36u
+* start-up: while nbc is low, qs is off, nsu high and nsi low, and xmsc charges cn
+* from vdd, which turns mn on and pulls the gate line down; left alone, the 50 nA of
+* xmb2 would take some 65 us to lift nc to the 0.85 V that mn needs at ss and 0 C
+* xmsl takes ib2/160, a sixth of qc's 50 nA at every corner, so that qs holds nsu
+* low through the loop's own settling (40 mV of vbe, against 2.5 mV of area
+* mismatch); at a half, each undershoot of nbc fired the start-up again
+XMsl nsu ib2 vdd vdd sg13_hv_pmos w=0.5u l=40u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 XQs nsu nbc vss vss npn13G2 Nx=1
-XMs ng nsu vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMi nsi nsu vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+* ib2/40 lifts nsi within a microsecond once qs has pulled nsu down
+XMsi nsi ib2 vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+* the kick is ib2/5, four times xmb2, at every corner: cn reaches 0.85 V within
+* some 30 us, slowly enough for the loop to follow, and the kick pushes nc the way
+* that the loop itself moves it; a kick straight from vdd (1 uA at ss, 5 uA at ff)
+* overshot, and each undershoot that followed fired the start-up again
+XMsk nk ib2 vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+XMsc nc nsi nk vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 
 * r1: rtop, fixed part and 31 trim units from tap to b
 XRt vreg tap vss rppd w=1u l=188.9u

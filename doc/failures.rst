@@ -141,3 +141,30 @@ which the sign-off reads as an error. ngspice had rejected an analog step a few
 tenths of a nanosecond after the logic had already advanced. The d_cosim adapter
 now runs on a 10 ns tick, which absorbs such steps; the whole-circuit runs then
 finished at all three corners.
+
+Vbe/R start-up and local loop oscillated at the slow corner
+-----------------------------------------------------------
+
+The start-up bench at ss, 1.2 V and 0 C printed 7.4 mV of ripple at the settled
+end (row no_oscillation). The local loop of the Vbe/R source (Qc, Mn, Md, Mc1,
+R2) crossed unity near 1.6 MHz with its poles at ng and nbc at 1.5 to 2.6 MHz,
+and rang at 1.4 MHz; each swing of nbc also fired the start-up, whose pull on
+the gate line from vdd slammed nc to ground again. Fixes: 50 kohm under the
+source of Mn cuts its gm three to four times, Cn is 7.5 pF, the start-up now
+charges nc with ib2/5 from a mirror in place of pulling the gate line from vdd
+(a kick of 1 uA at ss and 5 uA at ff overshot and fired again at tt and ff),
+and the start-up's sense threshold is a sixth of Qc's current in place of a
+half. The start-up bench then settles with under 1 uV of ripple at all corners.
+
+Bias cell crept for 400 us on a slow supply ramp
+------------------------------------------------
+
+With the 1 ms ramp at ss and 0 C the bias cell sat for 400 us in a state near
+10 pA (nref at 0.47 V) and started only 90 us after the ramp had ended. The
+start-up PMOS had its gate on nref, so it was off in that state while the pull
+down that copies the reference still held the start node low. At the fast corner
+the same slow start left the cell near zero current for microseconds, where the
+npn13G2 self-heating model stopped the transient (timestep too small). The
+start-up PMOS now has its gate on vss (20 nA at ss to 130 nA at ff), so the
+start node rises whenever the reference carries less than that; the cell starts
+during the ramp at all corners.
