@@ -24,4 +24,3 @@ bt3 t3s 0 v=0.9*(floor((v(codev)+0.5)/8)-2*floor((v(codev)+0.5)/16))
 bt4 t4s 0 v=0.9*floor((v(codev)+0.5)/16)
 
 XDUT vdd 0 vreg t0 t1 t2 t3 t4 clk cmpout vref tokar
-.include nodeset.spice

@@ -46,8 +46,6 @@ bt3 t3 0 v=0.9*(floor((v(codev)+0.5)/8)-2*floor((v(codev)+0.5)/16))
 bt4 t4 0 v=0.9*floor((v(codev)+0.5)/16)
 
 XDUT vdd 0 vreg t0 t1 t2 t3 t4 clk cmpout vref base ib1 tokar_open
-.include nodeset.spice
-.nodeset v(ib1)=0.81 v(base)=0.81
 
 * loop opening for the double injection (voltage, then current)
 vinj base ib1 dc 0 ac 1

@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+"""Run a small-signal deck (ac or noise) at the operating point that the circuit powers up into.
+
+From a fixed starting guess, Newton and ngspice's own fall-backs find the whole chip's dc
+operating point at the typical corner only; at the slow and fast corners they stop or land
+in states of the bias cell and the Vbe/R source that a supply ramp never reaches. This
+command runs the deck's own circuit through a 10 us supply ramp and 140 us of settling,
+writes every node voltage at the end (wrnodev), and gives them to the deck as .nodeset
+lines, so that Newton starts from the state that the start-up bench shows.
+
+usage: settled.py benches/DECK.sp   (a command bench: SIGNOFF_DIR, SIGNOFF_HEADER,
+SIGNOFF_NETLIST, and SIGNOFF_<PARAMETER> for each parameter of the row's 'at')
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from drift import NUMBER, ROOT, SimulationError, includes, simulate  # noqa: E402
+
+RAMP = "vsup vdd0 0 pwl(0 0.05 10u {vdd})"
+SETTLE = ".option reltol=1e-4 method=gear\n.control\ntran 50n 150u\nwrnodev settled.ic\n.endc\n"
+
+
+def nodesets(text):
+    """.nodeset lines from wrnodev's .ic lines; device-internal nodes (with '#') are left out."""
+    found = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = re.fullmatch(rf"\.ic\s+v\(([^()\s]+)\)\s*=\s*({NUMBER})", line)
+        if not match:
+            raise SimulationError(f"unread line in the settled node voltages: {line}")
+        if "#" not in match[1]:
+            found.append(f".nodeset v({match[1]})={match[2]}")
+    if not any(entry.startswith(".nodeset v(vreg)=") for entry in found):
+        raise SimulationError("the settled node voltages have no vreg")
+    return "\n".join(found) + "\n"
+
+
+def set_parameters(deck_text, environment):
+    """The deck's .param defaults, with the run's values (SIGNOFF_<NAME>) where it gives them."""
+    def value(match):
+        given = environment.get(f"SIGNOFF_{match[1].upper()}")
+        return f"{match[1]}={given}" if given is not None else match[0]
+    return re.sub(r"(?im)^\.param\s.*$", lambda line: re.sub(r"(\w+)=(\S+)", value, line[0]), deck_text)
+
+
+def parts(deck_text, netlist):
+    """The deck's circuit (title and cell include dropped, bench files by full path) and its control block."""
+    lines = deck_text.splitlines()
+    if len(lines) < 2:
+        raise SimulationError("the deck is empty")
+    body = "\n".join(lines[1:])
+    if not re.search(r"(?im)^\.include\s+tokar_cells\.spice\s*$", body):
+        raise SimulationError("the deck does not include tokar_cells.spice")
+    body = re.sub(r"(?im)^\.include\s+tokar_cells\.spice\s*$", includes(netlist).rstrip("\n"), body)
+    body = re.sub(r"(?im)^\.include\s+(\w+\.spice)\s*$", lambda m: f'.include "{ROOT / "benches" / m[1]}"', body)
+    body = re.sub(r"(?im)^\.end\s*$", "", body)
+    control = re.search(r"(?ims)^\.control\s*$.*?^\.endc\s*$", body)
+    if not control:
+        raise SimulationError("the deck has no control block")
+    circuit = body[:control.start()] + body[control.end():]
+    if len(re.findall(r"(?im)^vsup\s", circuit)) != 1:
+        raise SimulationError("the deck has no single supply source vsup")
+    return circuit, control[0]
+
+
+def figures(log):
+    """Every 'name = number' line that the deck printed."""
+    lines = [line.strip() for line in log.splitlines() if re.fullmatch(rf"\s*\w+\s*=\s*{NUMBER}\s*", line)]
+    if not lines:
+        raise SimulationError("the deck printed no figure")
+    return lines
+
+
+def main():
+    deck = Path(sys.argv[1]) if len(sys.argv) == 2 else None
+    if deck is None or not deck.is_file():
+        raise SimulationError("usage: settled.py benches/DECK.sp")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    circuit, control = parts(set_parameters(deck.read_text(), os.environ), netlist)
+
+    ramped = re.sub(r"(?im)^vsup\s.*$", RAMP, circuit)
+    (folder / "settled.ic").unlink(missing_ok=True)
+    simulate(f"* {deck.stem}, start-up to the settled state\n{header}{ramped}\n{SETTLE}.end\n", folder, "settle")
+    settled = folder / "settled.ic"
+    if not settled.is_file():
+        raise SimulationError("the start-up run wrote no node voltages")
+    (folder / "settled.nodeset").write_text(nodesets(settled.read_text()))
+
+    log = simulate(f"* {deck.stem}\n{header}{circuit}\n.include settled.nodeset\n{control}\n.end\n", folder, deck.stem)
+    for line in figures(log):
+        print(line)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, KeyError, OSError) as error:
+        print(f"settled: {error}", file=sys.stderr)
+        sys.exit(1)
