@@ -4,14 +4,14 @@ TOKAR whole circuit: start-up, self-trim, load steps
 .param iload=50u
 
 .control
-tran 20n 300u
-meas tran v_trim avg v(vreg) from=170u to=178u
-meas tran v_noload avg v(vreg) from=220u to=228u
-meas tran v_fullload avg v(vreg) from=290u to=298u
-meas tran done_v find v(done) at=178u
+tran 20n 270u
+meas tran v_trim avg v(vreg) from=150u to=158u
+meas tran v_noload avg v(vreg) from=200u to=208u
+meas tran v_fullload avg v(vreg) from=260u to=268u
+meas tran done_v find v(done) at=158u
 meas tran vmax max v(vreg)
 let code = (v(t0) gt 0.45) + 2*(v(t1) gt 0.45) + 4*(v(t2) gt 0.45) + 8*(v(t3) gt 0.45) + 16*(v(t4) gt 0.45)
-meas tran code_final find code at=178u
+meas tran code_final find code at=158u
 let e1 = abs(v_trim - 0.9)
 let e2 = abs(v_noload - 0.9)
 let e3 = abs(v_fullload - 0.9)

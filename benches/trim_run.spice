@@ -7,8 +7,8 @@ vtst vtst0 0 0.9017
 rtst vtst0 vref 50
 ctst vref 0 1.5p
 vclk clk 0 pulse(0 0.9 0 5n 5n 495n 1u)
-vrst rst_n 0 pwl(0 0 70u 0 70.01u 0.9)
-vstart start 0 pwl(0 0 80.2u 0 80.21u 0.9 82.2u 0.9 82.21u 0)
+vrst rst_n 0 pwl(0 0 40u 0 40.01u 0.9)
+vstart start 0 pwl(0 0 45.2u 0 45.21u 0.9 47.2u 0.9 47.21u 0)
 
 * trim logic in d_cosim, on vreg-level bridges
 .model to_logic adc_bridge in_low=0.3 in_high=0.6
@@ -30,7 +30,7 @@ XDUT vdd 0 vreg t0 t1 t2 t3 t4 cmpclk cmpout vref tokar
 
 * preamplifier stage: iload while trimming, then 0 and 100 uA
 vld vreg vload 0
-vils ilset 0 pwl(0 {iload/9.5} 180u {iload/9.5} 185u 0 230u 0 235u 10.5u)
+vils ilset 0 pwl(0 {iload/9.5} 160u {iload/9.5} 165u 0 210u 0 215u 10.5u)
 bil vload ref i=v(ilset)*(1-exp(-max(v(vload),0)/0.05))
 vcm cm 0 0.6
 XLOAD vload 0 ref cm preamp_load

@@ -76,24 +76,52 @@ def trim_deck(header, netlist, logic):
     body = (ROOT / "benches" / "trim_run.spice").read_text().replace("$ROOT/build/cosim/tokar_trim.vvp", logic)
     if logic not in body:
         raise SimulationError("the trim run names no co-simulated logic")
-    pins = "\n".join(f"meas tran trim_pin_v find v(t{bit}) at=178u" for bit in range(5))
-    control = f".control\ntran 20n 180u\n{pins}\nmeas tran trim_done_v find v(done) at=178u\n.endc"
+    pins = "\n".join(f"meas tran trim_pin_v find v(t{bit}) at=158u" for bit in range(5))
+    control = f".control\ntran 20n 160u\n{pins}\nmeas tran trim_done_v find v(done) at=158u\nwrnodev trimmed.ic\n.endc"
     return f"* drift trim\n{header}{includes(netlist)}.param iload=50u\n{body}\n{control}\n.end\n"
 
 
+def node_voltages(text):
+    """(node, volts) from the .ic lines that ngspice's wrnodev writes; any other line is an error."""
+    found = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = re.fullmatch(rf"\.ic\s+v\(([^()\s]+)\)\s*=\s*({NUMBER})", line)
+        if not match:
+            raise SimulationError(f"unread line in the node voltages: {line}")
+        found.append((match[1], float(match[2])))
+    if "vreg" not in dict(found):
+        raise SimulationError("the node voltages have no vreg")
+    return found
+
+
+def trimmed_nodesets(text):
+    """.nodeset lines for the regulator's nodes from the state at the end of the trim run.
+
+    The comparator's nodes are left out, since the run ends at some phase of its clock
+    and the hold keeps the clock low; so are device-internal nodes (with '#')."""
+    return "".join(f".nodeset v({node})={volts:.9g}\n" for node, volts in node_voltages(text)
+                   if node == "vreg" or (node.startswith("xdut.") and "#" not in node and not node.startswith("xdut.xcmp.")))
+
+
 def hold_deck(header, netlist, codes):
-    """A transient for each code: 1.2 V at no load and 100 uA, then 1.45 V at 100 uA and no load."""
+    """For each code, at no load and at 100 uA, the dc output at 1.2 V and 1.45 V.
+
+    Newton starts from the trimmed state (trimmed.nodeset), as the whole chip's dc
+    operating point does not converge from a fixed guess at every corner."""
     hookup = (ROOT / "benches" / "hookup.spice").read_text()
-    supply = "vsup vdd0 0 pwl(0 0.05 10u 1.2 200u 1.2 210u 1.45)"
-    load = "vils ilset 0 pwl(0 0 130u 0 140u 10.5u 260u 10.5u 270u 0)"
-    windows = ((120e-6, 130e-6), (190e-6, 200e-6), (250e-6, 260e-6), (310e-6, 320e-6))
     control = []
     for code in codes:
-        control += [f"alter vcode dc = {code}", "tran 50n 320u", f"let hold_code = {code}", "print hold_code"]
-        control += [f"meas tran hold_vreg avg v(vreg) from={start:g} to={stop:g}" for start, stop in windows]
+        control += [f"alter vcode dc = {code}", "let hold_code = " + str(code), "print hold_code"]
+        for load in ("0", "10.5u"):
+            control += [f"alter vils dc = {load}", "dc vsup 1.2 1.45 0.25"]
+            control += [f"let hold_vreg = v(vreg)[{point}]" + "\nprint hold_vreg" for point in (0, 1)]
     control = "\n".join([".control", *control, ".endc"])
     return (f"* drift hold\n{header}{includes(netlist)}.param iload=0 code={codes[0]}\n{hookup}\n"
-            f"{supply}\nrsup vdd0 vdd 20\nvclk clk 0 0\nvcode codev 0 {codes[0]}\n{load}\n.option reltol=1e-4 chgtol=1e-16 method=gear\n{control}\n.end\n")
+            f"vsup vdd0 0 1.3\nrsup vdd0 vdd 20\nvclk clk 0 0\nvcode codev 0 {codes[0]}\nvils ilset 0 0\n"
+            f".include trimmed.nodeset\n.option reltol=1e-4\n{control}\n.end\n")
 
 
 def main():
@@ -108,11 +136,16 @@ def main():
     if not built.is_file():
         raise SimulationError(f"{built} is not built (make logic)")
     logic.symlink_to(built)
+    (folder / "trimmed.ic").unlink(missing_ok=True)
     log = simulate(trim_deck(corner_header(header, 27, 1.3), netlist, "./tokar_trim.vvp"), folder, "trim")
     pins = values(log, "trim_pin_v")
     code = code_from_pins(pins, threshold=0.45)
     if values(log, "trim_done_v")[-1] < 0.45:
         raise SimulationError("the trim search did not finish")
+    trimmed_state = folder / "trimmed.ic"
+    if not trimmed_state.is_file():
+        raise SimulationError("the trim run wrote no node voltages")
+    (folder / "trimmed.nodeset").write_text(trimmed_nodesets(trimmed_state.read_text()))
 
     trimmed, untrimmed = [], []
     for temperature in TEMPERATURES:

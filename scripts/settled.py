@@ -18,27 +18,15 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from drift import NUMBER, ROOT, SimulationError, includes, simulate  # noqa: E402
+from drift import NUMBER, ROOT, SimulationError, includes, node_voltages, simulate  # noqa: E402
 
 RAMP = "vsup vdd0 0 pwl(0 0.05 10u {vdd})"
 SETTLE = ".option reltol=1e-4 method=gear\n.control\ntran 50n 150u\nwrnodev settled.ic\n.endc\n"
 
 
 def nodesets(text):
-    """.nodeset lines from wrnodev's .ic lines; device-internal nodes (with '#') are left out."""
-    found = []
-    for line in text.splitlines():
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        match = re.fullmatch(rf"\.ic\s+v\(([^()\s]+)\)\s*=\s*({NUMBER})", line)
-        if not match:
-            raise SimulationError(f"unread line in the settled node voltages: {line}")
-        if "#" not in match[1]:
-            found.append(f".nodeset v({match[1]})={match[2]}")
-    if not any(entry.startswith(".nodeset v(vreg)=") for entry in found):
-        raise SimulationError("the settled node voltages have no vreg")
-    return "\n".join(found) + "\n"
+    """.nodeset lines for every node that wrnodev wrote, less device-internal ones (with '#')."""
+    return "".join(f".nodeset v({node})={volts:.9g}\n" for node, volts in node_voltages(text) if "#" not in node)
 
 
 def set_parameters(deck_text, environment):
