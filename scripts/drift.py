@@ -98,12 +98,13 @@ def node_voltages(text):
 
 
 def trimmed_nodesets(text):
-    """.nodeset lines for the regulator's nodes from the state at the end of the trim run.
+    """.nodeset lines for the chip's nodes from the state at the end of the trim run.
 
-    The comparator's nodes are left out, since the run ends at some phase of its clock
-    and the hold keeps the clock low; so are device-internal nodes (with '#')."""
+    The run ends at 160 us, at the end of a low half of the clock, which is the state
+    that the hold's low clock gives the comparator; without the comparator's nodes
+    Newton does not converge. Device-internal nodes (with '#') are left out."""
     return "".join(f".nodeset v({node})={volts:.9g}\n" for node, volts in node_voltages(text)
-                   if node == "vreg" or (node.startswith("xdut.") and "#" not in node and not node.startswith("xdut.xcmp.")))
+                   if node == "vreg" or (node.startswith("xdut.") and "#" not in node))
 
 
 def hold_deck(header, netlist, codes):

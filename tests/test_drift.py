@@ -60,3 +60,49 @@ def test_code_from_pins_needs_five_pins():
     with pytest.raises(drift.SimulationError):
         drift.code_from_pins([0.9, 0.0, 0.0, 0.0], 0.45)
 
+
+
+IC_TEXT = """* Intermediate Transient Solution
+* Circuit: drift trim
+* Recorded at simulation time: 0.00016
+.ic v(vreg) = 0.9031
+.ic v(xdut.xcore.xvrm.nc) = 0.6512
+.ic v(xdut.xcmp.latch_p) = 0.0102
+.ic v(xdut.xptat.xq1_1.qnpn13g2#collector) = 0.64
+.ic v(clk) = 0.9
+"""
+
+
+def test_node_voltages_reads_each_line():
+    found = dict(drift.node_voltages(IC_TEXT))
+    assert found["vreg"] == pytest.approx(0.9031)
+    assert found["xdut.xcore.xvrm.nc"] == pytest.approx(0.6512)
+    assert len(found) == 5
+
+
+def test_node_voltages_refuses_a_garbled_line():
+    with pytest.raises(drift.SimulationError):
+        drift.node_voltages(IC_TEXT + ".ic v(vdd) = 1.3V extra\n")
+
+
+def test_node_voltages_needs_vreg():
+    with pytest.raises(drift.SimulationError):
+        drift.node_voltages(".ic v(xdut.ip) = 0.64\n")
+
+
+def test_trimmed_nodesets_keep_the_chip_only():
+    text = drift.trimmed_nodesets(IC_TEXT)
+    assert ".nodeset v(vreg)=0.9031\n" in text
+    assert ".nodeset v(xdut.xcore.xvrm.nc)=0.6512\n" in text
+    assert ".nodeset v(xdut.xcmp.latch_p)=0.0102\n" in text
+    assert "#" not in text and "v(clk)" not in text
+    assert text.count(".nodeset") == 3
+
+
+def test_hold_deck_sweeps_both_supplies_at_both_loads_for_each_code():
+    deck = drift.hold_deck(".lib x y\n.temp 0\n.param vdd=1.3\n", Path("/tmp/cells.spice"), [12, 16])
+    assert deck.count("dc vsup 1.2 1.45 0.25") == 4
+    assert deck.count("alter vils dc = 10.5u") == 2 and deck.count("alter vils dc = 0\n") == 2
+    assert deck.index("alter vcode dc = 12") < deck.index("alter vcode dc = 16")
+    assert deck.count("print hold_vreg") == 8
+    assert ".include trimmed.nodeset" in deck
