@@ -108,7 +108,7 @@ def trimmed_nodesets(text):
 
 
 def hold_deck(header, netlist, codes):
-    """For each code, at no load and at 100 uA, the dc output at 1.2 V and 1.45 V.
+    """For each code, at no load and at 100 uA, the dc output at 1.2 V and at 1.45 V.
 
     Newton starts from the trimmed state (trimmed.nodeset), as the whole chip's dc
     operating point does not converge from a fixed guess at every corner."""
@@ -117,8 +117,10 @@ def hold_deck(header, netlist, codes):
     for code in codes:
         control += [f"alter vcode dc = {code}", "let hold_code = " + str(code), "print hold_code"]
         for load in ("0", "10.5u"):
-            control += [f"alter vils dc = {load}", "dc vsup 1.2 1.45 0.25"]
-            control += [f"let hold_vreg = v(vreg)[{point}]" + "\nprint hold_vreg" for point in (0, 1)]
+            # each sweep starts at the trim supply, where the nodesets hold; Newton
+            # started at 1.2 V from them stops in gmin stepping
+            control += [f"alter vils dc = {load}", "dc vsup 1.3 1.2 -0.05", "let hold_vreg = v(vreg)[2]", "print hold_vreg",
+                        "dc vsup 1.3 1.45 0.05", "let hold_vreg = v(vreg)[3]", "print hold_vreg"]
     control = "\n".join([".control", *control, ".endc"])
     return (f"* drift hold\n{header}{includes(netlist)}.param iload=0 code={codes[0]}\n{hookup}\n"
             f"vsup vdd0 0 1.3\nrsup vdd0 vdd 20\nvclk clk 0 0\nvcode codev 0 {codes[0]}\nvils ilset 0 0\n"

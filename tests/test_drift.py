@@ -101,7 +101,8 @@ def test_trimmed_nodesets_keep_the_chip_only():
 
 def test_hold_deck_sweeps_both_supplies_at_both_loads_for_each_code():
     deck = drift.hold_deck(".lib x y\n.temp 0\n.param vdd=1.3\n", Path("/tmp/cells.spice"), [12, 16])
-    assert deck.count("dc vsup 1.2 1.45 0.25") == 4
+    assert deck.count("dc vsup 1.3 1.2 -0.05\nlet hold_vreg = v(vreg)[2]") == 4
+    assert deck.count("dc vsup 1.3 1.45 0.05\nlet hold_vreg = v(vreg)[3]") == 4
     assert deck.count("alter vils dc = 10.5u") == 2 and deck.count("alter vils dc = 0\n") == 2
     assert deck.index("alter vcode dc = 12") < deck.index("alter vcode dc = 16")
     assert deck.count("print hold_vreg") == 8
