@@ -39,11 +39,14 @@ bil vload ref i=v(ilset)*(1-exp(-max(v(vload),0)/0.05))
 vcm cm 0 0.6
 XLOAD vload 0 ref cm preamp_load
 vcode codev 0 {code}
-bt0 t0 0 v=0.9*(floor(v(codev)+0.5)-2*floor((floor(v(codev)+0.5))/2))
-bt1 t1 0 v=0.9*(floor((v(codev)+0.5)/2)-2*floor((v(codev)+0.5)/4))
-bt2 t2 0 v=0.9*(floor((v(codev)+0.5)/4)-2*floor((v(codev)+0.5)/8))
-bt3 t3 0 v=0.9*(floor((v(codev)+0.5)/8)-2*floor((v(codev)+0.5)/16))
-bt4 t4 0 v=0.9*floor((v(codev)+0.5)/16)
+* bit k of the code on node codev, continuous while codev moves between codes, so that
+* Newton meets no step (a floor() step stopped the sweep's transient at a code change)
+.func trimbit(y, k) {max(0, min(1, k*(0.25 - min(abs(y - floor(y) - 0.75), 1 - abs(y - floor(y) - 0.75))) + 0.5))}
+bt0 t0 0 v=0.9*trimbit((v(codev)+0.5)/2, 100)
+bt1 t1 0 v=0.9*trimbit((v(codev)+0.5)/4, 200)
+bt2 t2 0 v=0.9*trimbit((v(codev)+0.5)/8, 400)
+bt3 t3 0 v=0.9*trimbit((v(codev)+0.5)/16, 800)
+bt4 t4 0 v=0.9*trimbit((v(codev)+0.5)/32, 1600)
 
 XDUT vdd 0 vreg t0 t1 t2 t3 t4 clk cmpout vref base ib1 tokar_open
 

@@ -56,7 +56,7 @@ XRu4_11 u4_11 u4_12 vss rppd w=2u l=4.1u
 XRu4_12 u4_12 u4_13 vss rppd w=2u l=4.1u
 XRu4_13 u4_13 u4_14 vss rppd w=2u l=4.1u
 XRu4_14 u4_14 u4_15 vss rppd w=2u l=4.1u
-XRu4_15 u4_15 s4 vss rppd w=2u l=4.1u
+XRu4_15 u4_15 m4 vss rppd w=2u l=4.1u
 * bit 3, 8 units of 3.4 mV at 6 uA
 XRu3_0 s4 u3_1 vss rppd w=2u l=4.1u
 XRu3_1 u3_1 u3_2 vss rppd w=2u l=4.1u
@@ -65,41 +65,62 @@ XRu3_3 u3_3 u3_4 vss rppd w=2u l=4.1u
 XRu3_4 u3_4 u3_5 vss rppd w=2u l=4.1u
 XRu3_5 u3_5 u3_6 vss rppd w=2u l=4.1u
 XRu3_6 u3_6 u3_7 vss rppd w=2u l=4.1u
-XRu3_7 u3_7 s3 vss rppd w=2u l=4.1u
+XRu3_7 u3_7 m3 vss rppd w=2u l=4.1u
 * bit 2, 4 units of 3.4 mV at 6 uA
 XRu2_0 s3 u2_1 vss rppd w=2u l=4.1u
 XRu2_1 u2_1 u2_2 vss rppd w=2u l=4.1u
 XRu2_2 u2_2 u2_3 vss rppd w=2u l=4.1u
-XRu2_3 u2_3 s2 vss rppd w=2u l=4.1u
+XRu2_3 u2_3 m2 vss rppd w=2u l=4.1u
 * bit 1, 2 units of 3.4 mV at 6 uA
 XRu1_0 s2 u1_1 vss rppd w=2u l=4.1u
-XRu1_1 u1_1 s1 vss rppd w=2u l=4.1u
+XRu1_1 u1_1 m1 vss rppd w=2u l=4.1u
 * bit 0, 1 unit of 3.4 mV at 6 uA
-XRu0_0 s1 b vss rppd w=2u l=4.1u
+XRu0_0 s1 m0 vss rppd w=2u l=4.1u
 
-* trim switches, ron near 15 ohm, under rlsb/20 at ss 0 C
+* trim switches, ron 15 to 40 ohm with their sources near 0.7 V and gates at 0
+* each bit has a bypass switch (on for a 0) and a series switch in its segment
+* (on for a 1), so that every code has five switches in the path; with bypass
+* switches alone a carry added their ron to the step, 4.17 mV from 15 to 16 at ff
 * each in its own well tied to its source to avoid body effect
 XS4 s4 g4 s5 s5 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
 XS3 s3 g3 s4 s4 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
 XS2 s2 g2 s3 s3 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
 XS1 s1 g1 s2 s2 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
 XS0 b g0 s1 s1 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
+* series switches, the same size as the bypass ones so that their ron match
+XP4 s4 gn4 m4 m4 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
+XP3 s3 gn3 m3 m3 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
+XP2 s2 gn2 m2 m2 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
+XP1 s1 gn1 m1 m1 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
+XP0 b gn0 m0 m0 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
 
 * bypass across r1, b follows vreg above a few khz
 XCb vreg b cap_cmim w=50u l=50u
 
 * pin buffers on vreg
-XB0 trim0 g0 vreg vss tokar_vrm_buf
-XB1 trim1 g1 vreg vss tokar_vrm_buf
-XB2 trim2 g2 vreg vss tokar_vrm_buf
-XB3 trim3 g3 vreg vss tokar_vrm_buf
-XB4 trim4 g4 vreg vss tokar_vrm_buf
+XB0 trim0 g0 gn0 vreg vss tokar_vrm_buf
+XB1 trim1 g1 gn1 vreg vss tokar_vrm_buf
+XB2 trim2 g2 gn2 vreg vss tokar_vrm_buf
+XB3 trim3 g3 gn3 vreg vss tokar_vrm_buf
+XB4 trim4 g4 gn4 vreg vss tokar_vrm_buf
 
 .ends
 
-.subckt tokar_vrm_buf a y vreg vss
-XMp1 n a vreg vreg sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-XMn1 n a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.114p ad=0.114p ps=1.36u pd=1.36u
-XMp2 y n vreg vreg sg13_lv_pmos w=1u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-XMn2 y n vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.228p ad=0.228p ps=1.96u pd=1.96u
+* gate drive of one trim bit at vreg level: gb for the bypass switch (low for a 0),
+* gs for the series switch (low for a 1); the cross-coupled nor gates let a switch
+* turn off only once the other is on, so that the string never opens while a bit
+* changes; an open string lets the ip sink pull b down, and stopped the transient
+.subckt tokar_vrm_buf a gb gs vreg vss
+XMpi an a vreg vreg sg13_lv_pmos w=1u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMni an a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.228p ad=0.228p ps=1.96u pd=1.96u
+* gs = nor(a, gb)
+XMps1 ps a vreg vreg sg13_lv_pmos w=2u l=0.13u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMps2 gs gb ps vreg sg13_lv_pmos w=2u l=0.13u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMns1 gs a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.228p ad=0.228p ps=1.96u pd=1.96u
+XMns2 gs gb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.228p ad=0.228p ps=1.96u pd=1.96u
+* gb = nor(an, gs)
+XMpb1 pb an vreg vreg sg13_lv_pmos w=2u l=0.13u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMpb2 gb gs pb vreg sg13_lv_pmos w=2u l=0.13u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMnb1 gb an vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.228p ad=0.228p ps=1.96u pd=1.96u
+XMnb2 gb gs vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.228p ad=0.228p ps=1.96u pd=1.96u
 .ends

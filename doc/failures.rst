@@ -73,6 +73,15 @@ sweep were therefore rewritten as transients from a supply ramp, which reach
 the right state at every corner; psrr, noise and loop still need the dc
 operating point and keep the starting guess.
 
+That starting guess was replaced. ``scripts/settled.py`` runs each small-signal
+deck's own circuit through a 10 us supply ramp and 140 us of settling, writes
+every node voltage at the end with ngspice's ``wrnodev``, and gives them to the
+deck as nodesets; Newton then converges directly at every corner. The drift
+bench does the same from the end of its trim run, and holds the code in dc
+sweeps that start at the trim supply: Newton started at 1.2 V from nodesets
+taken at 1.3 V fell into gmin stepping, and without the comparator's nodes it
+did not converge even at 1.3 V.
+
 Bias cell sinks and start-up
 ----------------------------
 
