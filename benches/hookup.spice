@@ -3,6 +3,10 @@ vtst vtst0 0 0.9017
 rtst vtst0 vref 50
 ctst vref 0 1.5p
 
+* the regulator before the load: mismatch is drawn in the order of the instances, and
+* the drift bench's holds must draw the same sample as its trim run, which has this order
+XDUT vdd 0 vreg t0 t1 t2 t3 t4 clk cmpout vref tokar
+
 * preamplifier input stage, through an ammeter
 * each bench sets the reference as v(ilset); the stage draws 9.5 times it
 vld vreg vload 0
@@ -26,4 +30,3 @@ bt2 t2s 0 v=0.9*trimbit((v(codev)+0.5)/8, 400)
 bt3 t3s 0 v=0.9*trimbit((v(codev)+0.5)/16, 800)
 bt4 t4s 0 v=0.9*trimbit((v(codev)+0.5)/32, 1600)
 
-XDUT vdd 0 vreg t0 t1 t2 t3 t4 clk cmpout vref tokar

@@ -177,3 +177,20 @@ npn13G2 self-heating model stopped the transient (timestep too small). The
 start-up PMOS now has its gate on vss (20 nA at ss to 130 nA at ff), so the
 start node rises whenever the reference carries less than that; the cell starts
 during the ramp at all corners.
+
+Carry steps above 4 mV at the fast corner
+-----------------------------------------
+
+With a bypass switch across each segment alone, a code carries as many switch
+resistances as it has zero bits, so every carry step grew by the ron of each
+switch that turned on: 3.89 mV from code 15 to 16 at tt and 4.17 mV at ff
+(limit 4.0 mV). Switches twice as wide did not cure it and stopped the
+transient. Each bit now also has a series switch of the same size inside its
+segment, on for a 1, so that every code has five switches in the path and the
+steps are those of the resistor units alone: 3.35 mV to 3.43 mV. The first gate
+drive, an inverter for the series switch and a buffer for the bypass, opened
+the string for an inverter delay whenever a bit fell, and the sweep stopped on
+timestep too small at the first such change; two cross-coupled nor gates now
+let a switch turn off only once the other is on. The bench's code bits were
+also made continuous and its code steps 10 ns ramps with breakpoints, since a
+floor() step in a behavioural source stopped the transient in the same way.

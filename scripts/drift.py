@@ -77,7 +77,8 @@ def trim_deck(header, netlist, logic):
     if logic not in body:
         raise SimulationError("the trim run names no co-simulated logic")
     pins = "\n".join(f"meas tran trim_pin_v find v(t{bit}) at=158u" for bit in range(5))
-    control = f".control\ntran 20n 160u\n{pins}\nmeas tran trim_done_v find v(done) at=158u\nwrnodev trimmed.ic\n.endc"
+    control = (f".control\ntran 20n 160u\n{pins}\nmeas tran trim_done_v find v(done) at=158u\n"
+               "meas tran trim_vreg avg v(vreg) from=150u to=158u\nwrnodev trimmed.ic\n.endc")
     return f"* drift trim\n{header}{includes(netlist)}.param iload=50u\n{body}\n{control}\n.end\n"
 
 
@@ -107,7 +108,15 @@ def trimmed_nodesets(text):
                    if node == "vreg" or (node.startswith("xdut.") and "#" not in node))
 
 
-def hold_deck(header, netlist, codes):
+def same_state(trim_vreg, check, tolerance=1e-3):
+    """The hold's dc output at the trim conditions must be the trim run's (same mismatch draw, same state)."""
+    if len(check) != 1:
+        raise SimulationError(f"the hold printed {len(check)} outputs at the trim conditions")
+    if abs(check[0] - trim_vreg) > tolerance:
+        raise SimulationError(f"the hold gives {check[0]:.5f} V at the trim conditions, the trim run {trim_vreg:.5f} V")
+
+
+def hold_deck(header, netlist, codes, check=False):
     """For each code, at no load and at 100 uA, the dc output at 1.2 V and at 1.45 V.
 
     Newton starts from the trimmed state (trimmed.nodeset), as the whole chip's dc
@@ -121,6 +130,10 @@ def hold_deck(header, netlist, codes):
             # started at 1.2 V from them stops in gmin stepping
             control += [f"alter vils dc = {load}", "dc vsup 1.3 1.2 -0.05", "let hold_vreg = v(vreg)[2]", "print hold_vreg",
                         "dc vsup 1.3 1.45 0.05", "let hold_vreg = v(vreg)[3]", "print hold_vreg"]
+    if check:
+        # the trim conditions again, with the trimmed code: the dc state must be the trim run's
+        control += [f"alter vcode dc = {codes[0]}", "alter vils dc = 5.263u", "alter vsup dc = 1.3", "op",
+                    "let check_vreg = v(vreg)", "print check_vreg"]
     control = "\n".join([".control", *control, ".endc"])
     return (f"* drift hold\n{header}{includes(netlist)}.param iload=0 code={codes[0]}\n{hookup}\n"
             f"vsup vdd0 0 1.3\nrsup vdd0 vdd 20\nvclk clk 0 0\nvcode codev 0 {codes[0]}\nvils ilset 0 0\n"
@@ -150,9 +163,14 @@ def main():
         raise SimulationError("the trim run wrote no node voltages")
     (folder / "trimmed.nodeset").write_text(trimmed_nodesets(trimmed_state.read_text()))
 
+    trim_vreg = values(log, "trim_vreg")[-1]
+
     trimmed, untrimmed = [], []
     for temperature in TEMPERATURES:
-        log = simulate(hold_deck(corner_header(header, temperature, 1.3), netlist, [code, MID_CODE]), folder, f"hold{temperature}")
+        deck = hold_deck(corner_header(header, temperature, 1.3), netlist, [code, MID_CODE], check=temperature == 27)
+        log = simulate(deck, folder, f"hold{temperature}")
+        if temperature == 27:
+            same_state(trim_vreg, values(log, "check_vreg"))
         codes, volts = values(log, "hold_code"), values(log, "hold_vreg")
         if codes != [code, MID_CODE] or len(volts) != 2 * POINTS:
             raise SimulationError(f"hold at {temperature} C printed {len(volts)} points for codes {codes}")

@@ -107,3 +107,31 @@ def test_hold_deck_sweeps_both_supplies_at_both_loads_for_each_code():
     assert deck.index("alter vcode dc = 12") < deck.index("alter vcode dc = 16")
     assert deck.count("print hold_vreg") == 8
     assert ".include trimmed.nodeset" in deck
+
+
+def test_same_state_accepts_a_small_difference_either_way():
+    drift.same_state(0.9000, [0.9004])
+    drift.same_state(0.9004, [0.9000])
+
+
+def test_same_state_refuses_another_state_either_way():
+    with pytest.raises(drift.SimulationError):
+        drift.same_state(0.8999, [0.9142])
+    with pytest.raises(drift.SimulationError):
+        drift.same_state(0.9142, [0.8999])
+
+
+def test_same_state_needs_one_output():
+    with pytest.raises(drift.SimulationError):
+        drift.same_state(0.9, [])
+    with pytest.raises(drift.SimulationError):
+        drift.same_state(0.9, [0.9, 0.9])
+
+
+def test_hold_deck_checks_the_trim_conditions_only_when_asked():
+    header = ".lib x y\n.temp 27\n.param vdd=1.3\n"
+    assert "check_vreg" not in drift.hold_deck(header, Path("/tmp/cells.spice"), [12, 16])
+    deck = drift.hold_deck(header, Path("/tmp/cells.spice"), [12, 16], check=True)
+    tail = deck[deck.index("alter vsup dc = 1.3"):]
+    assert "alter vils dc = 5.263u" in deck and "print check_vreg" in tail
+    assert deck.rindex("alter vcode dc = 12") > deck.index("alter vcode dc = 16")
