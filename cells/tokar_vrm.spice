@@ -113,14 +113,16 @@ XB4 trim4 g4 gn4 vreg vss tokar_vrm_buf
 .subckt tokar_vrm_buf a gb gs vreg vss
 XMpi an a vreg vreg sg13_lv_pmos w=1u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 XMni an a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.228p ad=0.228p ps=1.96u pd=1.96u
+* the nor gates have 1 um channels, which slow the switch gates to tens of ns, so that
+* a carry moves b gently; with 0.13 um the ff sweep stopped on timestep too small
 * gs = nor(a, gb)
-XMps1 ps a vreg vreg sg13_lv_pmos w=2u l=0.13u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-XMps2 gs gb ps vreg sg13_lv_pmos w=2u l=0.13u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-XMns1 gs a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.228p ad=0.228p ps=1.96u pd=1.96u
-XMns2 gs gb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.228p ad=0.228p ps=1.96u pd=1.96u
+XMps1 ps a vreg vreg sg13_lv_pmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMps2 gs gb ps vreg sg13_lv_pmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMns1 gs a vss vss sg13_lv_nmos w=0.6u l=1u ng=1 as=0.228p ad=0.228p ps=1.96u pd=1.96u
+XMns2 gs gb vss vss sg13_lv_nmos w=0.6u l=1u ng=1 as=0.228p ad=0.228p ps=1.96u pd=1.96u
 * gb = nor(an, gs)
-XMpb1 pb an vreg vreg sg13_lv_pmos w=2u l=0.13u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-XMpb2 gb gs pb vreg sg13_lv_pmos w=2u l=0.13u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-XMnb1 gb an vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.228p ad=0.228p ps=1.96u pd=1.96u
-XMnb2 gb gs vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.228p ad=0.228p ps=1.96u pd=1.96u
+XMpb1 pb an vreg vreg sg13_lv_pmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMpb2 gb gs pb vreg sg13_lv_pmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMnb1 gb an vss vss sg13_lv_nmos w=0.6u l=1u ng=1 as=0.228p ad=0.228p ps=1.96u pd=1.96u
+XMnb2 gb gs vss vss sg13_lv_nmos w=0.6u l=1u ng=1 as=0.228p ad=0.228p ps=1.96u pd=1.96u
 .ends
