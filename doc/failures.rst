@@ -191,6 +191,8 @@ steps are those of the resistor units alone: 3.35 mV to 3.43 mV. The first gate
 drive, an inverter for the series switch and a buffer for the bypass, opened
 the string for an inverter delay whenever a bit fell, and the sweep stopped on
 timestep too small at the first such change; two cross-coupled nor gates now
-let a switch turn off only once the other is on. The bench's code bits were
+let a switch turn off only once the other is on, with 1 um channels so that a
+carry moves b over tens of nanoseconds (with 0.13 um the fast sweep still
+stopped on timestep too small at the carries from 7 and 15). The bench's code bits were
 also made continuous and its code steps 10 ns ramps with breakpoints, since a
 floor() step in a behavioural source stopped the transient in the same way.
