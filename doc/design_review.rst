@@ -101,11 +101,16 @@ first-cut transistor runs showed; the figures are in the README.
      - The loop bench opens the loop at the joint base of Q1 and Q3, after Cc
        and M9 join, with double injection.
      - ``loop``; with the loop opened there the first sizes showed 1 degree,
-       which led to the fix of finding 3.
+       which led to the fix of finding 3. The bench now starts Newton from the
+       state of a supply-ramp transient (``scripts/settled.py``) and gives a
+       margin at every corner (README).
    * - 14
      - A dead output passes both start-up rows, because it settles at once and
        has no ripple.
      - serious
      - The ``startup`` bench gives no figure unless the final output lies within
        0.900 V +-60 mV, for both ramps.
-     - ``startup`` at 10 us and 1 ms, every corner.
+     - ``startup`` at 10 us and 1 ms, every corner. The 1 ms ramp at the slow
+       corner then showed the bias cell creeping for 400 us and starting 90 us
+       after the ramp, which led to a new start-up (Design failures, "Bias cell
+       crept for 400 us on a slow supply ramp").

@@ -116,18 +116,32 @@ def same_state(trim_vreg, check, tolerance=1e-3):
         raise SimulationError(f"the hold gives {check[0]:.5f} V at the trim conditions, the trim run {trim_vreg:.5f} V")
 
 
-def hold_deck(header, netlist, codes, check=False):
+def circuit(header, netlist, code):
+    """The hold's circuit: the trim run's regulator and load, in the same order, on a fixed code."""
+    hookup = (ROOT / "benches" / "hookup.spice").read_text()
+    return (f"{header}{includes(netlist)}.param iload=0 code={code}\n{hookup}\n"
+            f"rsup vdd0 vdd 20\nvclk clk 0 0\nvcode codev 0 {code}\nvils ilset 0 0\n")
+
+
+def settle_deck(header, netlist, code, stem):
+    """A start-up at 1.3 V and no load on the trimmed code, whose end state serves as nodesets.
+
+    Newton started at 0 or 70 C from the state at 27 C stalled for minutes in some samples."""
+    return (f"* drift settle\n{circuit(header, netlist, code)}vsup vdd0 0 pwl(0 0.05 10u 1.3)\n"
+            f".option reltol=1e-4 method=gear\n.control\ntran 50n 150u\nwrnodev {stem}.ic\n.endc\n.end\n")
+
+
+def hold_deck(header, netlist, codes, state="trimmed.nodeset", check=False):
     """For each code, at no load and at 100 uA, the dc output at 1.2 V and at 1.45 V.
 
-    Newton starts from the trimmed state (trimmed.nodeset), as the whole chip's dc
-    operating point does not converge from a fixed guess at every corner."""
-    hookup = (ROOT / "benches" / "hookup.spice").read_text()
+    Newton starts from a settled state of the same circuit (state), as the whole chip's
+    dc operating point does not converge from a fixed guess at every corner."""
     control = []
     for code in codes:
         control += [f"alter vcode dc = {code}", "let hold_code = " + str(code), "print hold_code"]
         for load in ("0", "10.5u"):
-            # each sweep starts at the trim supply, where the nodesets hold; Newton
-            # started at 1.2 V from them stops in gmin stepping
+            # each sweep starts at 1.3 V, where the nodesets hold; Newton started at
+            # 1.2 V from them stops in gmin stepping
             control += [f"alter vils dc = {load}", "dc vsup 1.3 1.2 -0.05", "let hold_vreg = v(vreg)[2]", "print hold_vreg",
                         "dc vsup 1.3 1.45 0.05", "let hold_vreg = v(vreg)[3]", "print hold_vreg"]
     if check:
@@ -135,9 +149,8 @@ def hold_deck(header, netlist, codes, check=False):
         control += [f"alter vcode dc = {codes[0]}", "alter vils dc = 5.263u", "alter vsup dc = 1.3", "op",
                     "let check_vreg = v(vreg)", "print check_vreg"]
     control = "\n".join([".control", *control, ".endc"])
-    return (f"* drift hold\n{header}{includes(netlist)}.param iload=0 code={codes[0]}\n{hookup}\n"
-            f"vsup vdd0 0 1.3\nrsup vdd0 vdd 20\nvclk clk 0 0\nvcode codev 0 {codes[0]}\nvils ilset 0 0\n"
-            f".include trimmed.nodeset\n.option reltol=1e-4\n{control}\n.end\n")
+    return (f"* drift hold\n{circuit(header, netlist, codes[0])}vsup vdd0 0 1.3\n"
+            f".include {state}\n.option reltol=1e-4\n{control}\n.end\n")
 
 
 def main():
@@ -167,7 +180,17 @@ def main():
 
     trimmed, untrimmed = [], []
     for temperature in TEMPERATURES:
-        deck = hold_deck(corner_header(header, temperature, 1.3), netlist, [code, MID_CODE], check=temperature == 27)
+        run_header = corner_header(header, temperature, 1.3)
+        state = "trimmed.nodeset"
+        if temperature != 27:
+            stem = f"settled{temperature}"
+            (folder / f"{stem}.ic").unlink(missing_ok=True)
+            simulate(settle_deck(run_header, netlist, code, stem), folder, stem)
+            if not (folder / f"{stem}.ic").is_file():
+                raise SimulationError(f"the start-up at {temperature} C wrote no node voltages")
+            state = f"{stem}.nodeset"
+            (folder / state).write_text(trimmed_nodesets((folder / f"{stem}.ic").read_text()))
+        deck = hold_deck(run_header, netlist, [code, MID_CODE], state=state, check=temperature == 27)
         log = simulate(deck, folder, f"hold{temperature}")
         if temperature == 27:
             same_state(trim_vreg, values(log, "check_vreg"))

@@ -107,6 +107,18 @@ def test_hold_deck_sweeps_both_supplies_at_both_loads_for_each_code():
     assert deck.index("alter vcode dc = 12") < deck.index("alter vcode dc = 16")
     assert deck.count("print hold_vreg") == 8
     assert ".include trimmed.nodeset" in deck
+    assert deck.index("XDUT ") < deck.index("XLOAD ")
+
+
+def test_hold_deck_takes_the_state_it_is_given():
+    deck = drift.hold_deck(".lib x y\n.temp 70\n.param vdd=1.3\n", Path("/tmp/cells.spice"), [12, 16], state="settled70.nodeset")
+    assert ".include settled70.nodeset" in deck and "trimmed.nodeset" not in deck
+
+
+def test_settle_deck_ramps_the_supply_on_the_trimmed_code_and_writes_its_state():
+    deck = drift.settle_deck(".lib x y\n.temp 0\n.param vdd=1.3\n", Path("/tmp/cells.spice"), 12, "settled0")
+    assert "vsup vdd0 0 pwl(0 0.05 10u 1.3)" in deck and "vcode codev 0 12" in deck
+    assert "wrnodev settled0.ic" in deck and deck.index("XDUT ") < deck.index("XLOAD ")
 
 
 def test_same_state_accepts_a_small_difference_either_way():
