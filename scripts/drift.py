@@ -78,7 +78,7 @@ def trim_deck(header, netlist, logic):
         raise SimulationError("the trim run names no co-simulated logic")
     pins = "\n".join(f"meas tran trim_pin_v find v(t{bit}) at=158u" for bit in range(5))
     control = (f".control\ntran 20n 160u\n{pins}\nmeas tran trim_done_v find v(done) at=158u\n"
-               "meas tran trim_vreg avg v(vreg) from=150u to=158u\nwrnodev trimmed.ic\n.endc")
+               "meas tran trim_vreg avg v(vreg) from=150u to=158u\n.endc")
     return f"* drift trim\n{header}{includes(netlist)}.param iload=50u\n{body}\n{control}\n.end\n"
 
 
@@ -98,16 +98,6 @@ def node_voltages(text):
     return found
 
 
-def trimmed_nodesets(text):
-    """.nodeset lines for the chip's nodes from the state at the end of the trim run.
-
-    The run ends at 160 us, at the end of a low half of the clock, which is the state
-    that the hold's low clock gives the comparator; without the comparator's nodes
-    Newton does not converge. Device-internal nodes (with '#') are left out."""
-    return "".join(f".nodeset v({node})={volts:.9g}\n" for node, volts in node_voltages(text)
-                   if node == "vreg" or (node.startswith("xdut.") and "#" not in node))
-
-
 def same_state(trim_vreg, check, tolerance=1e-3):
     """The hold's dc output at the trim conditions must be the trim run's (same mismatch draw, same state)."""
     if len(check) != 1:
@@ -120,37 +110,33 @@ def circuit(header, netlist, code):
     """The hold's circuit: the trim run's regulator and load, in the same order, on a fixed code."""
     hookup = (ROOT / "benches" / "hookup.spice").read_text()
     return (f"{header}{includes(netlist)}.param iload=0 code={code}\n{hookup}\n"
-            f"rsup vdd0 vdd 20\nvclk clk 0 0\nvcode codev 0 {code}\nvils ilset 0 0\n")
+            f"rsup vdd0 vdd 20\nvclk clk 0 0\nvcode codev 0 {code}\n")
 
 
-def settle_deck(header, netlist, code, stem):
-    """A start-up at 1.3 V and no load on the trimmed code, whose end state serves as nodesets.
+# supply and load of a hold run: the trim conditions (1.3 V, 50 uA), then 1.2 V at no
+# load and at 100 uA, then 1.45 V at 100 uA and at no load; the load's reference is iload/9.5
+HOLD_SUPPLY = "vsup vdd0 0 pwl(0 0.05 10u 1.3 60u 1.3 62u 1.2 100u 1.2 102u 1.45)"
+HOLD_LOAD = "vils ilset 0 pwl(0 5.263u 60u 5.263u 62u 0 80u 0 82u 10.5u 120u 10.5u 122u 0)"
+CHECK_WINDOW = (55e-6, 60e-6)
+HOLD_WINDOWS = ((75e-6, 80e-6), (95e-6, 100e-6), (115e-6, 120e-6), (135e-6, 140e-6))
 
-    Newton started at 0 or 70 C from the state at 27 C stalled for minutes in some samples."""
-    return (f"* drift settle\n{circuit(header, netlist, code)}vsup vdd0 0 pwl(0 0.05 10u 1.3)\n"
-            f".option reltol=1e-4 method=gear\n.control\ntran 50n 150u\nwrnodev {stem}.ic\n.endc\n.end\n")
 
+def hold_deck(header, netlist, codes, check=False):
+    """For each code, a transient from a supply ramp through the hold conditions.
 
-def hold_deck(header, netlist, codes, state="trimmed.nodeset", check=False):
-    """For each code, at no load and at 100 uA, the dc output at 1.2 V and at 1.45 V.
-
-    Newton starts from a settled state of the same circuit (state), as the whole chip's
-    dc operating point does not converge from a fixed guess at every corner."""
+    A transient reaches the state that the chip powers up into at every corner and in
+    every sample; dc sweeps from nodesets fell into gmin stepping and wrong states
+    when the load changed. With check, the first code's run also prints its output at
+    the trim conditions."""
     control = []
-    for code in codes:
-        control += [f"alter vcode dc = {code}", "let hold_code = " + str(code), "print hold_code"]
-        for load in ("0", "10.5u"):
-            # each sweep starts at 1.3 V, where the nodesets hold; Newton started at
-            # 1.2 V from them stops in gmin stepping
-            control += [f"alter vils dc = {load}", "dc vsup 1.3 1.2 -0.05", "let hold_vreg = v(vreg)[2]", "print hold_vreg",
-                        "dc vsup 1.3 1.45 0.05", "let hold_vreg = v(vreg)[3]", "print hold_vreg"]
-    if check:
-        # the trim conditions again, with the trimmed code: the dc state must be the trim run's
-        control += [f"alter vcode dc = {codes[0]}", "alter vils dc = 5.263u", "alter vsup dc = 1.3", "op",
-                    "let check_vreg = v(vreg)", "print check_vreg"]
+    for index, code in enumerate(codes):
+        control += [f"alter vcode dc = {code}", "tran 50n 140u", f"let hold_code = {code}", "print hold_code"]
+        if check and index == 0:
+            control.append(f"meas tran check_vreg avg v(vreg) from={CHECK_WINDOW[0]:g} to={CHECK_WINDOW[1]:g}")
+        control += [f"meas tran hold_vreg avg v(vreg) from={first:g} to={last:g}" for first, last in HOLD_WINDOWS]
     control = "\n".join([".control", *control, ".endc"])
-    return (f"* drift hold\n{circuit(header, netlist, codes[0])}vsup vdd0 0 1.3\n"
-            f".include {state}\n.option reltol=1e-4\n{control}\n.end\n")
+    return (f"* drift hold\n{circuit(header, netlist, codes[0])}{HOLD_SUPPLY}\n{HOLD_LOAD}\n"
+            f".option reltol=1e-4 method=gear\n{control}\n.end\n")
 
 
 def main():
@@ -165,32 +151,16 @@ def main():
     if not built.is_file():
         raise SimulationError(f"{built} is not built (make logic)")
     logic.symlink_to(built)
-    (folder / "trimmed.ic").unlink(missing_ok=True)
     log = simulate(trim_deck(corner_header(header, 27, 1.3), netlist, "./tokar_trim.vvp"), folder, "trim")
     pins = values(log, "trim_pin_v")
     code = code_from_pins(pins, threshold=0.45)
     if values(log, "trim_done_v")[-1] < 0.45:
         raise SimulationError("the trim search did not finish")
-    trimmed_state = folder / "trimmed.ic"
-    if not trimmed_state.is_file():
-        raise SimulationError("the trim run wrote no node voltages")
-    (folder / "trimmed.nodeset").write_text(trimmed_nodesets(trimmed_state.read_text()))
-
     trim_vreg = values(log, "trim_vreg")[-1]
 
     trimmed, untrimmed = [], []
     for temperature in TEMPERATURES:
-        run_header = corner_header(header, temperature, 1.3)
-        state = "trimmed.nodeset"
-        if temperature != 27:
-            stem = f"settled{temperature}"
-            (folder / f"{stem}.ic").unlink(missing_ok=True)
-            simulate(settle_deck(run_header, netlist, code, stem), folder, stem)
-            if not (folder / f"{stem}.ic").is_file():
-                raise SimulationError(f"the start-up at {temperature} C wrote no node voltages")
-            state = f"{stem}.nodeset"
-            (folder / state).write_text(trimmed_nodesets((folder / f"{stem}.ic").read_text()))
-        deck = hold_deck(run_header, netlist, [code, MID_CODE], state=state, check=temperature == 27)
+        deck = hold_deck(corner_header(header, temperature, 1.3), netlist, [code, MID_CODE], check=temperature == 27)
         log = simulate(deck, folder, f"hold{temperature}")
         if temperature == 27:
             same_state(trim_vreg, values(log, "check_vreg"))

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -90,35 +91,22 @@ def test_node_voltages_needs_vreg():
         drift.node_voltages(".ic v(xdut.ip) = 0.64\n")
 
 
-def test_trimmed_nodesets_keep_the_chip_only():
-    text = drift.trimmed_nodesets(IC_TEXT)
-    assert ".nodeset v(vreg)=0.9031\n" in text
-    assert ".nodeset v(xdut.xcore.xvrm.nc)=0.6512\n" in text
-    assert ".nodeset v(xdut.xcmp.latch_p)=0.0102\n" in text
-    assert "#" not in text and "v(clk)" not in text
-    assert text.count(".nodeset") == 3
-
-
-def test_hold_deck_sweeps_both_supplies_at_both_loads_for_each_code():
+def test_hold_deck_runs_both_codes_through_the_four_conditions():
     deck = drift.hold_deck(".lib x y\n.temp 0\n.param vdd=1.3\n", Path("/tmp/cells.spice"), [12, 16])
-    assert deck.count("dc vsup 1.3 1.2 -0.05\nlet hold_vreg = v(vreg)[2]") == 4
-    assert deck.count("dc vsup 1.3 1.45 0.05\nlet hold_vreg = v(vreg)[3]") == 4
-    assert deck.count("alter vils dc = 10.5u") == 2 and deck.count("alter vils dc = 0\n") == 2
+    assert deck.count("tran 50n 140u") == 2
     assert deck.index("alter vcode dc = 12") < deck.index("alter vcode dc = 16")
-    assert deck.count("print hold_vreg") == 8
-    assert ".include trimmed.nodeset" in deck
+    assert deck.count("meas tran hold_vreg") == 2 * drift.POINTS
+    assert drift.HOLD_SUPPLY in deck and drift.HOLD_LOAD in deck
     assert deck.index("XDUT ") < deck.index("XLOAD ")
+    assert "check_vreg" not in deck
 
 
-def test_hold_deck_takes_the_state_it_is_given():
-    deck = drift.hold_deck(".lib x y\n.temp 70\n.param vdd=1.3\n", Path("/tmp/cells.spice"), [12, 16], state="settled70.nodeset")
-    assert ".include settled70.nodeset" in deck and "trimmed.nodeset" not in deck
-
-
-def test_settle_deck_ramps_the_supply_on_the_trimmed_code_and_writes_its_state():
-    deck = drift.settle_deck(".lib x y\n.temp 0\n.param vdd=1.3\n", Path("/tmp/cells.spice"), 12, "settled0")
-    assert "vsup vdd0 0 pwl(0 0.05 10u 1.3)" in deck and "vcode codev 0 12" in deck
-    assert "wrnodev settled0.ic" in deck and deck.index("XDUT ") < deck.index("XLOAD ")
+def test_hold_windows_lie_on_the_flat_parts_of_supply_and_load():
+    corners = [float(x.rstrip("u")) * 1e-6 for x in re.findall(r"(\d+\.?\d*u) ", drift.HOLD_SUPPLY + " " + drift.HOLD_LOAD + " ")]
+    for first, last in drift.HOLD_WINDOWS + (drift.CHECK_WINDOW,):
+        assert last > first
+        assert not any(first + 1e-12 < corner < last - 1e-12 for corner in corners)
+    assert len(drift.HOLD_WINDOWS) == drift.POINTS
 
 
 def test_same_state_accepts_a_small_difference_either_way():
@@ -144,6 +132,5 @@ def test_hold_deck_checks_the_trim_conditions_only_when_asked():
     header = ".lib x y\n.temp 27\n.param vdd=1.3\n"
     assert "check_vreg" not in drift.hold_deck(header, Path("/tmp/cells.spice"), [12, 16])
     deck = drift.hold_deck(header, Path("/tmp/cells.spice"), [12, 16], check=True)
-    tail = deck[deck.index("alter vsup dc = 1.3"):]
-    assert "alter vils dc = 5.263u" in deck and "print check_vreg" in tail
-    assert deck.rindex("alter vcode dc = 12") > deck.index("alter vcode dc = 16")
+    assert deck.count("meas tran check_vreg") == 1
+    assert deck.index("meas tran check_vreg") < deck.index("alter vcode dc = 16")
