@@ -11,7 +11,9 @@ XDUT vdd 0 vreg t0 t1 t2 t3 t4 clk cmpout vref tokar
 * each bench sets the reference as v(ilset); the stage draws 9.5 times it
 vld vreg vload 0
 * the reference current fades below 50 mV so that it cannot hold vreg negative
-bil vload ref i=v(ilset)*(1-exp(-max(v(vload),0)/0.05))
+* a 1 nA floor keeps the stage out of an exact zero-current state, in which the slow
+* corner's transient crawled (30 us took four minutes); at no load it draws some 10 nA
+bil vload ref i=(v(ilset)+1n)*(1-exp(-max(v(vload),0)/0.05))
 vcm cm 0 0.6
 XLOAD vload 0 ref cm preamp_load
 

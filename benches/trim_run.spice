@@ -31,7 +31,9 @@ XDUT vdd 0 vreg t0 t1 t2 t3 t4 cmpclk cmpout vref tokar
 * preamplifier stage: iload while trimming, then 0 and 100 uA
 vld vreg vload 0
 vils ilset 0 pwl(0 {iload/9.5} 160u {iload/9.5} 165u 0 210u 0 215u 10.5u)
-bil vload ref i=v(ilset)*(1-exp(-max(v(vload),0)/0.05))
+* a 1 nA floor keeps the stage out of an exact zero-current state, in which the slow
+* corner's transient crawled (30 us took four minutes); at no load it draws some 10 nA
+bil vload ref i=(v(ilset)+1n)*(1-exp(-max(v(vload),0)/0.05))
 vcm cm 0 0.6
 XLOAD vload 0 ref cm preamp_load
 .option reltol=1e-4 method=gear

@@ -196,3 +196,13 @@ carry moves b over tens of nanoseconds (with 0.13 um the fast sweep still
 stopped on timestep too small at the carries from 7 and 15). The bench's code bits were
 also made continuous and its code steps 10 ns ramps with breakpoints, since a
 floor() step in a behavioural source stopped the transient in the same way.
+
+Slow-corner transient crawled at no load
+----------------------------------------
+
+Once the small-signal benches settled their circuit by a transient, the noise
+bench at the slow corner and no load ran out of its 10 minutes: the first 30 us
+took four minutes, against ten seconds at 1 uA. With no reference current the
+preamplifier stage of the bench sits at exactly zero current. The bench's load
+now has a 1 nA floor on its reference, so at no load it draws some 10 nA, which
+the quiescent current includes.
