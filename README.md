@@ -18,28 +18,28 @@ The circuit is the current-mode series regulator of van der Woerd, Serdijn, van 
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads): no layout is drawn yet and the model is not built yet. The figures marked sim come from `signoff sim signoff/tokar.toml BENCH --corner C` on the last commit of 2026-12-21; those marked bench come from the same decks run through ngspice by hand with the corner's models, on the design state of that day named in the note. A whole `signoff run` of this state has not completed yet, so no row is signed off.
+Every figure below comes from the schematic (transistors with estimated wire loads): no layout is drawn yet and the Python model is not built yet. Each was printed by `signoff sim signoff/tokar.toml BENCH --corner C` on the commits of 2026-12-22 that carry the present circuit, some before and some after the last bench change (a 1 nA floor on the reference of the bench's load); a row run on both sides moved in its last digit (load regulation at slow: 0.7236 mV before, 0.7231 mV after). The drift figures at slow and fast are the runs without mismatch (`--samples 0`); the ten samples of those corners run in CI. The whole `signoff run` in CI is the sign-off; its table is `build/signoff/tokar/spec/table.md`.
 
-| Row | Limit | Figure | Corner | Source |
-|---|---|---|---|---|
-| function_typ, system.error_mv | 15 mV | 1.6 mV (code 12) | tt | signoff run of the last commit, system bench, schematic |
-| function, system.error_mv | 15 mV | 1.6 mV (code 4), 1.3 mV (code 15) | slow, fast | same run |
-| comparator_offset | 1 mV sigma | 0.50 mV over 30 samples | tt | sim |
-| comparator_polarity (own row) | 0 | 0 | tt | sim |
-| noise | 20 uV | 14.5 uV (tt), 15.2 uV (fast) | tt, fast | bench, sim |
-| noise_low (stretch) | 8 uV | 14.5 uV | tt | bench, missed |
-| psrr at 1.2 V, 100 uA | 40 dB | 51.9 dB | tt | bench |
-| phase_margin at 0 and 100 uA | 45 deg | 58.4 and 73.7 deg | tt | bench |
-| quiescent | 60 uA | 40.1 uA | tt | bench |
-| load_regulation | 10 mV | 0.48 mV | tt | bench |
-| current_limit, current_limit_short | 150 to 600 uA | 279 uA, 282 uA | tt | bench |
-| startup (10 us and 1 ms ramps) | 100 us | 49 us, 0 us | tt | bench |
-| no_oscillation | 1 mV | below 1 uV | tt | bench |
-| trim_span | 100 mV | 104.4, 103.4, 105.0 mV | tt, slow, fast | bench |
-| trim_step_min, trim_step_max | 2.4 mV, 4.0 mV | 3.16 to 4.15 mV | all | bench, 4.15 mV missed at fast |
-| accuracy (drift) | 15 mV | 6.7 to 12.5 mV over 4 samples | tt | signoff run, not completed |
+| Row | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| function_typ, function (system.error_mv) | 15 mV | 0.39 mV, code 13 | 1.24 mV, code 12 | 0.80 mV, code 14 | system: start-up, self-trim through the co-simulated logic, load steps |
+| accuracy (drift.error_mv) | 15 mV | 1.7 to 3.9 mV over 10 samples | 1.3 mV, no mismatch | 2.5 mV, no mismatch | drift: trim at 27 C, hold at 0, 27, 70 C, 1.2 and 1.45 V, 0 and 100 uA |
+| untrimmed (stretch) | 40 mV | 2.3 to 20.4 mV over 10 samples | 15.3 mV, no mismatch | 9.0 mV, no mismatch | drift, code 16 |
+| load_regulation | 10 mV | 0.50 mV | 0.72 mV | 0.37 mV | load |
+| current_limit, current_limit_short | 150 to 600 uA | 279, 277 uA | 216, 218 uA | 366, 362 uA | limit |
+| psrr at 1.2 V, 100 uA | 40 dB | 52.4 dB | 51.1 dB | 53.7 dB | psrr |
+| noise at 0 and 100 uA | 20 uV | 14.7, 14.8 uV | 14.6, 14.8 uV | 15.1, 15.2 uV | noise |
+| noise_low (stretch) | 8 uV | 14.8 uV | missed | missed | noise |
+| quiescent | 60 uA | 39.9 uA | | | iq |
+| phase_margin at 0 and 100 uA | 45 deg | 50.3, 67.3 deg | 51.2, 68.5 deg | 49.7, 65.8 deg | loop, opened at the joint base of Q1 and Q3 |
+| startup (10 us and 1 ms ramps) | 100 us | 21.0 us | 34.0 us | 10.5 us | startup |
+| no_oscillation | 1 mV | under 1 nV | under 1 nV | under 2 nV | startup |
+| comparator_offset, 30 samples | 1 mV sigma | 0.50 mV (first-cut run, block unchanged since) | 0.46 mV | | comparator |
+| trim_span | 100 mV | 105.2 mV | 104.2 mV | 106.3 mV | sweep |
+| trim_step_min, trim_step_max | 2.4 mV, 4.0 mV | 3.39, 3.43 mV | 3.35, 3.43 mV | 3.43, 3.43 mV | sweep |
+| lv_max_system, lv_max_startup, lv_max_limit (own rows) | 1.2 V | 0.98, 1.04, 1.13 V | 0.99, 1.04, 1.11 V | 0.97, 1.04, 1.13 V | system, startup, limit |
 
-The ac benches (psrr, noise, loop) need a dc operating point of the whole chip, which converges from the starting guess in `benches/nodeset.spice` at the typical corner but is not reliable at the slow corner yet; see doc/failures.rst.
+The small-signal benches (psrr, noise, loop) run through `scripts/settled.py`, which settles the deck's own circuit by a supply-ramp transient and starts Newton from that state; from a fixed starting guess the whole chip's operating point converged at the typical corner only. The drift bench (`scripts/drift.py`) trims through the co-simulated logic and then holds the code in short transients at each temperature.
 
 ## Blocks
 
@@ -54,7 +54,7 @@ The ac benches (psrr, noise, loop) need a dc operating point of the whole chip, 
 | Top | `cells/tokar.spice` | vdd vss vreg trim0..trim4 cmp_clk cmp_out vref_test |
 | Trim logic | `rtl/tokar_trim.sv` | clk rst_n start cmp_out trim[4:0] cmp_clk done |
 
-The Vbe generator brings the joint base of Q1 and Q3 out as `base`, which the core ties to `ib1` and the loop bench opens. The Vrm network takes the Ip sink on `b` itself, so it has no separate `ip` pin. The mirrors have no Miller capacitor at S: emitter resistors on Q1 and Q3 and a light node S keep the loop stable instead (see doc/failures.rst). The comparator has a two-stage preamplifier in front of its StrongARM latch, because a StrongARM alone with its inputs at the top of the 0.9 V rail had 3.5 mV of offset.
+The Vbe generator brings the joint base of Q1 and Q3 out as `base`, which the core ties to `ib1` and the loop bench opens. The Vrm network takes the Ip sink on `b` itself, so it has no separate `ip` pin. The mirrors have no Miller capacitor at S: emitter resistors on Q1 and Q3 and a light node S keep the loop stable instead (Design failures, "Follower loop oscillated at 250 kHz"). The comparator has a two-stage preamplifier in front of its StrongARM latch, because a StrongARM alone with its inputs at the top of the 0.9 V rail had 3.5 mV of offset.
 
 | Pin of `tokar` | Direction | Range |
 |---|---|---|
@@ -79,4 +79,4 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make sim` | runs the whole circuit (start-up, self-trim through the co-simulated logic, load steps) at the typical corner and prints its result |
 | `make test` | what CI runs: builds the logic, runs the project's own tests in `tests/`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
-The benches in `benches/` are plain ngspice decks, one per figure of the specification. `drift` is a command bench (`scripts/drift.py`) that trims at 27 C and holds the code at 0, 27 and 70 C. `signoff/tokar.limits.toml` is a copy of the locked limits and is never edited. The design review and its covering tests are in `doc/design_review.rst`, and each design failure met so far is in `doc/failures.rst`.
+The benches in `benches/` are plain ngspice decks, one per figure of the specification. `drift` is a command bench (`scripts/drift.py`) that trims at 27 C and holds the code at 0, 27 and 70 C; psrr, noise and loop are decks run through `scripts/settled.py`. `signoff/tokar.limits.toml` is a copy of the locked limits and is never edited. The Design review, with the test that covers each finding, and Design failures, each failure met so far with its cause and fix, are in `doc/`.
