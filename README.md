@@ -18,12 +18,12 @@ The circuit is the current-mode series regulator of van der Woerd, Serdijn, van 
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads): no layout is drawn yet and the Python model is not built yet. Each was printed by `signoff sim signoff/tokar.toml BENCH --corner C` on the commits of 2026-12-22 that carry the present circuit, some before and some after the last bench change (a 1 nA floor on the reference of the bench's load); a row run on both sides moved in its last digit (load regulation at slow: 0.7236 mV before, 0.7231 mV after). The drift figures at slow and fast are the runs without mismatch (`--samples 0`); the ten samples of those corners run in CI. The whole `signoff run` in CI is the sign-off; its table is `build/signoff/tokar/spec/table.md`.
+Every figure below comes from the schematic (transistors with estimated wire loads): no layout is drawn yet and the Python model is not built yet. Each was printed by `signoff sim signoff/tokar.toml BENCH --corner C` on the commits of 2026-12-22 that carry the present circuit, some before and some after the last bench change (a 1 nA floor on the reference of the bench's load); a row run on both sides moved in its last digit (load regulation at slow: 0.7236 mV before, 0.7231 mV after). The drift figures at slow and fast are the runs without mismatch (`--samples 0`); the ten samples of those corners run in CI. The accuracy row stays open: in a whole run the transients of three of the 30 samples crawled and ran out of the bench's 15 minutes (see `signoff/pending`), while the 21 samples that finished gave 1.5 to 3.9 mV. The whole `signoff run` in CI is the sign-off; its table is `build/signoff/tokar/spec/table.md`.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
 | function_typ, function (system.error_mv) | 15 mV | 0.39 mV, code 13 | 1.24 mV, code 12 | 0.80 mV, code 14 | system: start-up, self-trim through the co-simulated logic, load steps |
-| accuracy (drift.error_mv) | 15 mV | 1.7 to 3.9 mV over 10 samples | 1.3 mV, no mismatch | 2.5 mV, no mismatch | drift: trim at 27 C, hold at 0, 27, 70 C, 1.2 and 1.45 V, 0 and 100 uA |
+| accuracy (drift.error_mv), open | 15 mV | 1.7 to 3.9 mV over 10 samples | 1.3 mV, no mismatch | 2.5 mV, no mismatch | drift: trim at 27 C, hold at 0, 27, 70 C, 1.2 and 1.45 V, 0 and 100 uA |
 | untrimmed (stretch) | 40 mV | 2.3 to 20.4 mV over 10 samples | 15.3 mV, no mismatch | 9.0 mV, no mismatch | drift, code 16 |
 | load_regulation | 10 mV | 0.50 mV | 0.72 mV | 0.37 mV | load |
 | current_limit, current_limit_short | 150 to 600 uA | 279, 277 uA | 216, 218 uA | 366, 362 uA | limit |
