@@ -35,8 +35,8 @@ Every figure below comes from the schematic (transistors with estimated wire loa
 | startup (10 us and 1 ms ramps) | 100 us | 21.0 us | 34.0 us | 10.5 us | startup |
 | no_oscillation | 1 mV | under 1 nV | under 1 nV | under 2 nV | startup |
 | comparator_offset, 30 samples | 1 mV sigma | 0.50 mV (first-cut run, block unchanged since) | 0.46 mV | | comparator |
-| trim_span, open (slow run crawls) | 100 mV | 105.2 mV | 104.2 mV | 106.3 mV | sweep |
-| trim_step_min, trim_step_max, open (slow run crawls) | 2.4 mV, 4.0 mV | 3.39, 3.43 mV | 3.35, 3.43 mV | 3.43, 3.43 mV | sweep |
+| trim_span | 100 mV | 105.2 mV | 104.2 mV | 106.3 mV | sweep |
+| trim_step_min, trim_step_max | 2.4 mV, 4.0 mV | 3.39, 3.43 mV | 3.35, 3.43 mV | 3.43, 3.43 mV | sweep |
 | lv_max_system, lv_max_startup, lv_max_limit (own rows) | 1.2 V | 0.98, 1.04, 1.13 V | 0.99, 1.04, 1.11 V | 0.97, 1.04, 1.13 V | system, startup, limit |
 
 The small-signal benches (psrr, noise, loop) run through `scripts/settled.py`, which settles the deck's own circuit by a supply-ramp transient and starts Newton from that state; from a fixed starting guess the whole chip's operating point converged at the typical corner only. The drift bench (`scripts/drift.py`) trims through the co-simulated logic and then holds the code in short transients at each temperature.
