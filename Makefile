@@ -9,6 +9,8 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 all: logic
 
 include mk/logic.mk
+include mk/layout.mk
+include mk/crossings.mk
 
 $(VENV)/done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -22,7 +24,7 @@ sim: logic
 pytest: logic $(VENV)/done
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@set -e; for config in $(RUNS); do $(SIGNOFF) run $$config; done
 
 pending:

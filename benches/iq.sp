@@ -10,9 +10,10 @@ vclk clk 0 0
 vcode codev 0 {code}
 vils ilset 0 {iload/9.5}
 .option reltol=1e-4 method=gear
+.save i(vsup)
 
 .control
-tran 20n 150u
+tran 20n 150u uic
 meas tran isup avg i(vsup) from=100u to=150u
 let iq_ua = -1e6*isup
 print iq_ua

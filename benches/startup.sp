@@ -9,9 +9,9 @@ vclk clk 0 0
 vcode codev 0 {code}
 vils ilset 0 {iload/9.5}
 .option reltol=1e-4 method=gear
-.tran 50n {tramp+150u}
-.save v(vreg) v(vdd) v(trn) v(xdut.xcore.xvbe.e1a) v(xdut.xcore.xvbe.nc2) v(xdut.xcore.sense) v(xdut.xcore.xvbe.e3) v(xdut.xcore.xvrm.nc)
-.save @q.xdut.xcore.xvbe.xq1a.qnpn13g2[ic] @q.xdut.xcore.xvbe.xq2.qnpn13g2[ic] @q.xdut.xcore.xvbe.xq3.qnpn13g2[ic] @q.xdut.xcore.xvrm.xqc.qnpn13g2[ic]
+.tran 50n {tramp+150u} uic
+.save v(vreg) v(vdd) v(trn) v(xdut.ip) v(xdut.xcore.xvbe.e1a) v(xdut.xcore.xvbe.e3) v(xdut.xcore.xvbe.nc2) v(xdut.xcore.sense)
+.save v(xdut.xcore.xvrm.nc) v(xdut.xcore.xvrm.nbc) v(xdut.xcore.xvrm.nsu)
 * tramp as a node voltage, for the control block
 vtr trn 0 {tramp}
 
@@ -32,24 +32,19 @@ if settle_us lt 0
 end
 let ripple_mv = 1000*vpp
 let lv_max_v = vmax
-* largest vce of a core npn that carries more than 1 uA
-let vce1 = (v(vreg) - v(xdut.xcore.xvbe.e1a))*(@q.xdut.xcore.xvbe.xq1a.qnpn13g2[ic] gt 1e-6)
-let vce2 = v(xdut.xcore.xvbe.nc2)*(@q.xdut.xcore.xvbe.xq2.qnpn13g2[ic] gt 1e-6)
-let vce3 = (v(xdut.xcore.sense) - v(xdut.xcore.xvbe.e3))*(@q.xdut.xcore.xvbe.xq3.qnpn13g2[ic] gt 1e-6)
-let vcec = v(xdut.xcore.xvrm.nc)*(@q.xdut.xcore.xvrm.xqc.qnpn13g2[ic] gt 1e-6)
-let npn_vce_max_v = vecmax(vce1)
-if vecmax(vce2) gt npn_vce_max_v
-  let npn_vce_max_v = vecmax(vce2)
-end
-if vecmax(vce3) gt npn_vce_max_v
-  let npn_vce_max_v = vecmax(vce3)
-end
-if vecmax(vcec) gt npn_vce_max_v
-  let npn_vce_max_v = vecmax(vcec)
-end
+* largest vce of each core npn while it conducts (10 nA and up): q1 and q3 by the drop
+* on their 52 kohm emitter resistors, q2, qc and qs, which have none, by a vbe above 0.45 V
+let vce_q1_v = vecmax((v(vreg) - v(xdut.xcore.xvbe.e1a))*(v(xdut.xcore.xvbe.e1a) gt 0.52m))
+let vce_q3_v = vecmax((v(xdut.xcore.sense) - v(xdut.xcore.xvbe.e3))*(v(xdut.xcore.xvbe.e3) gt 0.52m))
+let vce_q2_v = vecmax(v(xdut.xcore.xvbe.nc2)*(v(xdut.ip) gt 0.45))
+let vce_qc_v = vecmax(v(xdut.xcore.xvrm.nc)*(v(xdut.xcore.xvrm.nbc) gt 0.45))
+let vce_qs_v = vecmax(v(xdut.xcore.xvrm.nsu)*(v(xdut.xcore.xvrm.nbc) gt 0.45))
+compose vce_all values $&vce_q1_v $&vce_q2_v $&vce_q3_v $&vce_qc_v $&vce_qs_v
+let npn_vce_max_v = vecmax(vce_all)
 * a dead output settles at once and has no ripple, so it gives no figures
 if abs(vfinal - 0.9) lt 0.06
-  print settle_us ripple_mv lv_max_v npn_vce_max_v
+  print settle_us ripple_mv lv_max_v
+  print vce_q1_v vce_q2_v vce_q3_v vce_qc_v vce_qs_v npn_vce_max_v
 else
   echo "dead output: final vreg outside 0.900 V +-60 mV"
   print vfinal

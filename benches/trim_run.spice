@@ -2,10 +2,7 @@
 vsup vdd0 0 pwl(0 0.05 10u {vdd})
 rsup vdd0 vdd 20
 
-* tester reference half a step high, 1 MHz clock, reset and start
-vtst vtst0 0 0.9017
-rtst vtst0 vref 50
-ctst vref 0 1.5p
+* 1 MHz clock, reset and start
 vclk clk 0 pulse(0 0.9 0 5n 5n 495n 1u)
 vrst rst_n 0 pwl(0 0 40u 0 40.01u 0.9)
 vstart start 0 pwl(0 0 45.2u 0 45.21u 0.9 47.2u 0.9 47.21u 0)
@@ -28,12 +25,7 @@ rt0 t0_l t0 1k
 
 XDUT vdd 0 vreg t0 t1 t2 t3 t4 cmpclk cmpout vref tokar
 
-* preamplifier stage: iload while trimming, then 0 and 100 uA
-vld vreg vload 0
+.include load_stage.spice
+* load reference: iload while trimming, then 0 and 100 uA
 vils ilset 0 pwl(0 {iload/9.5} 160u {iload/9.5} 165u 0 210u 0 215u 10.5u)
-* a 1 nA floor keeps the stage out of an exact zero-current state, in which the slow
-* corner's transient crawled (30 us took four minutes); at no load it draws some 10 nA
-bil vload ref i=(v(ilset)+1n)*(1-exp(-max(v(vload),0)/0.05))
-vcm cm 0 0.6
-XLOAD vload 0 ref cm preamp_load
 .option reltol=1e-4 method=gear

@@ -13,8 +13,7 @@ XQ1c vreg base e1c vss npn13G2 Nx=1
 XQ1d vreg base e1d vss npn13G2 Nx=1
 XQ3 sense base e3 vss npn13G2 Nx=1
 
-* 52 kohm per unit, gm r near 5 at 2.5 uA
-* caps the shunt transconductance so the x31 current path crosses near 2 MHz
+* 52 kohm per unit caps gm of the x31 current path
 XRe1a e1a vss vss rppd w=0.5u l=100u
 XRe1b e1b vss vss rppd w=0.5u l=100u
 XRe1c e1c vss vss rppd w=0.5u l=100u

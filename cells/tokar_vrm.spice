@@ -1,39 +1,35 @@
 .subckt tokar_vrm vdd vreg vss b ib2 trim0 trim1 trim2 trim3 trim4
 
 * vbe/r source, ic = vbe(qc)/r2 near 1.5 uA
-* qc runs at 50 nA (20:1 from ib2) to keep the local loop gain-bandwidth low
+* qc at 50 nA (20:1 from ib2) keeps the local loop slow
 XMb1 ib2 ib2 vdd vdd sg13_hv_pmos w=20u l=10u ng=2 as=7.6p ad=7.6p ps=41u pd=41u
 XMb2 nc ib2 vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 XQc nc nbc vss vss npn13G2 Nx=1
-* 360 kohm, its ratio to rtop sets the vbe share of vreg and so the temperature coefficient
+* 360 kohm, ratio to rtop sets the tempco
 XR2 nbc vss vss rppd w=1u l=1383u
 XMn ng nc ns vss sg13_hv_nmos w=20u l=2u ng=2 as=7.6p ad=7.6p ps=41u pd=41u
-* 50 kohm cuts the gm of mn three to four times, so that the local loop crosses
-* near 0.3 MHz, below its poles at ng and nbc (1.5 to 2.6 MHz); without it the
-* loop rang at 1.4 MHz at ss and 0 C
+* 50 kohm degeneration puts the local crossover near 0.3 MHz, below the poles at ng
+* and nbc; without it the loop rang at 1.4 MHz at ss and 0 C
 XRs ns vss vss rppd w=1u l=192u
-* 400 um2 each, md mc1 mo carry ic and set its flicker
+* 400 um2 each for the flicker of ic
 XMd ng ng vdd vdd sg13_hv_pmos w=40u l=10u ng=4 as=15.2p ad=15.2p ps=83u pd=83u
 XMc1 nbc ng vdd vdd sg13_hv_pmos w=40u l=10u ng=4 as=15.2p ad=15.2p ps=83u pd=83u
 XMo tap ng vdd vdd sg13_hv_pmos w=40u l=10u ng=4 as=15.2p ad=15.2p ps=83u pd=83u
-* dominant pole of the local loop, 7.5 pF
+* local dominant pole, 7.5 pF
 XCn nc vss cap_cmim w=50u l=100u
 
-* start-up: while nbc is low, qs is off, nsu high and nsi low, and xmsc charges cn
-* from vdd, which turns mn on and pulls the gate line down; left alone, the 50 nA of
-* xmb2 would take some 65 us to lift nc to the 0.85 V that mn needs at ss and 0 C
-* xmsl takes ib2/160, a sixth of qc's 50 nA at every corner, so that qs holds nsu
-* low through the loop's own settling (40 mV of vbe, against 2.5 mV of area
-* mismatch); at a half, each undershoot of nbc fired the start-up again
+* start-up
+* while nbc is low, qs is off and xmsc charges cn, which turns mn on; xmb2 alone
+* would take some 65 us to lift nc at ss and 0 C
+* sense at ib2/160, a sixth of qc's current, so that undershoots of nbc during
+* settling do not fire the start-up again
 XMsl nsu ib2 vdd vdd sg13_hv_pmos w=0.5u l=40u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 XQs nsu nbc vss vss npn13G2 Nx=1
 XMi nsi nsu vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-* ib2/40 lifts nsi within a microsecond once qs has pulled nsu down
+* ib2/40 pull-up
 XMsi nsi ib2 vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-* the kick is ib2/5, four times xmb2, at every corner: cn reaches 0.85 V within
-* some 30 us, slowly enough for the loop to follow, and the kick pushes nc the way
-* that the loop itself moves it; a kick straight from vdd (1 uA at ss, 5 uA at ff)
-* overshot, and each undershoot that followed fired the start-up again
+* kick of ib2/5, slow enough for the loop to follow; a kick straight from vdd
+* overshot and fired the start-up again
 XMsk nk ib2 vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 XMsc nc nsi nk vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 
@@ -77,17 +73,16 @@ XRu1_1 u1_1 m1 vss rppd w=2u l=4.1u
 * bit 0, 1 unit of 3.4 mV at 6 uA
 XRu0_0 s1 m0 vss rppd w=2u l=4.1u
 
-* trim switches, ron 15 to 40 ohm with their sources near 0.7 V and gates at 0
-* each bit has a bypass switch (on for a 0) and a series switch in its segment
-* (on for a 1), so that every code has five switches in the path; with bypass
-* switches alone a carry added their ron to the step, 4.17 mV from 15 to 16 at ff
-* each in its own well tied to its source to avoid body effect
+* trim switches, ron 15 to 40 ohm
+* a bypass switch (on for a 0) and a series switch (on for a 1) per bit keep five
+* switches in every path, so that a carry does not add ron to the step
+* own well tied to the source, no body effect
 XS4 s4 g4 s5 s5 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
 XS3 s3 g3 s4 s4 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
 XS2 s2 g2 s3 s3 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
 XS1 s1 g1 s2 s2 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
 XS0 b g0 s1 s1 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
-* series switches, the same size as the bypass ones so that their ron match
+* series switches, matched to the bypass ones
 XP4 s4 gn4 m4 m4 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
 XP3 s3 gn3 m3 m3 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
 XP2 s2 gn2 m2 m2 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
@@ -106,15 +101,14 @@ XB4 trim4 g4 gn4 vreg vss tokar_vrm_buf
 
 .ends
 
-* gate drive of one trim bit at vreg level: gb for the bypass switch (low for a 0),
-* gs for the series switch (low for a 1); the cross-coupled nor gates let a switch
-* turn off only once the other is on, so that the string never opens while a bit
-* changes; an open string lets the ip sink pull b down, and stopped the transient
+* trim bit gate drive at vreg level
+* gb (bypass) is low for a 0 and gs (series) low for a 1; the cross-coupled nor
+* gates let a switch turn off only once the other is on, because an open string
+* lets the ip sink pull b down
 .subckt tokar_vrm_buf a gb gs vreg vss
 XMpi an a vreg vreg sg13_lv_pmos w=1u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 XMni an a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.228p ad=0.228p ps=1.96u pd=1.96u
-* the nor gates have 1 um channels, which slow the switch gates to tens of ns, so that
-* a carry moves b gently; with 0.13 um the ff sweep stopped on timestep too small
+* 1 um channels slow the switch gates to tens of ns, so that a carry moves b gently
 * gs = nor(a, gb)
 XMps1 ps a vreg vreg sg13_lv_pmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XMps2 gs gb ps vreg sg13_lv_pmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u

@@ -114,3 +114,82 @@ first-cut transistor runs showed; the figures are in the README.
        corner then showed the bias cell creeping for 400 us and starting 90 us
        after the ramp, which led to a new start-up (Design failures, "Bias cell
        crept for 400 us on a slow supply ramp").
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed as a whole: every cell, bench and script, the
+sign-off configuration, one whole-circuit waveform and a whole CI run. Findings
+15 to 21 came from that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test and status
+   * - 15
+     - The loop bench rebuilt the core from its schematic children and the
+       joint base of Q1 and Q3 was tied to ib1 inside the cell to be drawn, so
+       the bench could not open an extracted core.
+     - serious
+     - ``base`` is a pin of ``tokar_core``, joined to ib1 in ``tokar``. The
+       loop bench opens that top-level net around the real core.
+     - ``loop`` at 0 and 100 uA, every corner. The rows still judge the
+       schematic, because the drawn core is not yet the leaf of the whole
+       circuit's configuration.
+   * - 16
+     - ``limit`` and ``startup`` probed device currents (``@q...[ic]``), which
+       an extracted netlist renumbers, and their Vce scan skipped devices below
+       1 uA, so Q2 and Qc were never scanned.
+     - serious
+     - The scan reads labelled nets only: Q1 and Q3 conduct when their 52 kohm
+       emitter resistors drop more than 0.52 mV (10 nA), Q2, Qc and Qs when
+       their Vbe exceeds 0.45 V.
+     - ``limit`` and ``startup`` print the largest Vce of each core npn13G2.
+       At tt, Qs (the start-up sense of the Vbe/R source) sits at vdd with a
+       few nA while R2 holds its base, which the rule of the plan allows.
+   * - 17
+     - ``drift`` included the schematic core after the run's netlist and relied
+       on ngspice keeping the first definition.
+     - minor
+     - Command benches include the run's netlist and only those levels above
+       it that it does not define itself.
+     - ``tests/test_drift.py`` checks both cases. ``drift`` at every corner.
+   * - 18
+     - Three of 30 accuracy samples crawled past the bench's 15 minutes.
+     - serious
+     - The crawls came from the dc operating point at the bottom of the supply
+       ramp and from a kink in the bench load's reference (Design failures,
+       "Mismatch samples stopped or crawled from the first operating point").
+       Supply-ramp transients start with ``uic``, the reference is smooth, and
+       the drift holds ramp the supply over 20 us.
+     - ``drift``, ten samples at each corner, on the schematic. Per-bench runs
+       finished every sample at tt (1.7 to 3.9 mV) and fast (1.2 to 2.7 mV).
+       At slow two holds stopped before the 20 us ramp, and no whole run has
+       been made since, so the row is open.
+   * - 19
+     - No Miller capacitor at the amplifying mirror, which the specification's
+       block list names.
+     - minor
+     - Retried across M7 with a nulling resistor (four sizes). Every variant
+       lost 13 to 20 deg at the slow corner and no load (Design failures,
+       "Miller capacitor at the amplifying mirror, tried again"). Cc from vreg
+       to the joint base of Q1 and Q3 stays the only pole-splitting capacitor.
+     - ``loop`` at 0 uA, slow corner, 51.2 deg without the capacitor.
+   * - 20
+     - The plan named the wrong crossings of the specification's ranges.
+     - minor
+     - Plan corrected.
+     - ``make crossings`` writes the Crossings page.
+   * - 21
+     - ``limit`` released its overload in 10 us only, and slower releases were
+       untested against the 1.2 V rating of the lv devices.
+     - minor
+     - ``limit`` also releases a 700 uA overload over 100 us and over 1 ms and
+       prints the highest vreg of each release.
+     - ``limit`` row lv_max_limit, every corner. At tt the releases peak at
+       1.133 V (10 us), 1.028 V (100 us) and 0.960 V (1 ms).

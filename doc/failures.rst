@@ -206,3 +206,47 @@ took four minutes, against ten seconds at 1 uA. With no reference current the
 preamplifier stage of the bench sits at exactly zero current. The bench's load
 now has a 1 nA floor on its reference, so at no load it draws some 10 nA, which
 the quiescent current includes.
+
+Mismatch samples stopped or crawled from the first operating point
+------------------------------------------------------------------
+
+In a whole run, a few drift samples ran out of the bench's 15 minutes or
+stopped at once, and different samples each time the circuit changed a little.
+Every supply-ramp transient began with a dc operating point at a supply of
+0.05 V, where every device carries next to nothing and the npn13G2
+self-heating models are at their worst. In tt sample 5 at 0 C Newton failed
+outright (transient op failed, timestep too small). In tt sample 3 at 70 C the
+first hold ran in 40 s, but the second hold did not pass 2 us in several
+minutes after its operating point, and the same deck without the 120 fF of
+estimated core wiring ran through. The bench load's reference also had a max()
+kink at 0 V, which held tt sample 6's first microsecond at 67 s. Every
+supply-ramp transient now starts from the all-zero state with ``uic``, so no
+operating point is solved at the bottom of the ramp, and the load's reference
+fades in along a tanh. The hold of sample 3 then took 80 s and sample 5's hold
+ran through. The settled state that the runs reach is unchanged (sample 5's
+hold gave 0.90225 V either way).
+
+Miller capacitor at the amplifying mirror, tried again
+------------------------------------------------------
+
+The block list names a Miller capacitor at the amplifying mirror, which the
+first cut removed. It was tried again across M7 (from S to vreg) with a
+series rppd nulling resistor, at the loop bench with no load at the slow
+corner, where the margin is smallest. Without it the loop crosses at 1.52 MHz
+with 51.2 deg. With 1 pF and 60 kohm it crossed at 0.97 MHz with 38.0 deg, and
+with 2 pF and 60 kohm at 0.80 MHz with 38.2 deg. With
+20 kohm, 0.5 pF gave 37.3 deg at 1.17 MHz and 1 pF gave 30.9 deg at 0.98 MHz. A
+capacitor from S to vreg lowers the crossover of the current path but brings
+the slow pole at S (M6 carries 0.5 uA at no load) into the follower loop, so
+the phase at the lower crossover is worse. The design keeps Cc from vreg to
+the joint base of Q1 and Q3 as its only pole-splitting capacitor.
+
+Start-up sense npn stalled on the cold supply ramp
+--------------------------------------------------
+
+With the 10 us supply ramp of the drift holds, two of ten slow-corner samples
+stopped at about 9 us on timestep too small in Qs, the start-up sense npn13G2
+of the Vbe/R source, which carries a few nA at 0 C at that point of the ramp.
+A 1 pS shunt from every node to ground made it no better (two failures in place
+of one). The holds now ramp the supply over 20 us, and the three samples that
+had stopped ran through on their own. No whole slow run has confirmed it yet.

@@ -3,20 +3,16 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spice_run import NUMBER, ROOT, SimulationError, bench_text, includes, simulate  # noqa: E402
+
 TARGET = 0.900
 MID_CODE = 16
 TEMPERATURES = (0, 27, 70)
 POINTS = 4
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 def corner_header(text, temperature, vdd):
@@ -52,50 +48,14 @@ def code_from_pins(levels, threshold):
     return sum(1 << bit for bit, level in enumerate(levels) if level > threshold)
 
 
-def simulate(deck, folder, stem):
-    path = folder / f"{stem}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{stem}.log").write_text(log)
-    problems = [line for line in log.splitlines()
-                if re.search(r"(?i)^\s*error\b|timestep too small|simulation\(s\) aborted|no such vector", line)]
-    if done.returncode or problems:
-        raise SimulationError(f"{stem}: " + (problems[0] if problems else f"ngspice exit {done.returncode}"))
-    return log
-
-
-def includes(netlist):
-    cells = ROOT / "cells"
-    benches = ROOT / "benches"
-    return "\n".join([f'.include "{netlist}"', f'.include "{cells}/tokar_core.spice"', f'.include "{cells}/tokar.spice"',
-                      f'.include "{benches}/preamp_load.spice"']) + "\n"
-
-
 def trim_deck(header, netlist, logic):
-    body = (ROOT / "benches" / "trim_run.spice").read_text().replace("$ROOT/build/cosim/tokar_trim.vvp", logic)
+    body = bench_text("trim_run.spice").replace("$ROOT/build/cosim/tokar_trim.vvp", logic)
     if logic not in body:
         raise SimulationError("the trim run names no co-simulated logic")
     pins = "\n".join(f"meas tran trim_pin_v find v(t{bit}) at=158u" for bit in range(5))
-    control = (f".control\ntran 20n 160u\n{pins}\nmeas tran trim_done_v find v(done) at=158u\n"
+    control = (f".save v(vreg) v(done) v(t0) v(t1) v(t2) v(t3) v(t4)\n.control\ntran 20n 160u uic\n{pins}\nmeas tran trim_done_v find v(done) at=158u\n"
                "meas tran trim_vreg avg v(vreg) from=150u to=158u\n.endc")
     return f"* drift trim\n{header}{includes(netlist)}.param iload=50u\n{body}\n{control}\n.end\n"
-
-
-def node_voltages(text):
-    """(node, volts) from the .ic lines that ngspice's wrnodev writes; any other line is an error."""
-    found = []
-    for line in text.splitlines():
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        match = re.fullmatch(rf"\.ic\s+v\(([^()\s]+)\)\s*=\s*({NUMBER})", line)
-        if not match:
-            raise SimulationError(f"unread line in the node voltages: {line}")
-        found.append((match[1], float(match[2])))
-    if "vreg" not in dict(found):
-        raise SimulationError("the node voltages have no vreg")
-    return found
 
 
 def same_state(trim_vreg, check, tolerance=1e-3):
@@ -108,14 +68,14 @@ def same_state(trim_vreg, check, tolerance=1e-3):
 
 def circuit(header, netlist, code):
     """The hold's circuit: the trim run's regulator and load, in the same order, on a fixed code."""
-    hookup = (ROOT / "benches" / "hookup.spice").read_text()
+    hookup = bench_text("hookup.spice")
     return (f"{header}{includes(netlist)}.param iload=0 code={code}\n{hookup}\n"
             f"rsup vdd0 vdd 20\nvclk clk 0 0\nvcode codev 0 {code}\n")
 
 
 # supply and load of a hold run: the trim conditions (1.3 V, 50 uA), then 1.2 V at no
 # load and at 100 uA, then 1.45 V at 100 uA and at no load; the load's reference is iload/9.5
-HOLD_SUPPLY = "vsup vdd0 0 pwl(0 0.05 10u 1.3 60u 1.3 62u 1.2 100u 1.2 102u 1.45)"
+HOLD_SUPPLY = "vsup vdd0 0 pwl(0 0.05 20u 1.3 60u 1.3 62u 1.2 100u 1.2 102u 1.45)"
 HOLD_LOAD = "vils ilset 0 pwl(0 5.263u 60u 5.263u 62u 0 80u 0 82u 10.5u 120u 10.5u 122u 0)"
 CHECK_WINDOW = (55e-6, 60e-6)
 HOLD_WINDOWS = ((75e-6, 80e-6), (95e-6, 100e-6), (115e-6, 120e-6), (135e-6, 140e-6))
@@ -130,11 +90,11 @@ def hold_deck(header, netlist, codes, check=False):
     the trim conditions."""
     control = []
     for index, code in enumerate(codes):
-        control += [f"alter vcode dc = {code}", "tran 50n 140u", f"let hold_code = {code}", "print hold_code"]
+        control += [f"alter vcode dc = {code}", "tran 50n 140u uic", f"let hold_code = {code}", "print hold_code"]
         if check and index == 0:
             control.append(f"meas tran check_vreg avg v(vreg) from={CHECK_WINDOW[0]:g} to={CHECK_WINDOW[1]:g}")
         control += [f"meas tran hold_vreg avg v(vreg) from={first:g} to={last:g}" for first, last in HOLD_WINDOWS]
-    control = "\n".join([".control", *control, ".endc"])
+    control = "\n".join([".save v(vreg)", ".control", *control, ".endc"])
     return (f"* drift hold\n{circuit(header, netlist, codes[0])}{HOLD_SUPPLY}\n{HOLD_LOAD}\n"
             f".option reltol=1e-4 method=gear\n{control}\n.end\n")
 

@@ -18,10 +18,26 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from drift import NUMBER, ROOT, SimulationError, includes, node_voltages, simulate  # noqa: E402
+from spice_run import NUMBER, SimulationError, bench_text, includes, simulate  # noqa: E402
 
 RAMP = "vsup vdd0 0 pwl(0 0.05 10u {vdd})"
-SETTLE = ".option reltol=1e-4 method=gear\n.control\ntran 50n 150u\nwrnodev settled.ic\n.endc\n"
+SETTLE = ".option reltol=1e-4 method=gear\n.control\ntran 50n 150u uic\nwrnodev settled.ic\n.endc\n"
+
+
+def node_voltages(text):
+    """(node, volts) from the .ic lines that ngspice's wrnodev writes; any other line is an error."""
+    found = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = re.fullmatch(rf"\.ic\s+v\(([^()\s]+)\)\s*=\s*({NUMBER})", line)
+        if not match:
+            raise SimulationError(f"unread line in the node voltages: {line}")
+        found.append((match[1], float(match[2])))
+    if "vreg" not in dict(found):
+        raise SimulationError("the node voltages have no vreg")
+    return found
 
 
 def nodesets(text):
@@ -46,7 +62,7 @@ def parts(deck_text, netlist):
     if not re.search(r"(?im)^\.include\s+tokar_cells\.spice\s*$", body):
         raise SimulationError("the deck does not include tokar_cells.spice")
     body = re.sub(r"(?im)^\.include\s+tokar_cells\.spice\s*$", includes(netlist).rstrip("\n"), body)
-    body = re.sub(r"(?im)^\.include\s+(\w+\.spice)\s*$", lambda m: f'.include "{ROOT / "benches" / m[1]}"', body)
+    body = re.sub(r"(?im)^\.include\s+(\w+\.spice)\s*$", lambda m: bench_text(m[1]).rstrip("\n"), body)
     body = re.sub(r"(?im)^\.end\s*$", "", body)
     control = re.search(r"(?ims)^\.control\s*$.*?^\.endc\s*$", body)
     if not control:

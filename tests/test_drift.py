@@ -9,6 +9,8 @@ spec = importlib.util.spec_from_file_location("drift", ROOT / "scripts" / "drift
 drift = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(drift)
 
+NETLIST = ROOT / "tests" / "cases" / "leaves.spice"
+
 HEADER = """.lib /kit/cornerMOSlv.lib mos_ss
 .option seed=3
 .temp 0
@@ -63,36 +65,8 @@ def test_code_from_pins_needs_five_pins():
 
 
 
-IC_TEXT = """* Intermediate Transient Solution
-* Circuit: drift trim
-* Recorded at simulation time: 0.00016
-.ic v(vreg) = 0.9031
-.ic v(xdut.xcore.xvrm.nc) = 0.6512
-.ic v(xdut.xcmp.latch_p) = 0.0102
-.ic v(xdut.xptat.xq1_1.qnpn13g2#collector) = 0.64
-.ic v(clk) = 0.9
-"""
-
-
-def test_node_voltages_reads_each_line():
-    found = dict(drift.node_voltages(IC_TEXT))
-    assert found["vreg"] == pytest.approx(0.9031)
-    assert found["xdut.xcore.xvrm.nc"] == pytest.approx(0.6512)
-    assert len(found) == 5
-
-
-def test_node_voltages_refuses_a_garbled_line():
-    with pytest.raises(drift.SimulationError):
-        drift.node_voltages(IC_TEXT + ".ic v(vdd) = 1.3V extra\n")
-
-
-def test_node_voltages_needs_vreg():
-    with pytest.raises(drift.SimulationError):
-        drift.node_voltages(".ic v(xdut.ip) = 0.64\n")
-
-
 def test_hold_deck_runs_both_codes_through_the_four_conditions():
-    deck = drift.hold_deck(".lib x y\n.temp 0\n.param vdd=1.3\n", Path("/tmp/cells.spice"), [12, 16])
+    deck = drift.hold_deck(".lib x y\n.temp 0\n.param vdd=1.3\n", NETLIST, [12, 16])
     assert deck.count("tran 50n 140u") == 2
     assert deck.index("alter vcode dc = 12") < deck.index("alter vcode dc = 16")
     assert deck.count("meas tran hold_vreg") == 2 * drift.POINTS
@@ -130,7 +104,35 @@ def test_same_state_needs_one_output():
 
 def test_hold_deck_checks_the_trim_conditions_only_when_asked():
     header = ".lib x y\n.temp 27\n.param vdd=1.3\n"
-    assert "check_vreg" not in drift.hold_deck(header, Path("/tmp/cells.spice"), [12, 16])
-    deck = drift.hold_deck(header, Path("/tmp/cells.spice"), [12, 16], check=True)
+    assert "check_vreg" not in drift.hold_deck(header, NETLIST, [12, 16])
+    deck = drift.hold_deck(header, NETLIST, [12, 16], check=True)
     assert deck.count("meas tran check_vreg") == 1
     assert deck.index("meas tran check_vreg") < deck.index("alter vcode dc = 16")
+
+
+def test_includes_add_only_the_levels_that_the_netlist_lacks(tmp_path):
+    leaves = tmp_path / "leaves.spice"
+    leaves.write_text(".subckt tokar_vbe a b\n.ends\n")
+    text = drift.includes(leaves)
+    assert text.index(str(leaves)) < text.index("tokar_core.spice") < text.index("tokar.spice")
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text(".SUBCKT tokar_core vdd vreg\n.ends\n")
+    text = drift.includes(drawn)
+    assert "tokar_core.spice" not in text and "cells/tokar.spice" in text
+
+
+def test_includes_need_the_netlist(tmp_path):
+    with pytest.raises(drift.SimulationError):
+        drift.includes(tmp_path / "missing.spice")
+
+
+def test_bench_files_come_with_their_own_includes_inlined():
+    text = drift.bench_text("hookup.spice")
+    assert ".include" not in text
+    assert "XLOAD vload 0 ref cm preamp_load" in text and "bt4 t4s 0" in text
+    assert text.index("XDUT") < text.index("XLOAD")
+
+
+def test_bench_file_must_exist():
+    with pytest.raises(drift.SimulationError):
+        drift.bench_text("nothing.spice")

@@ -10,6 +10,8 @@ spec = importlib.util.spec_from_file_location("settled", ROOT / "scripts" / "set
 settled = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(settled)
 
+NETLIST = ROOT / "tests" / "cases" / "leaves.spice"
+
 DECK = """TOKAR supply rejection
 .include tokar_cells.spice
 .include hookup.spice
@@ -33,24 +35,24 @@ def test_parameters_take_the_run_values_and_keep_the_rest():
 
 
 def test_parts_split_circuit_and_control():
-    circuit, control = settled.parts(DECK, Path("/tmp/cells.spice"))
+    circuit, control = settled.parts(DECK, NETLIST)
     assert control.startswith(".control") and control.rstrip().endswith(".endc")
     assert "ac dec" not in circuit and ".end\n" not in circuit
-    assert '.include "/tmp/cells.spice"' in circuit
-    assert f'.include "{ROOT / "benches" / "hookup.spice"}"' in circuit
-    assert "tokar_cells.spice" not in circuit
+    assert f'.include "{NETLIST}"' in circuit
+    assert "XDUT vdd 0 vreg" in circuit and "XLOAD vload" in circuit
+    assert "tokar_cells.spice" not in circuit and "hookup.spice" not in circuit
 
 
 def test_parts_need_one_supply_source():
     with pytest.raises(settled.SimulationError):
-        settled.parts(DECK.replace("vsup vdd0 0 dc {vdd} ac 1\n", ""), Path("/tmp/cells.spice"))
+        settled.parts(DECK.replace("vsup vdd0 0 dc {vdd} ac 1\n", ""), NETLIST)
     with pytest.raises(settled.SimulationError):
-        settled.parts(DECK.replace("rsup", "vsup vdd0 0 1\nrsup"), Path("/tmp/cells.spice"))
+        settled.parts(DECK.replace("rsup", "vsup vdd0 0 1\nrsup"), NETLIST)
 
 
 def test_parts_need_a_control_block():
     with pytest.raises(settled.SimulationError):
-        settled.parts(DECK.replace(".control", "*"), Path("/tmp/cells.spice"))
+        settled.parts(DECK.replace(".control", "*"), NETLIST)
 
 
 def test_nodesets_leave_out_device_nodes():
@@ -63,3 +65,31 @@ def test_figures_pass_only_number_lines():
     assert settled.figures(log) == ["min_db = 5.1136e+01", "dc_db = 6.6e+01"]
     with pytest.raises(settled.SimulationError):
         settled.figures("Error: no such vector\n")
+
+
+IC_TEXT = """* Intermediate Transient Solution
+* Circuit: drift trim
+* Recorded at simulation time: 0.00016
+.ic v(vreg) = 0.9031
+.ic v(xdut.xcore.xvrm.nc) = 0.6512
+.ic v(xdut.xcmp.latch_p) = 0.0102
+.ic v(xdut.xptat.xq1_1.qnpn13g2#collector) = 0.64
+.ic v(clk) = 0.9
+"""
+
+
+def test_node_voltages_reads_each_line():
+    found = dict(settled.node_voltages(IC_TEXT))
+    assert found["vreg"] == pytest.approx(0.9031)
+    assert found["xdut.xcore.xvrm.nc"] == pytest.approx(0.6512)
+    assert len(found) == 5
+
+
+def test_node_voltages_refuses_a_garbled_line():
+    with pytest.raises(settled.SimulationError):
+        settled.node_voltages(IC_TEXT + ".ic v(vdd) = 1.3V extra\n")
+
+
+def test_node_voltages_needs_vreg():
+    with pytest.raises(settled.SimulationError):
+        settled.node_voltages(".ic v(xdut.ip) = 0.64\n")

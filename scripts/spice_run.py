@@ -1,0 +1,59 @@
+"""ngspice runs of the command benches: one deck a run, its log written as it goes."""
+
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# the levels above the listed leaves, lowest first
+LEVELS = ("tokar_core", "tokar")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def simulate(deck, folder, stem):
+    """Run one deck in folder; the log is written while ngspice runs, so a stopped run leaves it."""
+    path = folder / f"{stem}.sp"
+    path.write_text(deck)
+    log_path = folder / f"{stem}.log"
+    with log_path.open("w") as log_file:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log_file,
+                              stderr=subprocess.STDOUT, text=True)
+    log = log_path.read_text()
+    problems = [line for line in log.splitlines()
+                if re.search(r"(?i)^\s*error\b|timestep too small|simulation\(s\) aborted|no such vector", line)]
+    if done.returncode or problems:
+        raise SimulationError(f"{stem}: " + (problems[0] if problems else f"ngspice exit {done.returncode}"))
+    return log
+
+
+def defined_cells(text):
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def includes(netlist):
+    """The run's netlist, then each level above its leaves that it does not define itself."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise SimulationError(f"no netlist at {netlist}")
+    defined = defined_cells(netlist.read_text())
+    lines = [f'.include "{netlist}"']
+    lines += [f'.include "{ROOT / "cells" / level}.spice"' for level in LEVELS if level not in defined]
+    lines.append(f'.include "{ROOT / "benches" / "preamp_load.spice"}"')
+    return "\n".join(lines) + "\n"
+
+
+def bench_text(name):
+    """A bench file with its own includes of bench files inlined, since the run folder is elsewhere."""
+    path = ROOT / "benches" / name
+    if not path.is_file():
+        raise SimulationError(f"no bench file {path}")
+
+    def inline(match):
+        return bench_text(match[1]).rstrip("\n")
+
+    return re.sub(r"(?im)^\.include\s+(\w+\.spice)\s*$", inline, path.read_text())
