@@ -13,7 +13,7 @@ vils ilset 0 {iload/9.5}
 .save i(vsup)
 
 .control
-tran 20n 150u uic
+tran 500n 150u uic
 meas tran isup avg i(vsup) from=100u to=150u
 let iq_ua = -1e6*isup
 print iq_ua

@@ -14,9 +14,9 @@ vgs gshort 0 pwl(0 0 420u 0 421u 1 479u 1 480u 0)
 vshm vreg shn 0
 bsh shn 0 i=v(shn)*v(gshort)
 .option reltol=1e-4 method=gear
-.tran 50n 1850u uic
-.save v(vreg) v(vdd) v(xdut.ip) v(xdut.xcore.xvbe.e1a) v(xdut.xcore.xvbe.e3) v(xdut.xcore.xvbe.nc2) v(xdut.xcore.sense)
-.save v(xdut.xcore.xvrm.nc) v(xdut.xcore.xvrm.nbc) v(xdut.xcore.xvrm.nsu)
+.tran 250n 1850u uic
+.save v(vreg) v(vdd) v(xdut.ip) v(xdut.xcore.xvbe_e1a) v(xdut.xcore.xvbe_e3) v(xdut.xcore.xvbe_nc2) v(xdut.xcore.sense)
+.save v(xdut.xcore.xvrm_nc) v(xdut.xcore.xvrm_nbc) v(xdut.xcore.xvrm_nsu)
 .save i(vld) i(vshm)
 
 .control
@@ -35,11 +35,11 @@ let short_ua = 1e6*ishort
 let lv_max_v = vmax
 * largest vce of each core npn while it conducts (10 nA and up): q1 and q3 by the drop
 * on their 52 kohm emitter resistors, q2, qc and qs, which have none, by a vbe above 0.45 V
-let vce_q1_v = vecmax((v(vreg) - v(xdut.xcore.xvbe.e1a))*(v(xdut.xcore.xvbe.e1a) gt 0.52m))
-let vce_q3_v = vecmax((v(xdut.xcore.sense) - v(xdut.xcore.xvbe.e3))*(v(xdut.xcore.xvbe.e3) gt 0.52m))
-let vce_q2_v = vecmax(v(xdut.xcore.xvbe.nc2)*(v(xdut.ip) gt 0.45))
-let vce_qc_v = vecmax(v(xdut.xcore.xvrm.nc)*(v(xdut.xcore.xvrm.nbc) gt 0.45))
-let vce_qs_v = vecmax(v(xdut.xcore.xvrm.nsu)*(v(xdut.xcore.xvrm.nbc) gt 0.45))
+let vce_q1_v = vecmax((v(vreg) - v(xdut.xcore.xvbe_e1a))*(v(xdut.xcore.xvbe_e1a) gt 0.52m))
+let vce_q3_v = vecmax((v(xdut.xcore.sense) - v(xdut.xcore.xvbe_e3))*(v(xdut.xcore.xvbe_e3) gt 0.52m))
+let vce_q2_v = vecmax(v(xdut.xcore.xvbe_nc2)*(v(xdut.ip) gt 0.45))
+let vce_qc_v = vecmax(v(xdut.xcore.xvrm_nc)*(v(xdut.xcore.xvrm_nbc) gt 0.45))
+let vce_qs_v = vecmax(v(xdut.xcore.xvrm_nsu)*(v(xdut.xcore.xvrm_nbc) gt 0.45))
 compose vce_all values $&vce_q1_v $&vce_q2_v $&vce_q3_v $&vce_qc_v $&vce_qs_v
 let npn_vce_max_v = vecmax(vce_all)
 print knee_ua short_ua lv_max_v release_10us_v release_100us_v release_1ms_v

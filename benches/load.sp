@@ -10,7 +10,7 @@ vclk clk 0 0
 vcode codev 0 {code}
 vils ilset 0 pwl(0 0 100u 0 140u 10.5u)
 .option reltol=1e-4 method=gear
-.tran 50n 200u uic
+.tran 500n 200u uic
 .save v(vreg) i(vld)
 
 .control

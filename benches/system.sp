@@ -5,7 +5,7 @@ TOKAR whole circuit: start-up, self-trim, load steps
 .save v(vreg) v(done) v(t0) v(t1) v(t2) v(t3) v(t4)
 
 .control
-tran 20n 270u uic
+tran 250n 270u uic
 meas tran v_trim avg v(vreg) from=150u to=158u
 meas tran v_noload avg v(vreg) from=200u to=208u
 meas tran v_fullload avg v(vreg) from=260u to=268u

@@ -10,18 +10,18 @@ vcode codev 0 {code}
 vils ilset 0 {iload/9.5}
 
 * injections into two labelled nets of the loop, no dc current
-iinjc 0 xdut.xcore.xvrm.nc dc 0 ac 1
-iinjb 0 xdut.xcore.xvrm.nbc dc 0 ac 0
+iinjc 0 xdut.xcore.xvrm_nc dc 0 ac 1
+iinjb 0 xdut.xcore.xvrm_nbc dc 0 ac 0
 .option reltol=1e-4
 
 .control
-save v(xdut.xcore.xvrm.nc) v(xdut.xcore.xvrm.nbc)
+save v(xdut.xcore.xvrm_nc) v(xdut.xcore.xvrm_nbc)
 ac dec 20 100 100meg
-let forward = v(xdut.xcore.xvrm.nbc)/v(xdut.xcore.xvrm.nc)
+let forward = v(xdut.xcore.xvrm_nbc)/v(xdut.xcore.xvrm_nc)
 alter iinjc ac = 0
 alter iinjb ac = 1
 ac dec 20 100 100meg
-let back = v(xdut.xcore.xvrm.nc)/v(xdut.xcore.xvrm.nbc)
+let back = v(xdut.xcore.xvrm_nc)/v(xdut.xcore.xvrm_nbc)
 
 * each transfer is read with no injection at its own output node, so it is the gain of
 * that part of the loop as loaded in the closed loop

@@ -15,7 +15,7 @@ CROSSINGS = Path("mk/crossings.toml")
 PAGE = Path("doc/crossings.rst")
 OUT = Path("build/crossings")
 # longest first, so that the workers finish close together
-BENCHES = ("startup", "vrm_startup", "limit", "sweep", "noise", "loop", "vrm_loop", "psrr", "load", "iq",
+BENCHES = ("startup", "limit", "sweep", "noise", "loop", "vrm_loop", "psrr", "load", "iq",
            "comparator", "ptat")
 WORKERS = 4
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

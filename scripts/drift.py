@@ -53,7 +53,7 @@ def trim_deck(header, netlist, logic):
     if logic not in body:
         raise SimulationError("the trim run names no co-simulated logic")
     pins = "\n".join(f"meas tran trim_pin_v find v(t{bit}) at=158u" for bit in range(5))
-    control = (f".save v(vreg) v(done) v(t0) v(t1) v(t2) v(t3) v(t4)\n.control\ntran 20n 160u uic\n{pins}\nmeas tran trim_done_v find v(done) at=158u\n"
+    control = (f".save v(vreg) v(done) v(t0) v(t1) v(t2) v(t3) v(t4)\n.control\ntran 250n 160u uic\n{pins}\nmeas tran trim_done_v find v(done) at=158u\n"
                "meas tran trim_vreg avg v(vreg) from=150u to=158u\n.endc")
     return f"* drift trim\n{header}{includes(netlist)}.param iload=50u\n{body}\n{control}\n.end\n"
 
@@ -90,7 +90,7 @@ def hold_deck(header, netlist, codes, check=False):
     the trim conditions."""
     control = []
     for index, code in enumerate(codes):
-        control += [f"alter vcode dc = {code}", "tran 50n 140u uic", f"let hold_code = {code}", "print hold_code"]
+        control += [f"alter vcode dc = {code}", "tran 500n 140u uic", f"let hold_code = {code}", "print hold_code"]
         if check and index == 0:
             control.append(f"meas tran check_vreg avg v(vreg) from={CHECK_WINDOW[0]:g} to={CHECK_WINDOW[1]:g}")
         control += [f"meas tran hold_vreg avg v(vreg) from={first:g} to={last:g}" for first, last in HOLD_WINDOWS]

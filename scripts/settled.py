@@ -18,10 +18,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice_run import NUMBER, SimulationError, bench_text, includes, simulate  # noqa: E402
+from spice_run import NUMBER, SimulationError, bench_text, core_is_flat, includes, probe_names, simulate  # noqa: E402
 
 RAMP = "vsup vdd0 0 pwl(0 0.05 10u {vdd})"
-SETTLE = ".option reltol=1e-4 method=gear\n.control\ntran 50n 150u uic\nwrnodev settled.ic\n.endc\n"
+SETTLE = ".option reltol=1e-4 method=gear\n.control\ntran 500n 150u uic\nwrnodev settled.ic\n.endc\n"
 
 
 def node_voltages(text):
@@ -64,6 +64,7 @@ def parts(deck_text, netlist):
     body = re.sub(r"(?im)^\.include\s+tokar_cells\.spice\s*$", includes(netlist).rstrip("\n"), body)
     body = re.sub(r"(?im)^\.include\s+(\w+\.spice)\s*$", lambda m: bench_text(m[1]).rstrip("\n"), body)
     body = re.sub(r"(?im)^\.end\s*$", "", body)
+    body = probe_names(body, core_is_flat(netlist))
     control = re.search(r"(?ims)^\.control\s*$.*?^\.endc\s*$", body)
     if not control:
         raise SimulationError("the deck has no control block")

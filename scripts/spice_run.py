@@ -47,6 +47,24 @@ def includes(netlist):
     return "\n".join(lines) + "\n"
 
 
+def core_is_flat(netlist):
+    """True where the run's tokar_core is an extracted netlist, which holds no subcircuit instance."""
+    text = Path(netlist).read_text()
+    body = re.search(r"(?ims)^\s*\.subckt\s+tokar_core\b(.*?)^\s*\.ends", text)
+    if not body:
+        return False
+    return not re.search(r"(?im)^\s*x\S*\s.*\btokar_(?:vbe|vrm|mirror)\s*$", body[1])
+
+
+def probe_names(text, flat):
+    """Benches name the core's inner nets by their labels in the drawn core (xcore.xvrm_nc:
+    the schematic's name with the instance joined by '_'); a schematic core has them at
+    xcore.xvrm.nc instead."""
+    if flat:
+        return text
+    return re.sub(r"(?i)\b(xcore\.x(?:vbe|vrm|mir))_(\w+)", r"\1.\2", text)
+
+
 def bench_text(name):
     """A bench file with its own includes of bench files inlined, since the run folder is elsewhere."""
     path = ROOT / "benches" / name

@@ -93,3 +93,30 @@ def test_node_voltages_refuses_a_garbled_line():
 def test_node_voltages_needs_vreg():
     with pytest.raises(settled.SimulationError):
         settled.node_voltages(".ic v(xdut.ip) = 0.64\n")
+
+
+FLAT_CORE = """.subckt tokar_core vdd vreg vss ilim ip ib1 base ib2 trim0 trim1 trim2 trim3 trim4
+X1 xvrm_nc xvrm_nbc vss vss npn13g2 nx=1
+.ends
+"""
+
+SCHEMATIC_CORE = """.subckt tokar_core vdd vreg vss ilim ip ib1 base ib2 trim0 trim1 trim2 trim3 trim4
+XVRM vdd vreg vss ip ib2 trim0 trim1 trim2 trim3 trim4 tokar_vrm
+.ends
+"""
+
+
+def test_flat_core_is_told_from_the_schematic(tmp_path):
+    flat = tmp_path / "flat.spice"
+    flat.write_text(FLAT_CORE)
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(SCHEMATIC_CORE)
+    assert settled.core_is_flat(flat)
+    assert not settled.core_is_flat(schematic)
+
+
+def test_probe_names_follow_the_core():
+    text = "iinj 0 xdut.xcore.xvrm_nc dc 0 ac 1\nlet a = v(xdut.xcore.xvbe_e1a)/v(xdut.xcore.sense)"
+    assert settled.probe_names(text, True) == text
+    assert settled.probe_names(text, False) == (
+        "iinj 0 xdut.xcore.xvrm.nc dc 0 ac 1\nlet a = v(xdut.xcore.xvbe.e1a)/v(xdut.xcore.sense)")
