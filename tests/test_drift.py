@@ -67,7 +67,7 @@ def test_code_from_pins_needs_five_pins():
 
 def test_hold_deck_runs_both_codes_through_the_four_conditions():
     deck = drift.hold_deck(".lib x y\n.temp 0\n.param vdd=1.3\n", NETLIST, [12, 16])
-    assert deck.count("tran 50n 140u") == 2
+    assert deck.count("tran 500n 140u") == 2
     assert deck.index("alter vcode dc = 12") < deck.index("alter vcode dc = 16")
     assert deck.count("meas tran hold_vreg") == 2 * drift.POINTS
     assert drift.HOLD_SUPPLY in deck and drift.HOLD_LOAD in deck
