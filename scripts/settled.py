@@ -6,7 +6,11 @@ operating point at the typical corner only; at the slow and fast corners they st
 in states of the bias cell and the Vbe/R source that a supply ramp never reaches. This
 command runs the deck's own circuit through a 10 us supply ramp and 140 us of settling,
 writes every node voltage at the end (wrnodev), and gives them to the deck as .nodeset
-lines, so that Newton starts from the state that the start-up bench shows.
+lines, so that Newton starts from the state that the start-up bench shows. Nodesets reach
+node voltages only: ngspice still starts every VBIC at Vbe = Vcrit, and from there a
+transistor that is off (a drawn dummy with c, b and e on vss) runs off thermally (NaN) and
+Newton fails; so each bipolar that is off in the settled state is flagged off (alter), which
+starts it at Vbe = 0 and leaves the equations as they are.
 
 usage: settled.py benches/DECK.sp   (a command bench: SIGNOFF_DIR, SIGNOFF_HEADER,
 SIGNOFF_NETLIST, and SIGNOFF_<PARAMETER> for each parameter of the row's 'at')
@@ -21,6 +25,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spice_run import NUMBER, SimulationError, bench_text, core_is_flat, includes, probe_names, simulate  # noqa: E402
 
 RAMP = "vsup vdd0 0 pwl(0 0.05 10u {vdd})"
+# the PDK's bipolar cells, each holding one VBIC named q + the cell (less _5t)
+BIPOLAR = re.compile(r"(?i)npn13g2[lv]?(?:_5t)?")
+# below this |Vbe| and |Vbc| a bipolar is off: about 1e-13 A
+OFF_VOLTS = 0.3
 SETTLE = ".option reltol=1e-4 method=gear\n.control\ntran 500n 150u uic\nwrnodev settled.ic\n.endc\n"
 
 
@@ -43,6 +51,72 @@ def node_voltages(text):
 def nodesets(text):
     """.nodeset lines for every node that wrnodev wrote, less device-internal ones (with '#')."""
     return "".join(f".nodeset v({node})={volts:.9g}\n" for node, volts in node_voltages(text) if "#" not in node)
+
+
+def cards(text):
+    """The lines of a netlist with continuations joined and comments dropped, lower case."""
+    joined = []
+    for line in text.lower().splitlines():
+        line = line.split(";")[0].strip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            joined.append(line)
+    return joined
+
+
+def with_includes(text, seen=None):
+    """The cards of a circuit and of the files it includes (the kit's .lib files are not read)."""
+    seen = set() if seen is None else seen
+    found = []
+    for card in cards(text):
+        match = re.fullmatch(r"""\.include\s+["']?([^"'\s]+)["']?""", card)
+        if not match:
+            found.append(card)
+            continue
+        path = Path(match[1])
+        if path.is_file() and path not in seen and not path.suffix == ".lib":
+            seen.add(path)
+            found += with_includes(path.read_text(), seen)
+    return found
+
+
+def bipolars(circuit):
+    """(VBIC name, collector, base, emitter net) of each PDK bipolar, nets by their flat names."""
+    cells, top, current = {}, [], None
+    for card in with_includes(circuit):
+        words = card.split()
+        if words[0] == ".subckt":
+            current = cells[words[1]] = ([w for w in words[2:] if "=" not in w], [])
+        elif words[0] == ".ends":
+            current = None
+        elif words[0].startswith("x"):
+            (current[1] if current else top).append(words)
+    found = []
+
+    def walk(instances, path, nets):
+        for words in instances:
+            names = [w for w in words[1:] if "=" not in w]
+            cell, pins = names[-1], [nets.get(n, n if n in ("0", "gnd") or not path else f"{path}.{n}") for n in names[:-1]]
+            inner = f"{path}.{words[0]}" if path else words[0]
+            if BIPOLAR.fullmatch(cell):
+                found.append((f"q.{inner}.q{re.sub('_5t$', '', cell)}", *pins[:3]))
+            elif cell in cells:
+                walk(cells[cell][1], inner, dict(zip(cells[cell][0], pins)))
+
+    walk(top, "", {})
+    return found
+
+
+def off_flags(circuit, voltages):
+    """alter lines that flag off each bipolar whose junctions are below OFF_VOLTS when settled."""
+    volts = {node.lower(): value for node, value in voltages}
+    lines = []
+    for name, collector, base, emitter in bipolars(circuit):
+        vc, vb, ve = (volts.get(net, 0.0) for net in (collector, base, emitter))
+        if abs(vb - ve) < OFF_VOLTS and abs(vb - vc) < OFF_VOLTS:
+            lines.append(f"alter @{name}[off]=1\n")
+    return "".join(lines)
 
 
 def set_parameters(deck_text, environment):
@@ -97,7 +171,10 @@ def main():
     settled = folder / "settled.ic"
     if not settled.is_file():
         raise SimulationError("the start-up run wrote no node voltages")
-    (folder / "settled.nodeset").write_text(nodesets(settled.read_text()))
+    voltages = settled.read_text()
+    (folder / "settled.nodeset").write_text(nodesets(voltages))
+    # the flags go first in the control block, before any analysis
+    control = re.sub(r"(?i)^\.control\s*\n", lambda m: m[0] + off_flags(circuit, node_voltages(voltages)), control, count=1)
 
     log = simulate(f"* {deck.stem}\n{header}{circuit}\n.include settled.nodeset\n{control}\n.end\n", folder, deck.stem)
     for line in figures(log):

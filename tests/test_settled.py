@@ -120,3 +120,12 @@ def test_probe_names_follow_the_core():
     assert settled.probe_names(text, True) == text
     assert settled.probe_names(text, False) == (
         "iinj 0 xdut.xcore.xvrm.nc dc 0 ac 1\nlet a = v(xdut.xcore.xvbe.e1a)/v(xdut.xcore.sense)")
+
+
+def test_off_flags_mark_only_the_bipolars_that_are_off(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt core vdd vss b e\nXQon vdd b e vss npn13G2 Nx=1\n"
+                     "XQdummy vss vss vss vss npn13G2 Nx=1\n.ends\n")
+    circuit = f'.include "{cells}"\nxcore vdd 0 b e core\n'
+    flags = settled.off_flags(circuit, [("vdd", 1.2), ("b", 0.7), ("e", 0.0)])
+    assert flags == "alter @q.xcore.xqdummy.qnpn13g2[off]=1\n"
