@@ -250,3 +250,37 @@ of the Vbe/R source, which carries a few nA at 0 C at that point of the ramp.
 A 1 pS shunt from every node to ground made it no better (two failures in place
 of one). The holds now ramp the supply over 20 us, and the three samples that
 had stopped ran through on their own. No whole slow run has confirmed it yet.
+
+Small-signal operating point failed on the extracted core
+---------------------------------------------------------
+
+Once the benches simulated the extracted core, the supply rejection at tt,
+1.2 V and 100 uA read 8.6 dB, flat from 1 Hz. The operating point that
+``scripts/settled.py`` starts from the settled transient's node voltages had
+failed: direct Newton, gmin stepping and source stepping all failed, and the
+fall-back transient operating point, run without a supply ramp, ended in a
+wrong state. Higher precision of the settled voltages, a longer settling run,
+a shunt on every node and merging the trim switches' fingers changed nothing.
+The cause was the two drawn dummy npn13G2 beside Q1, whose terminals all lie
+on vss: node sets reach node voltages only, ngspice starts every bipolar at its
+critical Vbe, and from there a dummy heats itself through its self-heating
+model until the temperature becomes NaN. The settling script now flags off
+every bipolar whose junctions sit below 0.3 V in the settled state, which sets
+only Newton's starting point. Newton then converges at once, and the row reads
+53.0 dB against 52.4 dB on the schematic.
+
+Extracted core ran at half the speed
+------------------------------------
+
+The extraction gives each 10 um finger of the ten 400 um trim switches as a
+device of its own, 400 in all, and the whole-circuit transients ran about
+twice as long as on the schematic (load at tt 63 s against 36 s with the
+fingers merged by hand). A redraw of the switches with 50 um fingers broke the
+latch-up rule LU.a (P+ more than 20 um from its well tie) and clashed on
+metal3, so the 10 um fingers stay. The time went instead to the transients'
+print step, which also bounds ngspice's largest step: 500 ns for the holds,
+load, quiescent current and trim sweep, 250 ns for the runs with the 1 MHz trim
+clock and the current limit. Their figures agree with the 50 ns runs to four
+or more digits (load at tt 0.5045 mV either way, overload release peak
+1.1292 V against 1.1288 V), at two to four times the speed. The start-up run
+keeps 50 ns, since it judges ringing.
