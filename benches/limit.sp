@@ -14,7 +14,7 @@ vgs gshort 0 pwl(0 0 420u 0 421u 1 479u 1 480u 0)
 vshm vreg shn 0
 bsh shn 0 i=v(shn)*v(gshort)
 .option reltol=1e-4 method=gear
-.tran 250n 1850u uic
+.tran 100n 1850u uic
 .save v(vreg) v(vdd) v(xdut.ip) v(xdut.xcore.xvbe_e1a) v(xdut.xcore.xvbe_e3) v(xdut.xcore.xvbe_nc2) v(xdut.xcore.sense)
 .save v(xdut.xcore.xvrm_nc) v(xdut.xcore.xvrm_nbc) v(xdut.xcore.xvrm_nsu)
 .save i(vld) i(vshm)

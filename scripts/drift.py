@@ -13,6 +13,10 @@ TARGET = 0.900
 MID_CODE = 16
 TEMPERATURES = (0, 27, 70)
 POINTS = 4
+# largest time step of a hold; a hold that stalls (timestep too small) is run again
+# once at the fine step, since where npn13G2 stalls on the ramp depends on the step
+# history: a stalled slow sample ran through at 50 and 200 ns with the same figures
+HOLD_STEP, FINE_STEP = "500n", "50n"
 
 
 def corner_header(text, temperature, vdd):
@@ -90,13 +94,25 @@ def hold_deck(header, netlist, codes, check=False):
     the trim conditions."""
     control = []
     for index, code in enumerate(codes):
-        control += [f"alter vcode dc = {code}", "tran 500n 140u uic", f"let hold_code = {code}", "print hold_code"]
+        control += [f"alter vcode dc = {code}", f"tran {HOLD_STEP} 140u uic", f"let hold_code = {code}", "print hold_code"]
         if check and index == 0:
             control.append(f"meas tran check_vreg avg v(vreg) from={CHECK_WINDOW[0]:g} to={CHECK_WINDOW[1]:g}")
         control += [f"meas tran hold_vreg avg v(vreg) from={first:g} to={last:g}" for first, last in HOLD_WINDOWS]
     control = "\n".join([".save v(vreg)", ".control", *control, ".endc"])
     return (f"* drift hold\n{circuit(header, netlist, codes[0])}{HOLD_SUPPLY}\n{HOLD_LOAD}\n"
             f".option reltol=1e-4 method=gear\n{control}\n.end\n")
+
+
+def hold_run(deck, folder, stem):
+    """One hold deck; on a stall, once more at the fine step, with both logs kept."""
+    try:
+        return simulate(deck, folder, stem)
+    except SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"drift: {error}; run again at {FINE_STEP}", file=sys.stderr)
+        fine = deck.replace(f"tran {HOLD_STEP} 140u uic", f"tran {FINE_STEP} 140u uic")
+        return simulate(fine, folder, f"{stem}_fine")
 
 
 def main():
@@ -121,7 +137,7 @@ def main():
     trimmed, untrimmed = [], []
     for temperature in TEMPERATURES:
         deck = hold_deck(corner_header(header, temperature, 1.3), netlist, [code, MID_CODE], check=temperature == 27)
-        log = simulate(deck, folder, f"hold{temperature}")
+        log = hold_run(deck, folder, f"hold{temperature}")
         if temperature == 27:
             same_state(trim_vreg, values(log, "check_vreg"))
         codes, volts = values(log, "hold_code"), values(log, "hold_vreg")

@@ -136,3 +136,28 @@ def test_bench_files_come_with_their_own_includes_inlined():
 def test_bench_file_must_exist():
     with pytest.raises(drift.SimulationError):
         drift.bench_text("nothing.spice")
+
+
+def test_a_stalled_hold_runs_once_more_at_the_fine_step(monkeypatch, tmp_path):
+    runs = []
+
+    def fake(deck, folder, stem):
+        runs.append((stem, deck))
+        if len(runs) == 1:
+            raise drift.SimulationError("hold0: doAnalyses: TRAN:  Timestep too small; time = 1.6e-05")
+        return "hold_vreg = 0.9"
+
+    monkeypatch.setattr(drift, "simulate", fake)
+    deck = drift.hold_deck(HEADER, NETLIST, [12, 16])
+    assert drift.hold_run(deck, tmp_path, "hold0") == "hold_vreg = 0.9"
+    assert [stem for stem, _ in runs] == ["hold0", "hold0_fine"]
+    assert runs[1][1].count(f"tran {drift.FINE_STEP} 140u") == 2
+
+
+def test_a_hold_that_fails_otherwise_fails(monkeypatch, tmp_path):
+    def fake(deck, folder, stem):
+        raise drift.SimulationError("hold0: no such vector vreg")
+
+    monkeypatch.setattr(drift, "simulate", fake)
+    with pytest.raises(drift.SimulationError):
+        drift.hold_run(drift.hold_deck(HEADER, NETLIST, [12, 16]), tmp_path, "hold0")
