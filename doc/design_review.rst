@@ -138,9 +138,9 @@ sign-off configuration, one whole-circuit waveform and a whole CI run. Findings
      - serious
      - ``base`` is a pin of ``tokar_core``, joined to ib1 in ``tokar``. The
        loop bench opens that top-level net around the real core.
-     - ``loop`` at 0 and 100 uA, every corner. The rows still judge the
-       schematic, because the drawn core is not yet the leaf of the whole
-       circuit's configuration.
+     - ``loop`` at 0 and 100 uA, every corner, on the extracted core, which
+       is now the leaf of the whole circuit's configuration (tt: 54.0 deg at
+       0 uA, 70.2 deg at 100 uA, per-bench run).
    * - 16
      - ``limit`` and ``startup`` probed device currents (``@q...[ic]``), which
        an extracted netlist renumbers, and their Vce scan skipped devices below
@@ -149,7 +149,8 @@ sign-off configuration, one whole-circuit waveform and a whole CI run. Findings
      - The scan reads labelled nets only: Q1 and Q3 conduct when their 52 kohm
        emitter resistors drop more than 0.52 mV (10 nA), Q2, Qc and Qs when
        their Vbe exceeds 0.45 V.
-     - ``limit`` and ``startup`` print the largest Vce of each core npn13G2.
+     - ``limit`` and ``startup`` print the largest Vce of each core npn13G2,
+       read on the labels of the drawn core (``xcore.xvbe_e1a`` and so on).
        At tt, Qs (the start-up sense of the Vbe/R source) sits at vdd with a
        few nA while R2 holds its base, which the rule of the plan allows.
    * - 17

@@ -275,12 +275,25 @@ Extracted core ran at half the speed
 The extraction gives each 10 um finger of the ten 400 um trim switches as a
 device of its own, 400 in all, and the whole-circuit transients ran about
 twice as long as on the schematic (load at tt 63 s against 36 s with the
-fingers merged by hand). A redraw of the switches with 50 um fingers broke the
-latch-up rule LU.a (P+ more than 20 um from its well tie) and clashed on
-metal3, so the 10 um fingers stay. The time went instead to the transients'
-print step, which also bounds ngspice's largest step: 500 ns for the holds,
-load, quiescent current and trim sweep, 250 ns for the runs with the 1 MHz trim
-clock and the current limit. Their figures agree with the 50 ns runs to four
-or more digits (load at tt 0.5045 mV either way, overload release peak
-1.1292 V against 1.1288 V), at two to four times the speed. The start-up run
-keeps 50 ns, since it judges ringing.
+fingers merged by hand). A redraw with 50 um fingers broke the latch-up rule
+LU.a (P+ more than 20 um from its well tie) and clashed on metal3, and 20 um
+fingers still broke LU.a; the switches are now drawn in 25 fingers of 16 um,
+250 devices, which pass DRC and LVS. The rest of the time went to the
+transients' print step, which also bounds ngspice's largest step: 500 ns for
+the holds, load, quiescent current and trim sweep, 250 ns for the runs with
+the 1 MHz trim clock, 100 ns for the current limit. Their figures agree with
+the 50 ns runs to four or more digits (load at tt 0.5045 mV either way,
+overload release peak 1.1292 V against 1.1288 V), at two to four times the
+speed. The start-up run keeps 50 ns, since it judges ringing.
+
+Shunt npn stalled at the larger step
+------------------------------------
+
+In the first whole run on the extracted core, two slow-corner drift holds
+stopped at about 16 us of the supply ramp, and the current-limit run at the
+fast corner stopped where the short is applied, each on timestep too small in
+one unit of Q1. The stall depends on the step history, not on the circuit: the
+stalled hold of slow sample 1 ran through at 200 ns and at 50 ns with the same
+four figures, and the fast current-limit run ran through at 100 ns. The limit
+run now takes 100 ns, and a drift hold that stalls is run once more at 50 ns,
+with both logs kept.
