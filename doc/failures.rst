@@ -267,7 +267,15 @@ critical Vbe, and from there a dummy heats itself through its self-heating
 model until the temperature becomes NaN. The settling script now flags off
 every bipolar whose junctions sit below 0.3 V in the settled state, which sets
 only Newton's starting point. Newton then converges at once, and the row reads
-53.0 dB against 52.4 dB on the schematic.
+53.0 dB against 52.4 dB on the schematic. At the slow corner the first whole
+run still read 2.2 dB: there Newton's first solve from the node sets turned to
+NaN on nearly every node, with or without the dummies, the thermal node sets or
+the floating resistor-body nets, while the same node sets converged with the
+typical resistor or MOS models. A shunt of 1e14 ohm from every node to ground
+(``rshunt``, 10 fA per volt), given to the small-signal deck only, makes it
+converge directly (1e12 also does, 1e16 does not), so some nodes there have
+next to no dc path; which ones is not found. With it the slow row reads
+51.7 dB, and the tt row moves by 0.0001 dB.
 
 Extracted core ran at half the speed
 ------------------------------------

@@ -17,7 +17,7 @@ OUT = Path("build/crossings")
 # longest first, so that the workers finish close together
 BENCHES = ("startup", "limit", "sweep", "noise", "loop", "vrm_loop", "psrr", "load", "iq",
            "comparator", "ptat")
-WORKERS = 4
+WORKERS = 6
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # signoff prints a vector as its least and greatest value
 VALUE = rf"{NUMBER}(?:\.\.{NUMBER})?"

@@ -10,7 +10,10 @@ lines, so that Newton starts from the state that the start-up bench shows. Nodes
 node voltages only: ngspice still starts every VBIC at Vbe = Vcrit, and from there a
 transistor that is off (a drawn dummy with c, b and e on vss) runs off thermally (NaN) and
 Newton fails; so each bipolar that is off in the settled state is flagged off (alter), which
-starts it at Vbe = 0 and leaves the equations as they are.
+starts it at Vbe = 0 and leaves the equations as they are. At the slow corner (ss, 0 C) Newton's
+first solve from the nodesets still turns to NaN and the op falls to a wrong state; a 1e14 ohm
+shunt from every node to ground (rshunt, 10 fA per volt) makes it converge directly, so some
+nodes there have almost no dc path; psrr at tt moves by less than 0.01 dB with it.
 
 usage: settled.py benches/DECK.sp   (a command bench: SIGNOFF_DIR, SIGNOFF_HEADER,
 SIGNOFF_NETLIST, and SIGNOFF_<PARAMETER> for each parameter of the row's 'at')
@@ -29,6 +32,8 @@ RAMP = "vsup vdd0 0 pwl(0 0.05 10u {vdd})"
 BIPOLAR = re.compile(r"(?i)npn13g2[lv]?(?:_5t)?")
 # below this |Vbe| and |Vbc| a bipolar is off: about 1e-13 A
 OFF_VOLTS = 0.3
+# conductance from every node to ground for the op: 1e12..1e14 converge at slow, 1e16 does not
+SHUNT = ".option rshunt=1e14\n"
 SETTLE = ".option reltol=1e-4 method=gear\n.control\ntran 500n 150u uic\nwrnodev settled.ic\n.endc\n"
 
 
@@ -176,7 +181,7 @@ def main():
     # the flags go first in the control block, before any analysis
     control = re.sub(r"(?i)^\.control\s*\n", lambda m: m[0] + off_flags(circuit, node_voltages(voltages)), control, count=1)
 
-    log = simulate(f"* {deck.stem}\n{header}{circuit}\n.include settled.nodeset\n{control}\n.end\n", folder, deck.stem)
+    log = simulate(f"* {deck.stem}\n{header}{circuit}\n{SHUNT}.include settled.nodeset\n{control}\n.end\n", folder, deck.stem)
     for line in figures(log):
         print(line)
 

@@ -50,11 +50,13 @@ The small-signal benches (psrr, noise, loop) run through `scripts/settled.py`, w
 | Vrm network | `cells/tokar_vrm.spice` | vdd vreg vss b ib2 trim0..trim4 |
 | Mirrors | `cells/tokar_mirror.spice` | vdd vreg vss sense ilim |
 | Comparator | `cells/tokar_comparator.spice` | vreg vss inp inn clk out |
-| Core | `cells/tokar_core.spice` | vdd vreg vss ilim ip ib1 ib2 trim0..trim4 |
+| Core (drawn) | `cells/tokar_core.spice`, `layout/tokar_core.py` | vdd vreg vss ilim ip ib1 base ib2 trim0..trim4 |
 | Top | `cells/tokar.spice` | vdd vss vreg trim0..trim4 cmp_clk cmp_out vref_test |
 | Trim logic | `rtl/tokar_trim.sv` | clk rst_n start cmp_out trim[4:0] cmp_clk done |
 
-The Vbe generator brings the joint base of Q1 and Q3 out as `base`, which the core ties to `ib1` and the loop bench opens. The Vrm network takes the Ip sink on `b` itself, so it has no separate `ip` pin. The mirrors have no Miller capacitor at S: emitter resistors on Q1 and Q3 and a light node S keep the loop stable instead (Design failures, "Follower loop oscillated at 250 kHz"). The comparator has a two-stage preamplifier in front of its StrongARM latch, because a StrongARM alone with its inputs at the top of the 0.9 V rail had 3.5 mV of offset.
+The Vbe generator brings the joint base of Q1 and Q3 out as `base`, a pin of the core that `tokar` joins to `ib1` and that the loop bench opens at the top level around the real core. The Vrm network takes the Ip sink on `b` itself, so it has no separate `ip` pin.
+
+The one pole-splitting capacitor is Cc, 3.75 pF of MIM in the Vbe generator, from vreg to the joint base of Q1 and Q3 (`base`, joined to `ib1`). It sets the follower loop's unity-gain frequency near gm(Q2)/Cc, about 0.6 MHz. The amplifying mirror has no Miller capacitor at S: emitter resistors of 52 kohm on Q1 and Q3 cap the shunt's transconductance, and M6 and M7 of small 3u/0.5u units keep S light, so its pole lies above 10 MHz (Design failures, "Follower loop oscillated at 250 kHz"). A capacitor from S to vreg with a nulling resistor was tried again in four sizes and lost 13 to 20 deg at the slow corner and no load (Design failures, "Miller capacitor at the amplifying mirror, tried again"). The comparator has a two-stage preamplifier in front of its StrongARM latch, because a StrongARM alone with its inputs at the top of the 0.9 V rail had 3.5 mV of offset.
 
 | Pin of `tokar` | Direction | Range |
 |---|---|---|
@@ -65,6 +67,24 @@ The Vbe generator brings the joint base of Q1 and Q3 out as `base`, which the co
 | cmp_clk | input | vreg-level strobe, compares while high |
 | cmp_out | output | 1 when vreg is above vref_test, held until the next strobe |
 | vref_test | input | 0.9017 V from the tester during trim |
+
+## Layout of the core
+
+![tokar_core](doc/tokar_core.png)
+
+`layout/tokar_core.py` places the kit's PCells one at a time with `klayout.db` and draws every wire itself; the npn13G2 is the kit's fixed cell from `sg13g2_pr.gds`, since the PCell fails the kit's rule deck. Seven rows, each device group in its own well or guard strip with its substrate or well tap:
+
+| Row | Devices | Matching |
+|---|---|---|
+| 0 | M8:M9, M4:M5, M6:M7, Vbe/R bias mirror | common centroid (M8 M9 M9 M8, M5 M5 M4 M5 M5), end dummies |
+| 1 | Md, Mc1, Mo of the Vbe/R source, start-up bias | interdigitated about Md (c o d o c d d c o d o c), end dummies |
+| 2 | local-loop NMOS; Q1 (four units) and Q3; Q2, Qc, Qs | Q3 in the middle of Q1's units, dummy npn13G2 at both ends |
+| 3 | emitter resistors in the order of their npn, Rf, trim units | units of one resistor side by side, end dummies |
+| 4 | R2 with Rtop's units spread through it, Rs | interleaved, end dummies |
+| 5 | ten 400 um trim switches, each in its own well tied to its source | 25 fingers of 16 um |
+| 6 | trim pin buffers on vreg | |
+
+Every pin is strapped on metal3 to its net's metal4 track in the channel above or below its row, metal5 spines join a net's tracks, and the three MIM capacitors (Cc; Cb, the bypass across R1 from vreg to b; Cn, the Vbe/R source's dominant pole at nc) lie over the rows on topmetal1. Every pin, and every inner net that a bench probes, is labelled on metal4 in the top cell. `signoff/tokar_core.toml` runs the kit's DRC (clean), LVS (a match), the capacitive extraction, and one row on the core alone (`benches/core.sp`, biased by ideal sinks: 0.919 V at code 16 and 50 uA); it also plants a layout fault (one M5 unit wired to the wrong net), which LVS catches. Core area 50,272 um2, wiring 2,489 fF (`signoff run signoff/tokar_core.toml`, this commit's layout). The whole circuit's configuration simulates the extracted core in every bench; the bias cell and the comparator are not drawn yet and run from their schematics.
 
 ## Trim procedure
 
@@ -77,6 +97,8 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | Command | What it does |
 |---|---|
 | `make sim` | runs the whole circuit (start-up, self-trim through the co-simulated logic, load steps) at the typical corner and prints its result |
+| `make layout` | draws the regulation core with `layout/tokar_core.py` (KLayout and the kit's PCells) into `build/gds/tokar_core.gds`, and its picture `doc/tokar_core.png` |
+| `make crossings` | outside CI: runs the shortest bench of each block once at the four crossings of the specification's ranges and writes `doc/crossings.rst` |
 | `make test` | what CI runs: builds the logic, runs the project's own tests in `tests/`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
 The benches in `benches/` are plain ngspice decks, one per figure of the specification. `drift` is a command bench (`scripts/drift.py`) that trims at 27 C and holds the code at 0, 27 and 70 C; psrr, noise and loop are decks run through `scripts/settled.py`. `signoff/tokar.limits.toml` is a copy of the locked limits and is never edited. The Design review, with the test that covers each finding, and Design failures, each failure met so far with its cause and fix, are in `doc/`.
