@@ -15,7 +15,7 @@ vcode codev 0 pwl(0 0 108u 0 108.01u 1 116u 1 116.01u 2 124u 2 124.01u 3 132u 3 
 + 340u 29 340.01u 30 348u 30 348.01u 31)
 vils ilset 0 {iload/9.5}
 .option reltol=1e-4 method=gear
-.tran 500n 356u uic
+.tran 100n 356u uic
 .save v(vreg)
 
 .control

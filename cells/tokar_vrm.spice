@@ -76,19 +76,19 @@ XRu0_0 s1 m0 vss rppd w=2u l=4.1u
 * trim switches, ron 15 to 40 ohm
 * a bypass switch (on for a 0) and a series switch (on for a 1) per bit keep five
 * switches in every path, so that a carry does not add ron to the step
-* own well tied to the source, no body effect; 16 um fingers, the longest that
-* keep every p+ within 20 um of the well tie above (lu.a)
-XS4 s4 g4 s5 s5 sg13_lv_pmos w=400u l=0.13u ng=25 as=78.4p ad=78.4p ps=426u pd=426u
-XS3 s3 g3 s4 s4 sg13_lv_pmos w=400u l=0.13u ng=25 as=78.4p ad=78.4p ps=426u pd=426u
-XS2 s2 g2 s3 s3 sg13_lv_pmos w=400u l=0.13u ng=25 as=78.4p ad=78.4p ps=426u pd=426u
-XS1 s1 g1 s2 s2 sg13_lv_pmos w=400u l=0.13u ng=25 as=78.4p ad=78.4p ps=426u pd=426u
-XS0 b g0 s1 s1 sg13_lv_pmos w=400u l=0.13u ng=25 as=78.4p ad=78.4p ps=426u pd=426u
+* own well tied to the source, no body effect; 10 um fingers (see design failures,
+* "Extracted core ran at half the speed")
+XS4 s4 g4 s5 s5 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
+XS3 s3 g3 s4 s4 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
+XS2 s2 g2 s3 s3 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
+XS1 s1 g1 s2 s2 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
+XS0 b g0 s1 s1 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
 * series switches, matched to the bypass ones
-XP4 s4 gn4 m4 m4 sg13_lv_pmos w=400u l=0.13u ng=25 as=78.4p ad=78.4p ps=426u pd=426u
-XP3 s3 gn3 m3 m3 sg13_lv_pmos w=400u l=0.13u ng=25 as=78.4p ad=78.4p ps=426u pd=426u
-XP2 s2 gn2 m2 m2 sg13_lv_pmos w=400u l=0.13u ng=25 as=78.4p ad=78.4p ps=426u pd=426u
-XP1 s1 gn1 m1 m1 sg13_lv_pmos w=400u l=0.13u ng=25 as=78.4p ad=78.4p ps=426u pd=426u
-XP0 b gn0 m0 m0 sg13_lv_pmos w=400u l=0.13u ng=25 as=78.4p ad=78.4p ps=426u pd=426u
+XP4 s4 gn4 m4 m4 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
+XP3 s3 gn3 m3 m3 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
+XP2 s2 gn2 m2 m2 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
+XP1 s1 gn1 m1 m1 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
+XP0 b gn0 m0 m0 sg13_lv_pmos w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u
 
 * bypass across r1, b follows vreg above a few khz
 XCb vreg b cap_cmim w=50u l=50u

@@ -168,10 +168,11 @@ sign-off configuration, one whole-circuit waveform and a whole CI run. Findings
        "Mismatch samples stopped or crawled from the first operating point").
        Supply-ramp transients start with ``uic``, the reference is smooth, and
        the drift holds ramp the supply over 20 us.
-     - ``drift``, ten samples at each corner, on the schematic. Per-bench runs
-       finished every sample at tt (1.7 to 3.9 mV) and fast (1.2 to 2.7 mV).
-       At slow two holds stopped before the 20 us ramp, and no whole run has
-       been made since, so the row is open.
+     - ``drift``, ten samples at each corner, on the extracted core. In the
+       clean-clone CI run of the 16 um switch fingers every one of the 30
+       samples finished (1.4 to 4.5 mV), one slow hold after a rerun at the
+       fine step (Design failures, "Shunt npn stalled at the larger step").
+       The figures of the present layout are in the README's results.
    * - 19
      - No Miller capacitor at the amplifying mirror, which the specification's
        block list names.
@@ -180,7 +181,8 @@ sign-off configuration, one whole-circuit waveform and a whole CI run. Findings
        lost 13 to 20 deg at the slow corner and no load (Design failures,
        "Miller capacitor at the amplifying mirror, tried again"). Cc from vreg
        to the joint base of Q1 and Q3 stays the only pole-splitting capacitor.
-     - ``loop`` at 0 uA, slow corner, 51.2 deg without the capacitor.
+     - ``loop`` at 0 uA, slow corner: 51.2 deg without the capacitor on the
+       schematic, 54.7 deg on the extracted core.
    * - 20
      - The plan named the wrong crossings of the specification's ranges.
      - minor

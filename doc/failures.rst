@@ -285,11 +285,17 @@ device of its own, 400 in all, and the whole-circuit transients ran about
 twice as long as on the schematic (load at tt 63 s against 36 s with the
 fingers merged by hand). A redraw with 50 um fingers broke the latch-up rule
 LU.a (P+ more than 20 um from its well tie) and clashed on metal3, and 20 um
-fingers still broke LU.a; the switches are now drawn in 25 fingers of 16 um,
-250 devices, which pass DRC and LVS. The rest of the time went to the
-transients' print step, which also bounds ngspice's largest step: 500 ns for
-the holds, load, quiescent current and trim sweep, 250 ns for the runs with
-the 1 MHz trim clock, 100 ns for the current limit. Their figures agree with
+fingers still broke LU.a. Switches of 25 fingers of 16 um passed DRC and LVS
+and cut the whole CI run to 32 minutes, but the trim sweep then stopped at the
+carries 7 to 8 and 15 to 16 at tt and fast, on timestep too small in a unit of
+Q1 with NaN in its self-heating, at every time step tried (50 to 500 ns), with
+a 1e14 ohm shunt, and with the code changed over 500 ns; with the 10 um
+fingers the same deck runs through at all three corners. The cause is not
+found, and the switches stay in 40 fingers of 10 um.
+
+The rest of the time went to the transients' print step, which also bounds ngspice's largest step: 500 ns for
+the holds, load and quiescent current, 250 ns for the runs with the 1 MHz
+trim clock, 100 ns for the current limit and the trim sweep. Their figures agree with
 the 50 ns runs to four or more digits (load at tt 0.5045 mV either way,
 overload release peak 1.1292 V against 1.1288 V), at two to four times the
 speed. The start-up run keeps 50 ns, since it judges ringing.

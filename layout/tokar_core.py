@@ -320,7 +320,7 @@ row5 = []
 for bit in (4, 3, 2, 1, 0):
     upper = f"xvrm.s{bit}" if bit else "ip"
     for gate, source in ((f"xvrm.g{bit}", f"xvrm.s{bit + 1}"), (f"xvrm.gn{bit}", f"xvrm.m{bit}")):
-        row5.append(with_tap([mos("pmos", 400, 0.13, 25, upper, gate, source)], source, "ntap1", "up", well=source))
+        row5.append(with_tap([mos("pmos", 400, 0.13, 40, upper, gate, source)], source, "ntap1", "up", well=source))
 
 # row 6: trim pin buffers on vreg
 row6 = []

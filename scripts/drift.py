@@ -110,7 +110,8 @@ def hold_run(deck, folder, stem):
     except SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
-        print(f"drift: {error}; run again at {FINE_STEP}", file=sys.stderr)
+        # the stall stays on record in the first run's log, which is kept
+        print(f"drift: {stem} stalled on its supply ramp ({stem}.log); run again at {FINE_STEP}", file=sys.stderr)
         fine = deck.replace(f"tran {HOLD_STEP} 140u uic", f"tran {FINE_STEP} 140u uic")
         return simulate(fine, folder, f"{stem}_fine")
 

@@ -18,28 +18,38 @@ The circuit is the current-mode series regulator of van der Woerd, Serdijn, van 
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads): no layout is drawn yet and the Python model is not built yet. Each was printed by `signoff sim signoff/tokar.toml BENCH --corner C` on the commits of 2026-12-22 that carry the present circuit, some before and some after the last bench change (a 1 nA floor on the reference of the bench's load); a row run on both sides moved in its last digit (load regulation at slow: 0.7236 mV before, 0.7231 mV after). The drift figures at slow and fast are the runs without mismatch (`--samples 0`); the ten samples of those corners run in CI. The accuracy row stays open: in a whole run the transients of three of the 30 samples crawled and ran out of the bench's 15 minutes (see `signoff/pending`), while the 21 samples that finished gave 1.5 to 3.9 mV. The whole `signoff run` in CI is the sign-off; its table is `build/signoff/tokar/spec/table.md`.
+Every figure below comes from the whole sign-off run of CI on a clean clone (RUNREF), whose table is `build/signoff/tokar/spec/table.md`. In every bench of the whole circuit the regulation core is its drawn and extracted netlist (Magic, capacitance only, `parasitics = "c"`), while the bias cell and the comparator, not drawn yet, run from their schematics; signoff therefore prints these rows as "met on the schematic". The bias cell's and the comparator's own rows are schematic runs of those blocks. The specification marks accuracy, load regulation, supply rejection, noise and phase margin "extracted core": all five are judged on it.
 
-| Row | Limit | tt | slow | fast | Run |
-|---|---|---|---|---|---|
-| function_typ, function (system.error_mv) | 15 mV | 0.39 mV, code 13 | 1.24 mV, code 12 | 0.80 mV, code 14 | system: start-up, self-trim through the co-simulated logic, load steps |
-| accuracy (drift.error_mv), open | 15 mV | 1.7 to 3.9 mV over 10 samples | 1.3 mV, no mismatch | 2.5 mV, no mismatch | drift: trim at 27 C, hold at 0, 27, 70 C, 1.2 and 1.45 V, 0 and 100 uA |
-| untrimmed (stretch) | 40 mV | 2.3 to 20.4 mV over 10 samples | 15.3 mV, no mismatch | 9.0 mV, no mismatch | drift, code 16 |
-| load_regulation | 10 mV | 0.50 mV | 0.72 mV | 0.37 mV | load |
-| current_limit, current_limit_short | 150 to 600 uA | 279, 277 uA | 216, 218 uA | 366, 362 uA | limit |
-| psrr at 1.2 V, 100 uA | 40 dB | 52.4 dB | 51.1 dB | 53.7 dB | psrr |
-| noise at 0 and 100 uA | 20 uV | 14.7, 14.8 uV | 14.6, 14.8 uV | 15.1, 15.2 uV | noise |
-| noise_low (stretch) | 8 uV | 14.8 uV | missed | missed | noise |
-| quiescent | 60 uA | 39.9 uA | | | iq |
-| phase_margin at 0 and 100 uA | 45 deg | 50.3, 67.3 deg | 51.2, 68.5 deg | 49.7, 65.8 deg | loop, opened at the joint base of Q1 and Q3 |
-| startup (10 us and 1 ms ramps) | 100 us | 21.0 us | 34.0 us | 10.5 us | startup |
-| no_oscillation | 1 mV | under 1 nV | under 1 nV | under 2 nV | startup |
-| comparator_offset, 30 samples | 1 mV sigma | 0.50 mV (first-cut run, block unchanged since) | 0.46 mV | | comparator |
-| trim_span | 100 mV | 105.2 mV | 104.2 mV | 106.3 mV | sweep |
-| trim_step_min, trim_step_max | 2.4 mV, 4.0 mV | 3.39, 3.43 mV | 3.35, 3.43 mV | 3.43, 3.43 mV | sweep |
-| lv_max_system, lv_max_startup, lv_max_limit (own rows) | 1.2 V | 0.98, 1.04, 1.13 V | 0.99, 1.04, 1.11 V | 0.97, 1.04, 1.13 V | system, startup, limit |
+| Row | Limit | tt | slow | fast | Bench | Source |
+|---|---|---|---|---|---|---|
+| function_typ, function (system.error_mv) | 15 mV | 0.47 mV | 1.16 mV | 0.99 mV | system: start-up, self-trim through the co-simulated logic, load steps | extracted core |
+| accuracy (drift.error_mv), 10 samples each | 15 mV | ACC_TT | ACC_SLOW | ACC_FAST | drift: trim at 27 C, hold at 0, 27, 70 C, 1.2 and 1.45 V, 0 and 100 uA | extracted core |
+| untrimmed (stretch), code 16 | 40 mV | UNT_TT | UNT_SLOW | UNT_FAST | drift | extracted core |
+| load_regulation | 10 mV | 0.50 mV | 0.72 mV | 0.37 mV | load | extracted core |
+| current_limit, current_limit_short | 150 to 600 uA | 279, 277 uA | 216, 218 uA | 366, 362 uA | limit | extracted core |
+| psrr at 1.2 V, 100 uA | 40 dB | 53.0 dB | 51.7 dB | 54.3 dB | psrr | extracted core |
+| noise at 0 and 100 uA | 20 uV | 14.8, 14.9 uV | 14.6, 14.8 uV | 15.1, 15.2 uV | noise | extracted core |
+| noise_low (stretch) | 8 uV | missed | missed | missed | noise | extracted core |
+| quiescent | 60 uA | 39.9 uA | | | iq | extracted core |
+| phase_margin at 0 and 100 uA | 45 deg | 54.0, 70.2 deg | 54.7, 70.8 deg | 53.7, 69.1 deg | loop, opened at the joint base of Q1 and Q3 | extracted core |
+| startup (10 us and 1 ms ramps) | 100 us | 21.1 us | 35.0 us | 12.0 us | startup | extracted core |
+| no_oscillation | 1 mV | under 1 nV | under 1 nV | under 1 nV | startup | extracted core |
+| comparator_offset, 30 samples | 1 mV sigma | 0.50 mV | | | comparator | schematic |
+| trim_span | 100 mV | SPAN_TT | SPAN_SLOW | SPAN_FAST | sweep | extracted core |
+| trim_step_min, trim_step_max | 2.4 mV, 4.0 mV | STEP_TT | STEP_SLOW | STEP_FAST | sweep | extracted core |
+| lv_max_system, lv_max_startup, lv_max_limit (own rows) | 1.2 V | 0.99, 1.04, 1.13 V | 0.99, 1.05, 1.11 V | 0.97, 1.04, 1.12 V | system, startup, limit | extracted core |
+| ptat_ip, ptat_ilim, ptat_ib1, ptat_ib2 (own rows), both ramps | 4-9, 6-15, 0.25-0.65, 0.6-1.6 uA | 6.00, 9.73, 0.398, 0.973 uA | 4.96, 7.73, 0.329, 0.785 uA | 7.62, 12.67, 0.501, 1.255 uA | ptat: the bias cell alone, loaded as by the core | schematic |
+| vrm_startup_ic (own row), both ramps | 1.0 to 2.5 uA | 1.65 uA | 1.63 uA | 1.60 uA | startup | extracted core |
+| vrm_phase_margin (own row) at 0 and 100 uA | 45 deg | 73.8 deg | 76.4 deg | 70.8 deg | vrm_loop: the Vbe/R source's local loop, current injections at two labelled nets | extracted core |
+| core_vreg (`signoff/tokar_core.toml`) | 0.85 to 0.95 V | 0.914 V | 0.919 V | 0.909 V | core: the core alone at code 16 and 50 uA, ideal bias sinks | extracted core |
 
-The small-signal benches (psrr, noise, loop) run through `scripts/settled.py`, which settles the deck's own circuit by a supply-ramp transient and starts Newton from that state; from a fixed starting guess the whole chip's operating point converged at the typical corner only. The drift bench (`scripts/drift.py`) trims through the co-simulated logic and then holds the code in short transients at each temperature.
+The small-signal benches (psrr, noise, loop, vrm_loop) run through `scripts/settled.py`, which settles the deck's own circuit by a supply-ramp transient and starts Newton from that state, with every bipolar that the settled state leaves off flagged off and a 1e14 ohm shunt on every node (Design failures, "Small-signal operating point failed on the extracted core"). The drift bench (`scripts/drift.py`) trims through the co-simulated logic and then holds the code in short transients at each temperature; a hold that stalls on its supply ramp is run once more at a 50 ns step, and both logs are kept (Design failures, "Shunt npn stalled at the larger step").
+
+### Run time
+
+The clean-clone CI run took CITIME on 8 cores. The time of each bench, from the run folders of that run (`python3 scripts/bench_times.py`; the sign-off report holds no time per bench):
+
+BENCHTIMES
 
 ## Blocks
 
@@ -81,10 +91,10 @@ The one pole-splitting capacitor is Cc, 3.75 pF of MIM in the Vbe generator, fro
 | 2 | local-loop NMOS; Q1 (four units) and Q3; Q2, Qc, Qs | Q3 in the middle of Q1's units, dummy npn13G2 at both ends |
 | 3 | emitter resistors in the order of their npn, Rf, trim units | units of one resistor side by side, end dummies |
 | 4 | R2 with Rtop's units spread through it, Rs | interleaved, end dummies |
-| 5 | ten 400 um trim switches, each in its own well tied to its source | 25 fingers of 16 um |
+| 5 | ten 400 um trim switches, each in its own well tied to its source | 40 fingers of 10 um |
 | 6 | trim pin buffers on vreg | |
 
-Every pin is strapped on metal3 to its net's metal4 track in the channel above or below its row, metal5 spines join a net's tracks, and the three MIM capacitors (Cc; Cb, the bypass across R1 from vreg to b; Cn, the Vbe/R source's dominant pole at nc) lie over the rows on topmetal1. Every pin, and every inner net that a bench probes, is labelled on metal4 in the top cell. `signoff/tokar_core.toml` runs the kit's DRC (clean), LVS (a match), the capacitive extraction, and one row on the core alone (`benches/core.sp`, biased by ideal sinks: 0.919 V at code 16 and 50 uA); it also plants a layout fault (one M5 unit wired to the wrong net), which LVS catches. Core area 50,272 um2, wiring 2,489 fF (`signoff run signoff/tokar_core.toml`, this commit's layout). The whole circuit's configuration simulates the extracted core in every bench; the bias cell and the comparator are not drawn yet and run from their schematics.
+Every pin is strapped on metal3 to its net's metal4 track in the channel above or below its row, metal5 spines join a net's tracks, and the three MIM capacitors (Cc; Cb, the bypass across R1 from vreg to b; Cn, the Vbe/R source's dominant pole at nc) lie over the rows on topmetal1. Every pin, and every inner net that a bench probes, is labelled on metal4 in the top cell. `signoff/tokar_core.toml` runs the kit's DRC (clean), LVS (a match), the capacitive extraction, and one row on the core alone (`benches/core.sp`, biased by ideal sinks: 0.909 to 0.919 V at code 16 and 50 uA over the three corners); it also plants a layout fault (one M5 unit wired to the wrong net), which LVS catches. Core area 48,831 um2, wiring 2,578 fF (`signoff run signoff/tokar_core.toml`, this commit's layout). The whole circuit's configuration simulates the extracted core in every bench; the bias cell and the comparator are not drawn yet and run from their schematics.
 
 ## Trim procedure
 
