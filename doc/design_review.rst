@@ -169,10 +169,9 @@ sign-off configuration, one whole-circuit waveform and a whole CI run. Findings
        Supply-ramp transients start with ``uic``, the reference is smooth, and
        the drift holds ramp the supply over 20 us.
      - ``drift``, ten samples at each corner, on the extracted core. In the
-       clean-clone CI run of the 16 um switch fingers every one of the 30
-       samples finished (1.4 to 4.5 mV), one slow hold after a rerun at the
+       clean-clone CI run of commit b20b6a5 every one of the 30 samples
+       finished, at 1.2 to 3.8 mV; two holds (slow samples 1 and 2) stalled and ran through when rerun once at the
        fine step (Design failures, "Shunt npn stalled at the larger step").
-       The figures of the present layout are in the README's results.
    * - 19
      - No Miller capacitor at the amplifying mirror, which the specification's
        block list names.

@@ -18,38 +18,53 @@ The circuit is the current-mode series regulator of van der Woerd, Serdijn, van 
 
 ## Results
 
-Every figure below comes from the whole sign-off run of CI on a clean clone (RUNREF), whose table is `build/signoff/tokar/spec/table.md`. In every bench of the whole circuit the regulation core is its drawn and extracted netlist (Magic, capacitance only, `parasitics = "c"`), while the bias cell and the comparator, not drawn yet, run from their schematics; signoff therefore prints these rows as "met on the schematic". The bias cell's and the comparator's own rows are schematic runs of those blocks. The specification marks accuracy, load regulation, supply rejection, noise and phase margin "extracted core": all five are judged on it.
+Every figure below comes from the whole sign-off run of CI on a clean clone (`.ci/run` of commit b20b6a5, 2026-12-22, which ended SIGNOFF OPEN for `tokar` with only the rows of `signoff/pending` open and SIGNOFF PASS for `tokar_core`), whose table is `build/signoff/tokar/spec/table.md`. In every bench of the whole circuit the regulation core is its drawn and extracted netlist (Magic, capacitance only, `parasitics = "c"`), while the bias cell and the comparator, not drawn yet, run from their schematics; signoff therefore prints these rows as "met on the schematic". The bias cell's and the comparator's own rows are schematic runs of those blocks. The specification marks accuracy, load regulation, supply rejection, noise and phase margin "extracted core": all five are judged on it.
 
 | Row | Limit | tt | slow | fast | Bench | Source |
 |---|---|---|---|---|---|---|
-| function_typ, function (system.error_mv) | 15 mV | 0.47 mV | 1.16 mV | 0.99 mV | system: start-up, self-trim through the co-simulated logic, load steps | extracted core |
-| accuracy (drift.error_mv), 10 samples each | 15 mV | ACC_TT | ACC_SLOW | ACC_FAST | drift: trim at 27 C, hold at 0, 27, 70 C, 1.2 and 1.45 V, 0 and 100 uA | extracted core |
-| untrimmed (stretch), code 16 | 40 mV | UNT_TT | UNT_SLOW | UNT_FAST | drift | extracted core |
+| function_typ, function (system.error_mv) | 15 mV | 0.43 mV | 1.11 mV | 0.94 mV | system: start-up, self-trim through the co-simulated logic, load steps | extracted core |
+| accuracy (drift.error_mv), 10 samples each | 15 mV | 1.2 to 3.4 mV | 1.3 to 3.2 mV | 1.7 to 3.8 mV | drift: trim at 27 C, hold at 0, 27, 70 C, 1.2 and 1.45 V, 0 and 100 uA | extracted core |
+| untrimmed (stretch), code 16 | 40 mV | 7.7 to 26.3 mV | 11.9 to 30.6 mV | 6.4 to 24.6 mV | drift | extracted core |
 | load_regulation | 10 mV | 0.50 mV | 0.72 mV | 0.37 mV | load | extracted core |
 | current_limit, current_limit_short | 150 to 600 uA | 279, 277 uA | 216, 218 uA | 366, 362 uA | limit | extracted core |
 | psrr at 1.2 V, 100 uA | 40 dB | 53.0 dB | 51.7 dB | 54.3 dB | psrr | extracted core |
-| noise at 0 and 100 uA | 20 uV | 14.8, 14.9 uV | 14.6, 14.8 uV | 15.1, 15.2 uV | noise | extracted core |
+| noise at 0 and 100 uA | 20 uV | 14.8, 14.9 uV | 14.6, 14.8 uV | 15.2, 15.2 uV | noise | extracted core |
 | noise_low (stretch) | 8 uV | missed | missed | missed | noise | extracted core |
 | quiescent | 60 uA | 39.9 uA | | | iq | extracted core |
-| phase_margin at 0 and 100 uA | 45 deg | 54.0, 70.2 deg | 54.7, 70.8 deg | 53.7, 69.1 deg | loop, opened at the joint base of Q1 and Q3 | extracted core |
+| phase_margin at 0 and 100 uA | 45 deg | 54.0, 70.2 deg | 54.8, 70.9 deg | 53.7, 69.2 deg | loop, opened at the joint base of Q1 and Q3 | extracted core |
 | startup (10 us and 1 ms ramps) | 100 us | 21.1 us | 35.0 us | 12.0 us | startup | extracted core |
 | no_oscillation | 1 mV | under 1 nV | under 1 nV | under 1 nV | startup | extracted core |
 | comparator_offset, 30 samples | 1 mV sigma | 0.50 mV | | | comparator | schematic |
-| trim_span | 100 mV | SPAN_TT | SPAN_SLOW | SPAN_FAST | sweep | extracted core |
-| trim_step_min, trim_step_max | 2.4 mV, 4.0 mV | STEP_TT | STEP_SLOW | STEP_FAST | sweep | extracted core |
+| trim_span | 100 mV | 105.2 mV | 104.1 mV | 106.3 mV | sweep | extracted core |
+| trim_step_min, trim_step_max | 2.4 mV, 4.0 mV | 3.39, 3.43 mV | 3.35, 3.44 mV | 3.43, 3.43 mV | sweep | extracted core |
 | lv_max_system, lv_max_startup, lv_max_limit (own rows) | 1.2 V | 0.99, 1.04, 1.13 V | 0.99, 1.05, 1.11 V | 0.97, 1.04, 1.12 V | system, startup, limit | extracted core |
 | ptat_ip, ptat_ilim, ptat_ib1, ptat_ib2 (own rows), both ramps | 4-9, 6-15, 0.25-0.65, 0.6-1.6 uA | 6.00, 9.73, 0.398, 0.973 uA | 4.96, 7.73, 0.329, 0.785 uA | 7.62, 12.67, 0.501, 1.255 uA | ptat: the bias cell alone, loaded as by the core | schematic |
 | vrm_startup_ic (own row), both ramps | 1.0 to 2.5 uA | 1.65 uA | 1.63 uA | 1.60 uA | startup | extracted core |
-| vrm_phase_margin (own row) at 0 and 100 uA | 45 deg | 73.8 deg | 76.4 deg | 70.8 deg | vrm_loop: the Vbe/R source's local loop, current injections at two labelled nets | extracted core |
+| vrm_phase_margin (own row) at 0 and 100 uA | 45 deg | 73.9 deg | 76.4 deg | 70.9 deg | vrm_loop: the Vbe/R source's local loop, current injections at two labelled nets | extracted core |
 | core_vreg (`signoff/tokar_core.toml`) | 0.85 to 0.95 V | 0.914 V | 0.919 V | 0.909 V | core: the core alone at code 16 and 50 uA, ideal bias sinks | extracted core |
 
-The small-signal benches (psrr, noise, loop, vrm_loop) run through `scripts/settled.py`, which settles the deck's own circuit by a supply-ramp transient and starts Newton from that state, with every bipolar that the settled state leaves off flagged off and a 1e14 ohm shunt on every node (Design failures, "Small-signal operating point failed on the extracted core"). The drift bench (`scripts/drift.py`) trims through the co-simulated logic and then holds the code in short transients at each temperature; a hold that stalls on its supply ramp is run once more at a 50 ns step, and both logs are kept (Design failures, "Shunt npn stalled at the larger step").
+The small-signal benches (psrr, noise, loop, vrm_loop) run through `scripts/settled.py`, which settles the deck's own circuit by a supply-ramp transient and starts Newton from that state, with every bipolar that the settled state leaves off flagged off and a 1e14 ohm shunt on every node (Design failures, "Small-signal operating point failed on the extracted core"). The drift bench (`scripts/drift.py`) trims through the co-simulated logic and then holds the code in short transients at each temperature; a hold that stalls on its supply ramp is run once more at a 50 ns step, and both logs are kept; in the CI run above two holds, of slow samples 1 and 2, were rerun (Design failures, "Shunt npn stalled at the larger step").
 
 ### Run time
 
-The clean-clone CI run took CITIME on 8 cores. The time of each bench, from the run folders of that run (`python3 scripts/bench_times.py`; the sign-off report holds no time per bench):
+The clean-clone CI run took 39.2 minutes (2,351 s from the first apt step to the printed pending list) on 8 cores. The time of each bench, from the run folders of that run (`python3 scripts/bench_times.py`; the sign-off report holds no time per bench):
 
-BENCHTIMES
+| Bench | Runs | Summed run time | Longest run |
+|---|---|---|---|
+| drift | 30 | 213.0 min | 8.8 min |
+| system | 3 | 17.1 min | 5.9 min |
+| startup | 6 | 16.5 min | 4.8 min |
+| comparator | 33 | 15.0 min | 0.5 min |
+| limit | 3 | 13.6 min | 4.7 min |
+| sweep | 3 | 8.8 min | 3.0 min |
+| loop | 6 | 2.6 min | 0.5 min |
+| vrm_loop | 6 | 2.5 min | 0.4 min |
+| noise | 6 | 2.3 min | 0.4 min |
+| ptat | 6 | 1.4 min | 0.4 min |
+| psrr | 3 | 1.3 min | 0.5 min |
+| load | 3 | 1.0 min | 0.4 min |
+| iq | 1 | 0.3 min | 0.3 min |
+| all | 109 | 295.3 min | |
 
 ## Blocks
 
