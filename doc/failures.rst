@@ -291,7 +291,9 @@ carries 7 to 8 and 15 to 16 at tt and fast, on timestep too small in a unit of
 Q1 with NaN in its self-heating, at every time step tried (50 to 500 ns), with
 a 1e14 ohm shunt, and with the code changed over 500 ns; with the 10 um
 fingers the same deck runs through at all three corners. The cause is not
-found, and the switches stay in 40 fingers of 10 um.
+found, and the switches stay in 40 fingers of 10 um. The same stall came back
+with the 10 um fingers in the crossings run at ss MOS with bcs passives, 0 C
+and 1.2 V, at the carry 23 to 24 (Crossings page); it stays open.
 
 The rest of the time went to the transients' print step, which also bounds ngspice's largest step: 500 ns for
 the holds, load and quiescent current, 250 ns for the runs with the 1 MHz
