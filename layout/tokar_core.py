@@ -34,7 +34,7 @@ npn_cell.copy_tree(kit_gds.cell("npn13G2"))
 POWER = {"vdd", "vss", "vreg"}
 PINS = ["vdd", "vreg", "vss", "ilim", "ip", "ib1", "base", "ib2",
         "trim0", "trim1", "trim2", "trim3", "trim4"]
-PROBES = ["xvbe.e1a", "xvbe.e3", "xvbe.nc2", "sense", "xvrm.nc", "xvrm.nbc",
+PROBES = ["xvbe.e1a", "xvbe.e3", "xvbe.nc2", "sense", "xvrm.nc", "xvrm.nbc", "xvrm.nsu",
           "xvrm.ng", "xvrm.tap"]
 
 

@@ -13,9 +13,7 @@ TARGET = 0.900
 MID_CODE = 16
 TEMPERATURES = (0, 27, 70)
 POINTS = 4
-# largest time step of a hold; a hold that stalls (timestep too small) is run again
-# once at the fine step, since where npn13G2 stalls on the ramp depends on the step
-# history: a stalled slow sample ran through at 50 and 200 ns with the same figures
+# a stalled hold reruns fine
 HOLD_STEP, FINE_STEP = "500n", "50n"
 
 
@@ -110,7 +108,7 @@ def hold_run(deck, folder, stem):
     except SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
-        # the stall stays on record in the first run's log, which is kept
+        # first log kept
         print(f"drift: {stem} stalled on its supply ramp ({stem}.log); run again at {FINE_STEP}", file=sys.stderr)
         fine = deck.replace(f"tran {HOLD_STEP} 140u uic", f"tran {FINE_STEP} 140u uic")
         return simulate(fine, folder, f"{stem}_fine")

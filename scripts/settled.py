@@ -28,11 +28,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spice_run import NUMBER, SimulationError, bench_text, core_is_flat, includes, probe_names, simulate  # noqa: E402
 
 RAMP = "vsup vdd0 0 pwl(0 0.05 10u {vdd})"
-# the PDK's bipolar cells, each holding one VBIC named q + the cell (less _5t)
+# kit bipolars, one vbic each
 BIPOLAR = re.compile(r"(?i)npn13g2[lv]?(?:_5t)?")
-# below this |Vbe| and |Vbc| a bipolar is off: about 1e-13 A
+# off below this, about 1e-13 a
 OFF_VOLTS = 0.3
-# conductance from every node to ground for the op: 1e12..1e14 converge at slow, 1e16 does not
+# 1e16 fails at slow
 SHUNT = ".option rshunt=1e14\n"
 SETTLE = ".option reltol=1e-4 method=gear\n.control\ntran 500n 150u uic\nwrnodev settled.ic\n.endc\n"
 
@@ -80,9 +80,12 @@ def with_includes(text, seen=None):
             found.append(card)
             continue
         path = Path(match[1])
-        if path.is_file() and path not in seen and not path.suffix == ".lib":
-            seen.add(path)
-            found += with_includes(path.read_text(), seen)
+        if path.suffix == ".lib" or path in seen:
+            continue
+        if not path.is_file():
+            raise SimulationError(f"the circuit includes {path}, which is missing")
+        seen.add(path)
+        found += with_includes(path.read_text(), seen)
     return found
 
 
@@ -178,7 +181,7 @@ def main():
         raise SimulationError("the start-up run wrote no node voltages")
     voltages = settled.read_text()
     (folder / "settled.nodeset").write_text(nodesets(voltages))
-    # the flags go first in the control block, before any analysis
+    # flags before any analysis
     control = re.sub(r"(?i)^\.control\s*\n", lambda m: m[0] + off_flags(circuit, node_voltages(voltages)), control, count=1)
 
     log = simulate(f"* {deck.stem}\n{header}{circuit}\n{SHUNT}.include settled.nodeset\n{control}\n.end\n", folder, deck.stem)

@@ -129,3 +129,9 @@ def test_off_flags_mark_only_the_bipolars_that_are_off(tmp_path):
     circuit = f'.include "{cells}"\nxcore vdd 0 b e core\n'
     flags = settled.off_flags(circuit, [("vdd", 1.2), ("b", 0.7), ("e", 0.0)])
     assert flags == "alter @q.xcore.xqdummy.qnpn13g2[off]=1\n"
+
+
+def test_off_flags_refuse_a_missing_include(tmp_path):
+    circuit = f'.include "{tmp_path / "gone.spice"}"\nxcore vdd 0 b e core\n'
+    with pytest.raises(settled.SimulationError):
+        settled.off_flags(circuit, [("vdd", 1.2)])

@@ -81,7 +81,7 @@ The clean-clone CI run took 39.2 minutes (2,351 s from the first apt step to the
 
 The Vbe generator brings the joint base of Q1 and Q3 out as `base`, a pin of the core that `tokar` joins to `ib1` and that the loop bench opens at the top level around the real core. The Vrm network takes the Ip sink on `b` itself, so it has no separate `ip` pin.
 
-The one pole-splitting capacitor is Cc, 3.75 pF of MIM in the Vbe generator, from vreg to the joint base of Q1 and Q3 (`base`, joined to `ib1`). It sets the follower loop's unity-gain frequency near gm(Q2)/Cc, about 0.6 MHz. The amplifying mirror has no Miller capacitor at S: emitter resistors of 52 kohm on Q1 and Q3 cap the shunt's transconductance, and M6 and M7 of small 3u/0.5u units keep S light, so its pole lies above 10 MHz (Design failures, "Follower loop oscillated at 250 kHz"). A capacitor from S to vreg with a nulling resistor was tried again in four sizes and lost 13 to 20 deg at the slow corner and no load (Design failures, "Miller capacitor at the amplifying mirror, tried again"). The comparator has a two-stage preamplifier in front of its StrongARM latch, because a StrongARM alone with its inputs at the top of the 0.9 V rail had 3.5 mV of offset.
+The one pole-splitting capacitor is Cc, 3.75 pF of MIM in the Vbe generator, from vreg to the joint base of Q1 and Q3 (`base`, joined to `ib1`). It sets the follower loop's unity-gain frequency near gm(Q2)/Cc, about 0.6 MHz by hand; the loop bench, opened at `base`, measures the whole loop's crossover at 1.6 to 2.7 MHz on the extracted core (results below). The amplifying mirror has no Miller capacitor at S: emitter resistors of 52 kohm on Q1 and Q3 cap the shunt's transconductance, and M6 and M7 of small 3u/0.5u units keep S light, so its pole lies above 10 MHz (Design failures, "Follower loop oscillated at 250 kHz"). A capacitor from S to vreg with a nulling resistor was tried again in four sizes and lost 13 to 20 deg at the slow corner and no load (Design failures, "Miller capacitor at the amplifying mirror, tried again"). The comparator has a two-stage preamplifier in front of its StrongARM latch, because a StrongARM alone with its inputs at the top of the 0.9 V rail had 3.5 mV of offset.
 
 | Pin of `tokar` | Direction | Range |
 |---|---|---|
@@ -109,7 +109,7 @@ The one pole-splitting capacitor is Cc, 3.75 pF of MIM in the Vbe generator, fro
 | 5 | ten 400 um trim switches, each in its own well tied to its source | 40 fingers of 10 um |
 | 6 | trim pin buffers on vreg | |
 
-Every pin is strapped on metal3 to its net's metal4 track in the channel above or below its row, metal5 spines join a net's tracks, and the three MIM capacitors (Cc; Cb, the bypass across R1 from vreg to b; Cn, the Vbe/R source's dominant pole at nc) lie over the rows on topmetal1. Every pin, and every inner net that a bench probes, is labelled on metal4 in the top cell. `signoff/tokar_core.toml` runs the kit's DRC (clean), LVS (a match), the capacitive extraction, and one row on the core alone (`benches/core.sp`, biased by ideal sinks: 0.909 to 0.919 V at code 16 and 50 uA over the three corners); it also plants a layout fault (one M5 unit wired to the wrong net), which LVS catches. Core area 48,831 um2, wiring 2,578 fF (`signoff run signoff/tokar_core.toml`, this commit's layout). The whole circuit's configuration simulates the extracted core in every bench; the bias cell and the comparator are not drawn yet and run from their schematics.
+Every pin is strapped on metal3 to its net's metal4 track in the channel above or below its row, metal5 spines join a net's tracks, and the three MIM capacitors (Cc; Cb, the bypass across R1 from vreg to b; Cn, the Vbe/R source's dominant pole at nc) lie over the rows on topmetal1. Every pin, and every inner net that a bench probes, is labelled on metal4 in the top cell. `signoff/tokar_core.toml` runs the kit's DRC (clean), LVS (a match), the capacitive extraction, and one row on the core alone (`benches/core.sp`, biased by ideal sinks: 0.909 to 0.919 V at code 16 and 50 uA over the three corners); it also plants a layout fault (one M5 unit wired to the wrong net), which LVS catches. Core area 48,831 um2 and wiring 2,578 fF, from the extracted layout in the clean-clone CI run of b20b6a5 (`signoff/tokar_core.toml`). The whole circuit's configuration simulates the extracted core in every bench; the bias cell and the comparator are not drawn yet and run from their schematics.
 
 ## Trim procedure
 
