@@ -24,7 +24,7 @@ sim: logic
 pytest: logic $(VENV)/done
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: logic layout
+signoff: logic layout $(VENV)/done
 	@set -e; for config in $(RUNS); do $(SIGNOFF) run $$config; done
 
 pending:

@@ -1,0 +1,194 @@
+"""Block runs that give the model its parameters, and their fit."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT))
+from spice_run import NUMBER, SimulationError, simulate  # noqa: E402
+
+from model import tokar  # noqa: E402
+
+TEMPERATURES = (0.0, 27.0, 70.0)
+
+# resistor units as the core draws them (the schematic's rtop and r2 are chains of these,
+# whose heads add some 4 % to each), the voltages across the whole, and their number
+RESISTORS = {
+    "rt": ("w=1u l=20.99u", 0.85, 0.65, 9),
+    "rf": ("w=1u l=1u", 0.66, 0.65, 1),
+    "ru": ("w=2u l=4.1u", 0.66, 0.65, 1),
+    "r2": ("w=1u l=20.95u", 0.60, 0.0, 66),
+    "rp": ("w=1u l=107u", 0.08, 0.0, 1),
+}
+SWITCH = "w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u"
+SWITCH_VOLTS = (0.6502, 0.65)
+# mb2 is 1u against mb1's 20u
+QC_SHARE = 1 / 20
+# a shunt unit near its current at the trim load
+SHUNT_UNIT_CURRENT = 2e-6
+STOP, STEP = 50e-6, 100e-9
+WINDOW = (40e-6, 50e-6)
+MEASURES = {
+    "ip": "avg i(eip)", "ib1": "avg i(vib1)", "ib2": "avg i(vib2)", "ilim": "avg i(vilim)",
+    "vbe2": "avg v(nq2)", "vbec": "avg v(nqc)", "unit_collector": "avg i(vqbs)",
+    "ron_current": "avg i(vswd)", **{f"{name}_current": f"avg i(v{name}l)" for name in RESISTORS},
+}
+FIGURES = ("ip", "ib1", "ib2", "ilim", "vbe2", "vbec", "beta", "ron", *RESISTORS)
+NOISE = ("ip_noise", "ib1_noise")
+
+
+def circuit(header, netlist):
+    """The bias cell from a supply ramp with its outputs held where the core holds them,
+    q2 and qc as diodes at the currents that the cell gives them, one shunt unit for its
+    beta, and the resistor and switch units of r1, r2 and rp alone."""
+    lines = [
+        header.rstrip("\n"),
+        f'.include "{netlist}"',
+        "vsup vdd0 0 pwl(0 0.05 10u {vdd})",
+        "rsup vdd0 vdd 20",
+        "xptat vdd 0 ilim ip ib1 ib2 tokar_ptat",
+        "* ip ends on q2's base, as in the core",
+        "eip ip 0 nq2 0 1",
+        "vib1 ib1 0 pwl(0 0 10u 0.8)",
+        "vib2 ib2 0 pwl(0 0 10u {vdd-0.8})",
+        "vilim ilim 0 pwl(0 0 10u {vdd-0.8})",
+        "* current probes for the noise run",
+        "hip nip 0 eip 1",
+        "hib1 nib1 0 vib1 1",
+        "fq2 nq2 0 vib1 1",
+        "xq2 nq2 nq2 0 0 npn13G2 Nx=1",
+        f"fqc nqc 0 vib2 {QC_SHARE:.6g}",
+        "xqc nqc nqc 0 0 npn13G2 Nx=1",
+        f"iqb 0 nqb {SHUNT_UNIT_CURRENT:g}",
+        "vqbs nqb nqbc 0",
+        "xqb nqbc nqb 0 0 npn13G2 Nx=1",
+    ]
+    for name, (size, high, low, count) in RESISTORS.items():
+        unit_high = low + (high - low) / count
+        lines += [f"v{name}h {name}h 0 {unit_high:.6g}", f"v{name}l {name}l 0 {low}",
+                  f"x{name} {name}h {name}l 0 rppd {size}"]
+    lines += [f"vsws sws 0 {SWITCH_VOLTS[0]}", f"vswd swd 0 {SWITCH_VOLTS[1]}",
+              f"xsw swd 0 sws sws sg13_lv_pmos {SWITCH}"]
+    return "\n".join(lines) + "\n"
+
+
+def block_deck(header, netlist, nodes=None):
+    """The block run; with nodes, it also writes its settled node voltages there."""
+    control = [".option reltol=1e-4 method=gear", ".control", f"tran {STEP:g} {STOP:g} uic"]
+    control += [f"meas tran {name} {what} from={WINDOW[0]:g} to={WINDOW[1]:g}" for name, what in MEASURES.items()]
+    if nodes:
+        control.append(f"wrnodev {nodes}")
+    control += [".endc", ".end", ""]
+    return "* model block run\n" + circuit(header, netlist) + "\n".join(control)
+
+
+def noise_deck(header, netlist, nodesets):
+    """Noise of ip and ib1 over the band, from the settled state of the block run."""
+    band = f"dec 10 {tokar.BAND[0]:g} {tokar.BAND[1]:g}"
+    control = [".option rshunt=1e14", f".include {nodesets}", ".control",
+               f"noise v(nip) vsup {band}", "setplot noise2", "let ip_noise = onoise_total^2", "print ip_noise",
+               f"noise v(nib1) vsup {band}", "setplot noise4", "let ib1_noise = onoise_total^2", "print ib1_noise",
+               ".endc", ".end", ""]
+    body = circuit(header, netlist).replace("vsup vdd0 0 pwl(0 0.05 10u {vdd})", "vsup vdd0 0 dc {vdd} ac 1")
+    for ramp in re.findall(r"pwl\(0 0 10u (\S+)\)", body):
+        body = body.replace(f"pwl(0 0 10u {ramp})", f"dc {ramp}")
+    return "* model noise run\n" + body + "\n".join(control)
+
+
+def numbers(log, names):
+    """'name = number' lines of a log; a missing or garbled one is an error."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
+        if match and match[1] in names:
+            if not re.fullmatch(NUMBER, match[2]):
+                raise SimulationError(f"garbled figure: {line.strip()}")
+            found[match[1]] = float(match[2])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"the run printed no {', '.join(missing)}")
+    return found
+
+
+def read_figures(log):
+    """Block-run figures in SI units; the sources see the currents that the cell sinks as negative."""
+    found = numbers(log, MEASURES)
+    try:
+        figures = {name: -found[name] for name in ("ip", "ib1", "ib2", "ilim")}
+        figures["vbe2"] = found["vbe2"]
+        figures["vbec"] = found["vbec"]
+        collector = found["unit_collector"]
+        figures["beta"] = collector / (SHUNT_UNIT_CURRENT - collector)
+        figures["ron"] = (SWITCH_VOLTS[0] - SWITCH_VOLTS[1]) / found["ron_current"]
+        for name, (_, high, low, _count) in RESISTORS.items():
+            figures[name] = (high - low) / found[f"{name}_current"]
+    except ZeroDivisionError:
+        raise SimulationError("a block run printed a zero current") from None
+    bad = [name for name, value in figures.items() if not math.isfinite(value) or value <= 0]
+    if bad:
+        raise SimulationError(f"block run figures out of range: {', '.join(bad)}")
+    return figures
+
+
+def run_blocks(header_at, netlist, folder, temperatures=TEMPERATURES):
+    """{temperature: figures} from one block run at each temperature, and the noise at 27 C."""
+    runs = {}
+    for t in temperatures:
+        nodes = "blocks.ic" if t == 27.0 else None
+        runs[t] = read_figures(simulate(block_deck(header_at(t), netlist, nodes), folder, f"blocks{t:g}"))
+    if 27.0 in runs:
+        settled = folder / "blocks.ic"
+        if not settled.is_file():
+            raise SimulationError("the 27 C block run wrote no node voltages")
+        nodesets = "".join(f".nodeset v({node})={volts}\n"
+                           for node, volts in re.findall(rf"\.ic\s+v\(([^()#\s]+)\)\s*=\s*({NUMBER})", settled.read_text()))
+        (folder / "blocks.nodeset").write_text(nodesets)
+        log = simulate(noise_deck(header_at(27.0), netlist, "blocks.nodeset"), folder, "noise27")
+        runs[27.0].update(numbers(log, NOISE))
+    return runs
+
+
+def fit(runs, zout, sline, load=tokar.TRIM_LOAD):
+    """Model parameters from the block runs at each temperature, and the loop's zout and sline."""
+    for t, figures in runs.items():
+        missing = [name for name in FIGURES if name not in figures]
+        if missing:
+            raise tokar.ModelError(f"block run at {t:g} C lacks {', '.join(missing)}")
+    if 27.0 not in runs or any(name not in runs[27.0] for name in NOISE):
+        raise tokar.ModelError("no noise figures from the 27 C block run")
+    temps = sorted(runs)
+
+    def series(name):
+        return [runs[t][name] for t in temps]
+
+    rp, r2 = tokar.fit_linear(temps, series("rp")), tokar.fit_linear(temps, series("r2"))
+    ptat_gain = tokar.fit_ptat_gain(temps, series("ip"), series("rp"))
+
+    # q2 at ib1 and the shunt's base current, where the limit loop holds q3 at the trim load
+    vbe2, q2_currents = [], []
+    for t in temps:
+        figures = runs[t]
+        i3 = tokar.sense_current(figures["ilim"], figures["ip"], figures["vbec"] / figures["r2"], load)
+        current = tokar.q2_current(figures["ib1"], i3, figures["beta"])
+        vbe2.append(figures["vbe2"] + tokar.thermal_voltage(t) * math.log(current / figures["ib1"]))
+        q2_currents.append(current)
+
+    return tokar.Parameters(
+        ptat_gain=ptat_gain,
+        rp=rp,
+        r2=r2,
+        rt=tokar.fit_linear(temps, series("rt")),
+        rf=tokar.fit_linear(temps, series("rf")),
+        ru=tokar.fit_linear(temps, series("ru")),
+        ron=tokar.fit_linear(temps, series("ron")),
+        q2=tokar.fit_junction(temps, vbe2),
+        qc=tokar.fit_junction(temps, series("vbec")),
+        zout=zout,
+        sline=sline,
+        ip_noise=runs[27.0]["ip_noise"],
+        ib1_noise=runs[27.0]["ib1_noise"],
+        q2_current=q2_currents[temps.index(27.0)],
+    )
