@@ -34,3 +34,9 @@ test: pytest signoff pending
 
 clean:
 	rm -rf build
+
+# trim yield from the model, after a whole sign-off run
+RUN ?= build/signoff/tokar
+.PHONY: yield
+yield: $(VENV)/done
+	$(VENV)/bin/python scripts/trim_yield.py $(RUN)

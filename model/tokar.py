@@ -8,8 +8,9 @@
 Every parameter is fitted to figures of block runs (scripts/model_bench.py).
 """
 
+import json
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import asdict, dataclass, field, fields, replace
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -211,3 +212,24 @@ def with_offsets(p, vbe2_shift=0.0, vbec_shift=0.0, ip_factor=1.0, resistor_fact
         rp=scaled("rp"), r2=scaled("r2"), rt=scaled("rt"), rf=scaled("rf"),
         unit_factors=tuple(unit_factors) if unit_factors is not None else p.unit_factors,
         comparator_offset=comparator_offset)
+
+
+def to_json(p):
+    return json.dumps(asdict(p), indent=1)
+
+
+def from_json(text):
+    """Parameters written by to_json; a missing or extra field is an error."""
+    try:
+        data = json.loads(text)
+        kinds = {"ptat_gain": Linear, "rp": Linear, "r2": Linear, "rt": Linear, "rf": Linear, "ru": Linear,
+                 "ron": Linear, "q2": Junction, "qc": Junction}
+        names = {f.name for f in fields(Parameters)}
+        if set(data) != names:
+            raise ModelError(f"parameters differ in {sorted(set(data) ^ names)}")
+        for name, kind in kinds.items():
+            data[name] = kind(**data[name])
+        data["unit_factors"] = tuple(data["unit_factors"])
+        return Parameters(**data)
+    except (json.JSONDecodeError, TypeError, AttributeError) as error:
+        raise ModelError(f"unreadable parameters: {error}") from None

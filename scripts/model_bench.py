@@ -58,7 +58,7 @@ def main():
     code = tokar.trim_code(parameters)
 
     held = {t: hold(header, netlist, folder, t, code) for t in tokar.HOLD_TEMPS}
-    (folder / "parameters.txt").write_text(f"{parameters}\n")
+    (folder / "parameters.json").write_text(tokar.to_json(parameters) + "\n")
 
     print(f"code = {code}")
     print(f"agreement_mv = {agreement_mv(parameters, code, held):.4f}")
