@@ -76,7 +76,9 @@ first-cut transistor runs showed; the figures are in the README.
      - A 1:8 bias cell does not fit the trim range.
      - serious
      - 1:24 cell as 4:96 unit instances.
-     - ``drift`` untrimmed figure over mismatch.
+     - ``drift`` untrimmed figure over mismatch; the model's trim yield
+       (``make yield``, Trim yield page) over 10,000 drawn parts at each
+       corner.
    * - 10
      - Strobe on the logic's rising edge.
      - minor

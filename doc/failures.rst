@@ -313,3 +313,26 @@ stalled hold of slow sample 1 ran through at 200 ns and at 50 ns with the same
 four figures, and the fast current-limit run ran through at 100 ns. The limit
 run now takes 100 ns, and a drift hold that stalls is run once more at 50 ns,
 with both logs kept.
+
+Model missed the drawn resistor heads
+-------------------------------------
+
+The first fit of the model, with rtop and R2 taken from block runs of the
+schematic's single devices (188.9 um and 1383 um), put the output 3 to 7 mV
+below the extracted core at code 13 and tt, with its drift over 0 to 70 C three
+times too steep. The labelled nets tap and nbc showed that Ic in the core was
+4.5 % below Vbe(Qc)/R2. The core draws rtop as nine units of 20.99 um and R2 as
+66 units of 20.95 um, and every unit head adds its contact resistance, so both
+are some 4 % above the schematic's values. The block runs now measure one unit
+as drawn and multiply it by the number of units.
+
+Q2 carries more than ib1
+------------------------
+
+With the drawn units the model still sat 0.8 to 1.8 mV below the transistors,
+rising with temperature. M9 feeds ib1 and the bases of Q1 and Q3, and M8 copies
+that sum into Q2, so Q2 runs some 3 % above ib1 and its Vbe is about 1 mV
+higher. The model now adds the base current of Q1 and Q3 to Q2's bias. Their
+current is where the limit loop settles at the trim load, and the beta is that
+of one unit from a block run. The agreement is now within 0.8 mV at every
+corner.

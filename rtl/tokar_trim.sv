@@ -14,8 +14,19 @@ module tokar_trim #(
 
     logic                   busy;
     logic                   strobe;
+    logic                   start_last;
     logic [4:0]             mask;
     logic [COUNT_WIDTH-1:0] count;
+
+    // start edge
+    // Resets to 1, so a start already high when reset is released is no edge and
+    // the tester must raise it again.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            start_last <= 1'b1;
+        else
+            start_last <= start;
+    end
 
     // search
     always_ff @(posedge clk or negedge rst_n) begin
@@ -27,7 +38,7 @@ module tokar_trim #(
             trim   <= '0;
             done   <= 1'b0;
         end else if (!busy) begin
-            if (start) begin
+            if (start && !start_last) begin
                 busy  <= 1'b1;
                 done  <= 1'b0;
                 mask  <= 5'b10000;

@@ -111,6 +111,35 @@ The one pole-splitting capacitor is Cc, 3.75 pF of MIM in the Vbe generator, fro
 
 Every pin is strapped on metal3 to its net's metal4 track in the channel above or below its row, metal5 spines join a net's tracks, and the three MIM capacitors (Cc; Cb, the bypass across R1 from vreg to b; Cn, the Vbe/R source's dominant pole at nc) lie over the rows on topmetal1. Every pin, and every inner net that a bench probes, is labelled on metal4 in the top cell. `signoff/tokar_core.toml` runs the kit's DRC (clean), LVS (a match), the capacitive extraction, and one row on the core alone (`benches/core.sp`, biased by ideal sinks: 0.909 to 0.919 V at code 16 and 50 uA over the three corners); it also plants a layout fault (one M5 unit wired to the wrong net), which LVS catches. Core area 48,831 um2 and wiring 2,578 fF, from the extracted layout in the clean-clone CI run of b20b6a5 (`signoff/tokar_core.toml`). The whole circuit's configuration simulates the extracted core in every bench; the bias cell and the comparator are not drawn yet and run from their schematics.
 
+## Model
+
+`model/tokar.py` computes the output from the plan's equations,
+
+```
+Ip(T)  = a(T) Vt ln(24) / Rp(T)
+Ic(T)  = Vbe(Qc, T) / R2(T)
+vreg   = Vbe(Q2, T) + Ip (Rtop + Rf + k Ru + 5 ron) - Ic Rtop - Zout Iload + Sline (vdd - 1.3 V)
+Vbe(T) = Eg - (Eg - Vbe(T0)) T/T0 - (eta - 1) Vt ln(T/T0)
+```
+
+and from them the trim code that the search finds (the largest code whose output at 27 C, 1.3 V and 50 uA is at or below 0.9017 V plus the comparator's offset), the trimmed and untrimmed error over 0 to 70 C, 1.2 to 1.45 V and 0 to 100 uA, and the output noise from 100 Hz to 8 kHz. The `model` bench (`scripts/model_bench.py`) fits every parameter to block runs at the bench's corner and then holds the model's code in the whole regulator.
+
+| Parameter | Block run (`model/blocks.py`), at 0, 27 and 70 C unless noted |
+|---|---|
+| a(T), near 2, linear in T | Ip of the bias cell with ip held on Q2's base, against Rp |
+| Rp, R2, Rtop, Rf, Ru, each linear in T | one unit of each resistor as the core draws it, times the number of units |
+| ron, linear in T | one 400 um trim switch at its gate and source voltages in the core |
+| Eg and eta of Q2 | one npn13G2 unit at ib1 from the bias cell, plus the base current of Q1 and Q3 where the limit loop settles at 50 uA, from ilim and the beta of one unit |
+| Eg and eta of Qc | one npn13G2 unit at ib2/20 |
+| Zout, Sline | the whole regulator at 27 C and the mid code, from the drift bench's hold windows |
+| noise of ip and ib1 | `.noise` of the bias cell at 27 C, from its settled state |
+
+The model's noise adds the thermal noise of R1, ip's noise through R1, the shot noise of Q2 and ib1's noise through Vt/Ic(Q2), and R2's thermal current through Rtop. The flicker noise of the M8:M9 and Md, Mc1, Mo mirrors is not in it, so it reads some 1 to 2 uV below the noise bench.
+
+The bench prints `agreement_mv`, the largest difference between the model and the transistors at the model's code over the three temperatures and five supply and load points of the hold (row model_agreement, 3 mV), with the model's `code`, `error_mv`, `untrimmed_mv`, `vn_uv`, `zout_ohm` and `step_mv`. A patch that makes R2 1053 um long in the schematic and the drawn core (`tests/faults/r2_length.patch`) moves Ic by a third and is caught by model_agreement.
+
+`make yield` (`scripts/trim_yield.py`) reads a whole sign-off run. It measures the mismatch of the block runs with the kit's mismatch models (40 draws at 27 C) and takes the comparator's offset from the run's 30 comparator samples. It then draws 10,000 parts at each corner around that corner's fitted model, trims and holds each, and sets the predicted spread beside the drift bench's transistor samples of the same run. The result is in the Trim yield page (`doc/yield.rst`, generated).
+
 ## Trim procedure
 
 The part is trimmed at 27 C, 1.3 V and 50 uA of load. The tester holds vref_test at 0.9017 V, half a step above 0.900 V, and clocks the trim logic at 1 MHz. After `start`, the logic sets each bit from the most significant on a rising clock edge, waits 16 clocks, strobes the comparator on a falling edge and clears the bit if cmp_out is 1. After five bits `done` rises and the code is held; the chip's fuses then supply it. The whole search takes 86 clocks.
@@ -123,7 +152,77 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 |---|---|
 | `make sim` | runs the whole circuit (start-up, self-trim through the co-simulated logic, load steps) at the typical corner and prints its result |
 | `make layout` | draws the regulation core with `layout/tokar_core.py` (KLayout and the kit's PCells) into `build/gds/tokar_core.gds`, and its picture `doc/tokar_core.png` |
+| `make yield` | outside CI: the trim yield from the model and the mismatch of block runs, after a whole sign-off run (`RUN=build/signoff/tokar`), into `doc/yield.rst` |
 | `make crossings` | outside CI: runs the shortest bench of each block once at the four crossings of the specification's ranges and writes `doc/crossings.rst` |
 | `make test` | what CI runs: builds the logic, runs the project's own tests in `tests/`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
 The benches in `benches/` are plain ngspice decks, one per figure of the specification. `drift` is a command bench (`scripts/drift.py`) that trims at 27 C and holds the code at 0, 27 and 70 C; psrr, noise and loop are decks run through `scripts/settled.py`. `signoff/tokar.limits.toml` is a copy of the locked limits and is never edited. The Design review, with the test that covers each finding, and Design failures, each failure met so far with its cause and fix, are in `doc/`.
+
+## Trim logic
+
+`rtl/tokar_trim.sv` runs the successive-approximation search of the five trim bits against the comparator. A rising edge of `start` begins a search: the logic sets trim4 on the next rising clock edge, waits 16 clocks for vreg and the comparator's input filters to settle, raises `cmp_clk` on a falling edge and clears the bit on the following rising edge if `cmp_out` is 1, then moves to the next bit. `done` rises on the 86th rising clock edge after `start` is raised (one clock for the start and 17 for each bit), and the code is then held until the next rising edge of `start` or a reset. A level on `start` does nothing, so a `start` held high after `done` leaves the code alone. A rising edge of `start` during a search is ignored, and the search runs to its end. A `start` that is already high when `rst_n` is released counts as no edge, so the tester must lower and raise it again.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | tester clock, 1 MHz at most |
+| rst_n | input | asynchronous reset, active low: trim 0, `cmp_clk` and `done` low |
+| start | input | a rising edge begins a search |
+| cmp_out | input | comparator output, 1 when vreg is above vref_test |
+| trim[4:0] | output | trim code, held after `done` |
+| cmp_clk | output | comparator strobe, launched on a falling clock edge, high for one clock |
+| done | output | high from the end of a search until the next one begins |
+
+The logic sits on vreg in the chip (0.900 V), as do the trim pin buffers of the Vrm network. In the whole-circuit benches it runs in d_cosim, whose bridges read its inputs at vreg level and drive its outputs to a fixed 0.9 V through 1 kohm. The flow times the logic with the platform's slow Liberty (1.08 V, 125 C) and fast Liberty (1.32 V, -40 C). The kit has no standard-cell Liberty below 1.08 V, so no timing run covers the 0.9 V on which the logic runs, and the slack figures below hold at the Liberty's supplies, not at vreg. The longest path between flip-flops takes 3.2 ns at the slow Liberty against the 1000 ns period, and no path has less than 299 ns of setup slack, so the cells would have to be about a hundred times slower at 0.9 V to use up the setup margin. Hold at 0.9 V has not been timed.
+
+### Verification
+
+| Bench | Command | Figure | Result | Run time |
+|---|---|---|---|---|
+| sar_bench | `build/venv/bin/python scripts/logic_bench.py` | failures | 0 of 73 cases | 1 s |
+| sar_reset | `python3 scripts/logic_reset.py` | unknown_outputs | 0 of 7 output bits | 1 s |
+| sar_flow | `python3 scripts/logic_flow.py` | violations | 0 | 50 s |
+| | | slack_slow_ns | 0.747 ns (hold) | |
+| | | slack_fast_ns | 0.244 ns (hold) | |
+
+The figures come from `signoff sim signoff/tokar.toml BENCH --corner tt` on the tree that added these benches. The first two are RTL simulations in Icarus. The slacks are worst setup or hold slack of the routed layout with parasitics extracted by OpenRCX. Setup slack is 299.1 ns at slow and 299.6 ns at fast. All three benches are command benches with `no_corners`, since no process corner of the regulator bears on them, and each runs once.
+
+The cocotb bench (`tests/logic/trim_bench.py`, cocotb 2.1 on Icarus) checks the RTL against the Python model of the search in `tests/logic/trim_model.py`. Its comparator model answers 50 ns after each rising edge of `cmp_clk` and holds its answer until the next one. It decides on the trimmed code only once the code has settled for 16 clocks, and on the previous code before that. Every strobe must come on a falling clock edge and after the settling wait. Each search must end with `done` after exactly 86 clocks, five strobes, the code that the model gives from the same five decisions, and the code held for 40 clocks or more afterwards with no strobe. The random draws use fixed seeds. Each case is one cocotb test, and every case that does not pass is printed as a miss and counted in `failures`.
+
+| Case | Count | What it adds |
+|---|---|---|
+| every_code | 32 | comparator threshold between code N and N + 1 for every N, code N expected |
+| noisy_comparator | 32 | a threshold drawn between two codes, with a coin toss within one code of it, code within one of the noise-free result |
+| start_held_high | 4 | `start` held high through the search and 150 clocks after `done`, then a new edge starts the next search |
+| reset_mid_search | 3 | reset asserted 5.3, 17.6 (during the first strobe) and 60.3 clocks after `start`: every output low at once, nothing moves until `start` rises again, then a whole search |
+| start_edges_during_search | 1 | `start` raised again during the search and left high: same result, no restart |
+| start_high_at_reset_release | 1 | no search begins for 100 clocks, then one does after a fresh edge |
+
+The reset test (`tests/logic/trim_reset.sv`) drives every input to x, clock included, and clocks the logic with x on its other inputs so that the flip-flops load x. It then asserts reset, gives known inputs and releases reset between clock edges. From 10 ns after reset is asserted to the end of a whole search after the release, it checks every output bit on both clock edges and counts those that were ever unknown.
+
+The planted fault `tests/faults/logic_cmp_sense.patch` reads `cmp_out` the wrong way round in the bit decision. Every search then runs to code 0 or 31, and sar_bench reports 73 failures.
+
+### Flow
+
+`scripts/logic_flow.py` runs the stock OpenROAD flow of the kit (`$FLOW_HOME`, platform ihp-sg13g2) from `flow/config.mk` through `make finish` in `build/logic/flow`, on 2 cores, and stops with an error if any step fails. It then times the routed design once for each corner with `flow/timing.tcl`, which reads only that corner's Liberty, extracts the parasitics with the platform's OpenRCX rules, and scales R and C by 1.11 at slow and 0.89 at fast because the kit ships one set of rules. `violations` is the sum of the detailed router's DRC count, the antenna-violating nets, the flow's final slew, capacitance, fanout, setup and hold violation counts, and the slew, capacitance and fanout violations of each corner. The DRC report and the route metrics must agree on the count.
+
+| Setting | Value | Reason |
+|---|---|---|
+| clock | 1000 ns (1 MHz), 0.1 ns uncertainty | the tester clock |
+| derate | 0.95 early, 1.05 late, in `flow/tokar_trim.sdc` | kept in the SDC that every step after synthesis reads, and read by the final timing |
+| input delay | 200 ns for `start` and `rst_n`, 100 ns after the falling edge for `cmp_out` | `cmp_out` answers the strobe, which leaves on the falling edge |
+| output delay | 200 ns, 10 fF load | |
+| CORNERS | slow fast, with the platform's SLOW_LIB_FILES and FAST_LIB_FILES | the flow repairs both corners |
+| HOLD_SLACK_MARGIN | 0.25 ns | |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the Liberty's fanout limit of 8 binds the clock tree too |
+| MAKE_TRACKS | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 | the platform's own tracks miss the cells' grid |
+| FASTROUTE_TCL | layer adjustment 0.3 | |
+| FILL_CELLS | sg13g2_fill_1 and sg13g2_fill_2, placed before detailed routing (`flow/fill.tcl`) | no decap cells, and the router then routes around the fillers cleanly |
+| die, core | 110 um square, 70 um square | 115 cells and 19 flip-flops at 54% utilization |
+
+Note that this OpenSTA crashes in its fanout count unless the fanout limit has been looked up first, which `flow/timing.tcl` does.
+
+| Command | What it does |
+|---|---|
+| `make logic-bench` | runs the cocotb bench and prints each miss and `failures` |
+| `make logic-reset` | runs the reset test and prints `unknown_outputs` |
+| `make logic-flow` | runs the flow and the timing of both corners, about one minute |
