@@ -11,6 +11,7 @@ all: logic
 include mk/logic.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/datasheet.mk
 
 $(VENV)/done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -36,7 +37,6 @@ clean:
 	rm -rf build
 
 # trim yield from the model, after a whole sign-off run
-RUN ?= build/signoff/tokar
 .PHONY: yield
 yield: $(VENV)/done
-	$(VENV)/bin/python scripts/trim_yield.py $(RUN)
+	$(VENV)/bin/python scripts/trim_yield.py $(SIGNOFF_RUN)

@@ -58,7 +58,9 @@ first-cut transistor runs showed; the figures are in the README.
        step below.
      - serious
      - vref_test held at 0.9017 V, half a step high.
-     - ``system`` and ``drift``; the logic's cocotb bench is not built yet.
+     - ``system`` and ``drift``; the logic's cocotb bench (row logic_bench)
+       checks the final code against the model of the search for every
+       target code, with a clean and a noisy comparator.
    * - 7
      - lv Ilim sink at S overstressed when M6 turns off.
      - serious
@@ -83,7 +85,8 @@ first-cut transistor runs showed; the figures are in the README.
      - Strobe on the logic's rising edge.
      - minor
      - cmp_clk launched from a falling-edge flip-flop.
-     - Logic smoke test checks the strobe time; the run with the logic's
+     - The cocotb bench (row logic_bench) requires every strobe on a falling
+       clock edge after the 16-clock wait; the run with the logic's
        flip-flops as kit transistors on vreg is not done yet.
    * - 11
      - npn13G2 collectors near vdd, and bias points below the model's Vbe range.

@@ -53,11 +53,18 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
 
     runs = blocks.run_blocks(lambda t: corner_header(header, t, tokar.TRIM_VDD), netlist, folder)
-    zout, sline = loop_figures(hold(header, netlist, folder, 27.0, tokar.MID_CODE))
-    parameters = blocks.fit(runs, zout, sline)
-    code = tokar.trim_code(parameters)
 
-    held = {t: hold(header, netlist, folder, t, code) for t in tokar.HOLD_TEMPS}
+    # zout and sline move the code only through 50 uA of load, so a first code is held at 27 C
+    # for them, and held again only if the code then moves
+    code = tokar.trim_code(blocks.fit(runs, 0.0, 0.0))
+    held = {27.0: hold(header, netlist, folder, 27.0, code)}
+    parameters = blocks.fit(runs, *loop_figures(held[27.0]))
+    if tokar.trim_code(parameters) != code:
+        code = tokar.trim_code(parameters)
+        held[27.0] = hold(header, netlist, folder, 27.0, code)
+        parameters = blocks.fit(runs, *loop_figures(held[27.0]))
+    held.update((t, hold(header, netlist, folder, t, code)) for t in tokar.HOLD_TEMPS if t != 27.0)
+    zout = parameters.zout
     (folder / "parameters.json").write_text(tokar.to_json(parameters) + "\n")
 
     print(f"code = {code}")

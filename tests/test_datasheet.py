@@ -1,0 +1,176 @@
+import importlib.util
+import struct
+import zlib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("datasheet", ROOT / "scripts" / "datasheet.py")
+datasheet = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(datasheet)
+
+CASES = ROOT / "tests" / "cases" / "datasheet"
+CORNERS = ["tt", "slow", "fast"]
+
+
+def test_values_read_every_line():
+    values = datasheet.read_values(CASES / "values.csv")
+    assert len(values) == 15
+    sample = values[10]["where"]
+    assert (sample["corner"], sample["sample"], sample["conditions"]) == ("tt", 2, ())
+    noise = values[4]["where"]
+    assert noise["conditions"] == (("iload", "100u"),)
+    offset = values[13]["where"]
+    assert (offset["corner"], offset["statistic"]) == ("tt", "sigma of 30 samples")
+
+
+@pytest.mark.parametrize("name", ["values_unit_in_value.csv", "values_short_line.csv", "values_unknown_netlist.csv"])
+def test_a_garbled_line_fails(name):
+    with pytest.raises(datasheet.DatasheetError, match="line"):
+        datasheet.read_values(CASES / name)
+
+
+def test_a_missing_file_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_a_wrong_header_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit\nload_regulation,tt,0.5,mV\n")
+    with pytest.raises(datasheet.DatasheetError, match="first line"):
+        datasheet.read_values(path)
+
+
+def test_a_missing_row_fails():
+    values = datasheet.read_values(CASES / "values.csv")
+    with pytest.raises(datasheet.DatasheetError, match="psrr"):
+        datasheet.summarise(values, "psrr", CORNERS)
+
+
+def test_min_typ_max_over_the_corners():
+    values = datasheet.read_values(CASES / "values.csv")
+    (summary,) = datasheet.summarise(values, "load_regulation", CORNERS)
+    assert (summary["least"], summary["typical"], summary["greatest"]) == (0.37, 0.5, 0.72)
+    assert summary["corners"] == CORNERS
+
+
+def test_min_typ_max_do_not_follow_the_order_of_the_lines():
+    values = datasheet.read_values(CASES / "values.csv")
+    rows = [value for value in values if value["row"] == "load_regulation"]
+    for order in (rows, rows[::-1]):
+        (summary,) = datasheet.summarise(order, "load_regulation", CORNERS)
+        assert (summary["least"], summary["typical"], summary["greatest"]) == (0.37, 0.5, 0.72)
+
+
+def test_each_load_is_summarised_apart():
+    values = datasheet.read_values(CASES / "values.csv")
+    summaries = {s["conditions"]: s for s in datasheet.summarise(values, "noise", CORNERS)}
+    no_load, full_load = summaries[(("iload", "0"),)], summaries[(("iload", "100u"),)]
+    assert (no_load["least"], no_load["typical"], no_load["greatest"]) == (14.6, 14.7, 15.1)
+    assert (full_load["least"], full_load["typical"], full_load["greatest"]) == (14.8, 14.9, 15.2)
+
+
+def test_samples_give_the_mean_at_tt_and_the_extremes_of_all():
+    values = datasheet.read_values(CASES / "values.csv")
+    (summary,) = datasheet.summarise(values, "accuracy", CORNERS)
+    assert (summary["least"], summary["typical"], summary["greatest"]) == (1.0, 2.5, 4.0)
+    assert summary["samples"] == 2
+    assert summary["corners"] == ["tt", "slow"]
+
+
+def test_a_row_without_a_typical_value_fails():
+    values = [value for value in datasheet.read_values(CASES / "values.csv") if value["where"]["corner"] != "tt"]
+    with pytest.raises(datasheet.DatasheetError, match="typical"):
+        datasheet.summarise(values, "load_regulation", CORNERS)
+
+
+def test_cells_are_named_extracted_or_schematic():
+    kinds = datasheet.bench_kinds(CASES / "run", "load")
+    assert kinds == {"tokar_core": "extracted", "tokar_ptat": "schematic"}
+    assert datasheet.bench_kinds(CASES / "run", "comparator") == {"tokar_comparator": "schematic"}
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.bench_kinds(CASES / "run", "psrr")
+
+
+def test_the_source_names_the_netlist_kind():
+    mixed = {"tokar_core": "extracted", "tokar_ptat": "schematic"}
+    assert datasheet.source("load", {"schematic"}, mixed) == "extracted core"
+    assert datasheet.source("comparator", {"schematic"}, {"tokar_comparator": "schematic"}) == "schematic"
+    assert datasheet.source("core", {"layout"}, {"tokar_core": "extracted"}) == "extracted layout"
+    assert datasheet.source("model", {"schematic"}, {}) == "model"
+
+
+def test_a_source_that_contradicts_its_cells_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.source("core", {"schematic"}, {"tokar_core": "extracted"})
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.source("load", {"configured"}, {"tokar_core": "extracted", "tokar_ptat": "schematic"})
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.source("load", {"schematic", "layout"}, {"tokar_core": "extracted", "tokar_ptat": "schematic"})
+
+
+def test_model_figures_are_read_at_each_corner():
+    figures = datasheet.model_figures(CASES / "run", ["tt", "slow"])
+    assert figures["tt"] == {"agreement_mv": 1.25, "error_mv": 2.5, "untrimmed_mv": 14.0, "code": 12, "vn_uv": 13.9}
+    assert figures["slow"]["code"] == 11
+
+
+def test_a_model_figure_that_is_missing_fails():
+    with pytest.raises(datasheet.DatasheetError, match="vn_uv"):
+        datasheet.model_figures(CASES / "run", CORNERS)
+
+
+def test_a_run_without_the_model_bench_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="model bench"):
+        datasheet.model_figures(tmp_path, ["tt"])
+
+
+def test_the_yield_result_needs_every_key(tmp_path):
+    path = tmp_path / "yield.json"
+    path.write_text('{"parts": 1000, "seed": 1}')
+    with pytest.raises(datasheet.DatasheetError, match="commit"):
+        datasheet.yield_result(path)
+    path.write_text("{")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.yield_result(path)
+
+
+def test_device_area_counts_each_kind_once_per_instance():
+    cells = datasheet.subcircuits((CASES / "devices.spice").read_text())
+    found = datasheet.device_area(cells, "top")
+    # two pairs of a 2 um2 gate with 2 um2 of diffusion and a 10 um2 resistor
+    assert found["mim"] == pytest.approx(100)
+    assert found["other"] == pytest.approx(2 * (2 + 2 + 10))
+    assert found["npn"] == 1
+
+
+def test_device_area_refuses_what_it_cannot_size():
+    cells = datasheet.subcircuits((CASES / "devices.spice").read_text())
+    for name in ("odd", "plain", "nothing"):
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.device_area(cells, name)
+
+
+def test_conditions_read_in_engineering_units():
+    assert datasheet.condition_text((("iload", "100u"), ("vdd", "1.2"))) == "1.2 V, 100 uA"
+    assert datasheet.condition_text((("iload", "0"),)) == "no load"
+    assert datasheet.condition_text((("tramp", "1m"),)) == "1 ms supply ramp"
+
+
+def png(chunks):
+    def chunk(kind, body):
+        return struct.pack(">I", len(body)) + kind + body + struct.pack(">I", zlib.crc32(kind + body))
+    return b"\x89PNG\r\n\x1a\n" + b"".join(chunk(kind, body) for kind, body in chunks) + chunk(b"IEND", b"")
+
+
+def test_the_plot_names_its_run(tmp_path):
+    path = tmp_path / "plot.png"
+    path.write_bytes(png([(b"tEXt", b"Software\0plots"), (b"tEXt", b"Source\0sign-off run b20b6a5")]))
+    assert datasheet.png_source(path) == "sign-off run b20b6a5"
+    path.write_bytes(png([(b"tEXt", b"Software\0plots")]))
+    assert datasheet.png_source(path) is None
+    path.write_bytes(b"GIF89a")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.png_source(path)

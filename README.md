@@ -18,7 +18,7 @@ The circuit is the current-mode series regulator of van der Woerd, Serdijn, van 
 
 ## Results
 
-Every figure below comes from the whole sign-off run of CI on a clean clone (`.ci/run` of commit b20b6a5, 2026-12-22, which ended SIGNOFF OPEN for `tokar` with only the rows of `signoff/pending` open and SIGNOFF PASS for `tokar_core`), whose table is `build/signoff/tokar/spec/table.md`. In every bench of the whole circuit the regulation core is its drawn and extracted netlist (Magic, capacitance only, `parasitics = "c"`), while the bias cell and the comparator, not drawn yet, run from their schematics; signoff therefore prints these rows as "met on the schematic". The bias cell's and the comparator's own rows are schematic runs of those blocks. The specification marks accuracy, load regulation, supply rejection, noise and phase margin "extracted core": all five are judged on it.
+Every figure below comes from the whole sign-off run of CI on a clean clone (`.ci/run` of commit 5c7cdee, 2026-12-22, which ended SIGNOFF PASS for `tokar` and for `tokar_core`), whose table is `build/signoff/tokar/spec/table.md`. In every bench of the whole circuit the regulation core is its drawn and extracted netlist (Magic, capacitance only, `parasitics = "c"`), while the bias cell and the comparator, not drawn yet, run from their schematics; signoff therefore prints these rows as "met on the schematic". The bias cell's and the comparator's own rows are schematic runs of those blocks. The specification marks accuracy, load regulation, supply rejection, noise and phase margin "extracted core": all five are judged on it. Every figure of the regulator is the same, to the digits printed, as in the previous clean-clone run of commit b20b6a5.
 
 | Row | Limit | tt | slow | fast | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -41,6 +41,11 @@ Every figure below comes from the whole sign-off run of CI on a clean clone (`.c
 | ptat_ip, ptat_ilim, ptat_ib1, ptat_ib2 (own rows), both ramps | 4-9, 6-15, 0.25-0.65, 0.6-1.6 uA | 6.00, 9.73, 0.398, 0.973 uA | 4.96, 7.73, 0.329, 0.785 uA | 7.62, 12.67, 0.501, 1.255 uA | ptat: the bias cell alone, loaded as by the core | schematic |
 | vrm_startup_ic (own row), both ramps | 1.0 to 2.5 uA | 1.65 uA | 1.63 uA | 1.60 uA | startup | extracted core |
 | vrm_phase_margin (own row) at 0 and 100 uA | 45 deg | 73.9 deg | 76.4 deg | 70.9 deg | vrm_loop: the Vbe/R source's local loop, current injections at two labelled nets | extracted core |
+| model_agreement | 3 mV | 0.41 mV | 0.75 mV | 0.49 mV | model: block runs fit the model, whose code is then held in the whole regulator at 0, 27, 70 C | model against extracted core |
+| logic_bench (sar_bench.failures) | 0 | 0 of 73 cases | | | sar_bench: cocotb bench of the search | RTL |
+| logic_reset (sar_reset.unknown_outputs) | 0 | 0 | | | sar_reset: Icarus | RTL |
+| logic_routed (sar_flow.violations) | 0 | 0 | | | sar_flow: stock OpenROAD flow, routed | routed logic |
+| logic_slack_slow, logic_slack_fast | 0 ns | 0.747 ns, 0.244 ns (hold) | | | sar_flow, 5% derate, each corner timed alone | routed logic |
 | core_vreg (`signoff/tokar_core.toml`) | 0.85 to 0.95 V | 0.914 V | 0.919 V | 0.909 V | core: the core alone at code 16 and 50 uA, ideal bias sinks | extracted core |
 
 The small-signal benches (psrr, noise, loop, vrm_loop) run through `scripts/settled.py`, which settles the deck's own circuit by a supply-ramp transient and starts Newton from that state, with every bipolar that the settled state leaves off flagged off and a 1e14 ohm shunt on every node (Design failures, "Small-signal operating point failed on the extracted core"). The drift bench (`scripts/drift.py`) trims through the co-simulated logic and then holds the code in short transients at each temperature; a hold that stalls on its supply ramp is run once more at a 50 ns step, and both logs are kept; in the CI run above two holds, of slow samples 1 and 2, were rerun (Design failures, "Shunt npn stalled at the larger step").
@@ -109,7 +114,7 @@ The one pole-splitting capacitor is Cc, 3.75 pF of MIM in the Vbe generator, fro
 | 5 | ten 400 um trim switches, each in its own well tied to its source | 40 fingers of 10 um |
 | 6 | trim pin buffers on vreg | |
 
-Every pin is strapped on metal3 to its net's metal4 track in the channel above or below its row, metal5 spines join a net's tracks, and the three MIM capacitors (Cc; Cb, the bypass across R1 from vreg to b; Cn, the Vbe/R source's dominant pole at nc) lie over the rows on topmetal1. Every pin, and every inner net that a bench probes, is labelled on metal4 in the top cell. `signoff/tokar_core.toml` runs the kit's DRC (clean), LVS (a match), the capacitive extraction, and one row on the core alone (`benches/core.sp`, biased by ideal sinks: 0.909 to 0.919 V at code 16 and 50 uA over the three corners); it also plants a layout fault (one M5 unit wired to the wrong net), which LVS catches. Core area 48,831 um2 and wiring 2,578 fF, from the extracted layout in the clean-clone CI run of b20b6a5 (`signoff/tokar_core.toml`). The whole circuit's configuration simulates the extracted core in every bench; the bias cell and the comparator are not drawn yet and run from their schematics.
+Every pin is strapped on metal3 to its net's metal4 track in the channel above or below its row, metal5 spines join a net's tracks, and the three MIM capacitors (Cc; Cb, the bypass across R1 from vreg to b; Cn, the Vbe/R source's dominant pole at nc) lie over the rows on topmetal1. Every pin, and every inner net that a bench probes, is labelled on metal4 in the top cell. `signoff/tokar_core.toml` runs the kit's DRC (clean), LVS (a match), the capacitive extraction, and one row on the core alone (`benches/core.sp`, biased by ideal sinks: 0.909 to 0.919 V at code 16 and 50 uA over the three corners); it also plants a layout fault (one M5 unit wired to the wrong net), which LVS catches. Core area 48,831 um2 and wiring 2,578 fF, from the extracted layout in the clean-clone CI run of 5c7cdee (`signoff/tokar_core.toml`). The whole circuit's configuration simulates the extracted core in every bench; the bias cell and the comparator are not drawn yet and run from their schematics.
 
 ## Model
 
@@ -131,7 +136,7 @@ and from them the trim code that the search finds (the largest code whose output
 | ron, linear in T | one 400 um trim switch at its gate and source voltages in the core |
 | Eg and eta of Q2 | one npn13G2 unit at ib1 from the bias cell, plus the base current of Q1 and Q3 where the limit loop settles at 50 uA, from ilim and the beta of one unit |
 | Eg and eta of Qc | one npn13G2 unit at ib2/20 |
-| Zout, Sline | the whole regulator at 27 C and the mid code, from the drift bench's hold windows |
+| Zout, Sline | the whole regulator at 27 C, holding the model's code, from the drift bench's hold windows (the code is held again if they move it) |
 | noise of ip and ib1 | `.noise` of the bias cell at 27 C, from its settled state |
 
 The model's noise adds the thermal noise of R1, ip's noise through R1, the shot noise of Q2 and ib1's noise through Vt/Ic(Q2), and R2's thermal current through Rtop. The flicker noise of the M8:M9 and Md, Mc1, Mo mirrors is not in it, so it reads some 1 to 2 uV below the noise bench.
@@ -152,7 +157,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 |---|---|
 | `make sim` | runs the whole circuit (start-up, self-trim through the co-simulated logic, load steps) at the typical corner and prints its result |
 | `make layout` | draws the regulation core with `layout/tokar_core.py` (KLayout and the kit's PCells) into `build/gds/tokar_core.gds`, and its picture `doc/tokar_core.png` |
-| `make yield` | outside CI: the trim yield from the model and the mismatch of block runs, after a whole sign-off run (`RUN=build/signoff/tokar`), into `doc/yield.rst` |
+| `make yield` | outside CI: the trim yield from the model and the mismatch of block runs, after a whole sign-off run (`SIGNOFF_RUN=build/signoff/tokar`), into `doc/yield.rst` |
 | `make crossings` | outside CI: runs the shortest bench of each block once at the four crossings of the specification's ranges and writes `doc/crossings.rst` |
 | `make test` | what CI runs: builds the logic, runs the project's own tests in `tests/`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
@@ -184,7 +189,7 @@ The logic sits on vreg in the chip (0.900 V), as do the trim pin buffers of the 
 | | | slack_slow_ns | 0.747 ns (hold) | |
 | | | slack_fast_ns | 0.244 ns (hold) | |
 
-The figures come from `signoff sim signoff/tokar.toml BENCH --corner tt` on the tree that added these benches. The first two are RTL simulations in Icarus. The slacks are worst setup or hold slack of the routed layout with parasitics extracted by OpenRCX. Setup slack is 299.1 ns at slow and 299.6 ns at fast. All three benches are command benches with `no_corners`, since no process corner of the regulator bears on them, and each runs once.
+The figures come from the clean-clone CI run of commit 5c7cdee. The first two are RTL simulations in Icarus. The slacks are worst setup or hold slack of the routed layout with parasitics extracted by OpenRCX. Setup slack is 299.1 ns at slow and 299.6 ns at fast. All three benches are command benches with `no_corners`, since no process corner of the regulator bears on them, and each runs once.
 
 The cocotb bench (`tests/logic/trim_bench.py`, cocotb 2.1 on Icarus) checks the RTL against the Python model of the search in `tests/logic/trim_model.py`. Its comparator model answers 50 ns after each rising edge of `cmp_clk` and holds its answer until the next one. It decides on the trimmed code only once the code has settled for 16 clocks, and on the previous code before that. Every strobe must come on a falling clock edge and after the settling wait. Each search must end with `done` after exactly 86 clocks, five strobes, the code that the model gives from the same five decisions, and the code held for 40 clocks or more afterwards with no strobe. The random draws use fixed seeds. Each case is one cocotb test, and every case that does not pass is printed as a miss and counted in `failures`.
 
