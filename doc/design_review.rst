@@ -86,8 +86,14 @@ first-cut transistor runs showed; the figures are in the README.
      - minor
      - cmp_clk launched from a falling-edge flip-flop.
      - The cocotb bench (row logic_bench) requires every strobe on a falling
-       clock edge after the 16-clock wait; the run with the logic's
-       flip-flops as kit transistors on vreg is not done yet.
+       clock edge after the 16-clock wait. ``make kick`` (outside CI, about
+       8 minutes a corner) runs the logic as the kit's cells on vreg through a
+       strobe. The logic draws 0.18 to 0.32 pC at the strobe's falling edge
+       and 0.27 to 0.41 pC at a rising edge, but the larger disturbance at the
+       strobe is the comparator's own preamplifier enable, which shifts its
+       filtered inputs by 1.1 to 1.9 mV when the latch fires. The finding stays
+       open in the pending list (Design failures, "Comparator enable moves
+       vreg at the strobe").
    * - 11
      - npn13G2 collectors near vdd, and bias points below the model's Vbe range.
      - minor

@@ -336,3 +336,23 @@ higher. The model now adds the base current of Q1 and Q3 to Q2's bias. Their
 current is where the limit loop settles at the trim load, and the beta is that
 of one unit from a block run. The agreement is now within 0.8 mV at every
 corner.
+
+Comparator enable moves vreg at the strobe
+------------------------------------------
+
+The run of the trim logic as the kit's standard cells on vreg (``make kick``,
+76 cells with 19 flip-flops, through one strobe) showed that the falling edge
+is not quiet. Every flip-flop has clock inverters that switch on both edges, so
+the logic draws 65 to 78 % of its rising-edge charge at the strobe's falling
+edge. The larger step, though, comes from the comparator. When cmp_clk rises,
+its preamplifier tails (about 8.5 uA) switch on from vreg, and the regulator's
+answer to that load step moves vreg by 6.5 to 12.9 mV over the next 150 ns.
+Most of it is common mode, but the filtered inputs differ by 1.1 to 1.9 mV,
+toward "vreg low", when the latch fires some 230 ns after the strobe. The
+logic's own share of that is 0.2 to 0.3 mV by hand. The trimmed accuracy of the
+drift and system benches, which run the comparator as transistors, already
+contains the shift. Keeping the preamplifiers on through the whole search
+would remove the step and fits under the quiescent limit, but it is not made,
+and the item stays in the pending list. The first runs of this bench stopped
+on timestep too small in a unit of Q1 at the first rising clock edge (NaN in
+its self-heating) at 100 ns and 50 ns print steps; it runs at 20 ns.

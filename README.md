@@ -158,10 +158,12 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make sim` | runs the whole circuit (start-up, self-trim through the co-simulated logic, load steps) at the typical corner and prints its result |
 | `make layout` | draws the regulation core with `layout/tokar_core.py` (KLayout and the kit's PCells) into `build/gds/tokar_core.gds`, and its picture `doc/tokar_core.png` |
 | `make yield` | outside CI: the trim yield from the model and the mismatch of block runs, after a whole sign-off run (`SIGNOFF_RUN=build/signoff/tokar`), into `doc/yield.rst` |
+| `make plots`, `make datasheet` | outside CI: the datasheet's plots from simulations of a whole sign-off run's netlists at tt, and `doc/datasheet.md` from that run's figures and the trim yield (`SIGNOFF_RUN=build/signoff/tokar`) |
+| `make kick` | outside CI, about 8 minutes a corner: the trim logic synthesised to the kit's cells and run as transistors on vreg through one strobe, with the whole regulator of a sign-off run (`scripts/kick.py`) |
 | `make crossings` | outside CI: runs the shortest bench of each block once at the four crossings of the specification's ranges and writes `doc/crossings.rst` |
 | `make test` | what CI runs: builds the logic, runs the project's own tests in `tests/`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
-The benches in `benches/` are plain ngspice decks, one per figure of the specification. `drift` is a command bench (`scripts/drift.py`) that trims at 27 C and holds the code at 0, 27 and 70 C; psrr, noise and loop are decks run through `scripts/settled.py`. `signoff/tokar.limits.toml` is a copy of the locked limits and is never edited. The Design review, with the test that covers each finding, and Design failures, each failure met so far with its cause and fix, are in `doc/`.
+The benches in `benches/` are plain ngspice decks, one per figure of the specification. `drift` is a command bench (`scripts/drift.py`) that trims at 27 C and holds the code at 0, 27 and 70 C; psrr, noise and loop are decks run through `scripts/settled.py`. `signoff/tokar.limits.toml` is a copy of the locked limits and is never edited. The Design review, with the test that covers each finding, Design failures, each failure met so far with its cause and fix, the datasheet and the Trim yield page are in `doc/`.
 
 ## Trim logic
 
@@ -203,6 +205,8 @@ The cocotb bench (`tests/logic/trim_bench.py`, cocotb 2.1 on Icarus) checks the 
 | start_high_at_reset_release | 1 | no search begins for 100 clocks, then one does after a fresh edge |
 
 The reset test (`tests/logic/trim_reset.sv`) drives every input to x, clock included, and clocks the logic with x on its other inputs so that the flip-flops load x. It then asserts reset, gives known inputs and releases reset between clock edges. From 10 ns after reset is asserted to the end of a whole search after the release, it checks every output bit on both clock edges and counts those that were ever unknown.
+
+`make kick` runs the synthesised logic as the kit's standard cells on vreg, with the whole regulator, through one strobe. In its runs at tt, slow and fast on the circuit of commit 5c7cdee (extracted core, bias cell and comparator from their schematics) the logic draws 0.18 to 0.32 pC from vreg at the strobe's falling edge and 0.27 to 0.41 pC at a rising edge, but the comparator's own preamplifier enable moves its filtered inputs by 1.1 to 1.9 mV when it decides (Design failures, "Comparator enable moves vreg at the strobe"); this stays open in `signoff/pending`.
 
 The planted fault `tests/faults/logic_cmp_sense.patch` reads `cmp_out` the wrong way round in the bit decision. Every search then runs to code 0 or 31, and sar_bench reports 73 failures.
 
