@@ -15,6 +15,7 @@ TEMPERATURES = (0, 27, 70)
 POINTS = 4
 # a stalled hold reruns fine
 HOLD_STEP, FINE_STEP = "500n", "50n"
+HOLD_STOP = "108u"
 
 
 def corner_header(text, temperature, vdd):
@@ -77,10 +78,10 @@ def circuit(header, netlist, code):
 
 # supply and load of a hold run: the trim conditions (1.3 V, 50 uA), then 1.2 V at no
 # load and at 100 uA, then 1.45 V at 100 uA and at no load; the load's reference is iload/9.5
-HOLD_SUPPLY = "vsup vdd0 0 pwl(0 0.05 20u 1.3 60u 1.3 62u 1.2 100u 1.2 102u 1.45)"
-HOLD_LOAD = "vils ilset 0 pwl(0 5.263u 60u 5.263u 62u 0 80u 0 82u 10.5u 120u 10.5u 122u 0)"
+HOLD_SUPPLY = "vsup vdd0 0 pwl(0 0.05 20u 1.3 60u 1.3 62u 1.2 84u 1.2 86u 1.45)"
+HOLD_LOAD = "vils ilset 0 pwl(0 5.263u 60u 5.263u 62u 0 72u 0 74u 10.5u 96u 10.5u 98u 0)"
 CHECK_WINDOW = (55e-6, 60e-6)
-HOLD_WINDOWS = ((75e-6, 80e-6), (95e-6, 100e-6), (115e-6, 120e-6), (135e-6, 140e-6))
+HOLD_WINDOWS = ((68e-6, 72e-6), (80e-6, 84e-6), (92e-6, 96e-6), (104e-6, 108e-6))
 
 
 def hold_deck(header, netlist, codes, check=False):
@@ -92,7 +93,7 @@ def hold_deck(header, netlist, codes, check=False):
     the trim conditions."""
     control = []
     for index, code in enumerate(codes):
-        control += [f"alter vcode dc = {code}", f"tran {HOLD_STEP} 140u uic", f"let hold_code = {code}", "print hold_code"]
+        control += [f"alter vcode dc = {code}", f"tran {HOLD_STEP} {HOLD_STOP} uic", f"let hold_code = {code}", "print hold_code"]
         if check and index == 0:
             control.append(f"meas tran check_vreg avg v(vreg) from={CHECK_WINDOW[0]:g} to={CHECK_WINDOW[1]:g}")
         control += [f"meas tran hold_vreg avg v(vreg) from={first:g} to={last:g}" for first, last in HOLD_WINDOWS]
@@ -110,7 +111,7 @@ def hold_run(deck, folder, stem):
             raise
         # first log kept
         print(f"drift: {stem} stalled on its supply ramp ({stem}.log); run again at {FINE_STEP}", file=sys.stderr)
-        fine = deck.replace(f"tran {HOLD_STEP} 140u uic", f"tran {FINE_STEP} 140u uic")
+        fine = deck.replace(f"tran {HOLD_STEP} {HOLD_STOP} uic", f"tran {FINE_STEP} {HOLD_STOP} uic")
         return simulate(fine, folder, f"{stem}_fine")
 
 

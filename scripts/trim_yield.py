@@ -110,6 +110,20 @@ def draw(nominal, sigma, offsets, rng):
     return np.array(codes), np.array(trimmed), np.array(untrimmed)
 
 
+def spread(trimmed, untrimmed, drift):
+    """Yield, and mean and sigma of the model's parts beside the drift bench's samples."""
+    return {
+        "yield_15_pct": 100 * float(np.mean(trimmed <= LIMITS_MV[0])),
+        "yield_10_pct": 100 * float(np.mean(trimmed <= LIMITS_MV[1])),
+        "model_untrimmed_mean_mv": float(np.mean(untrimmed)), "model_untrimmed_sigma_mv": float(np.std(untrimmed)),
+        "model_trimmed_mean_mv": float(np.mean(trimmed)), "model_trimmed_sigma_mv": float(np.std(trimmed)),
+        "drift_untrimmed_mean_mv": float(np.mean(drift["untrimmed_mv"])),
+        "drift_untrimmed_sigma_mv": float(np.std(drift["untrimmed_mv"], ddof=1)),
+        "drift_trimmed_mean_mv": float(np.mean(drift["error_mv"])),
+        "drift_trimmed_sigma_mv": float(np.std(drift["error_mv"], ddof=1)),
+    }
+
+
 def commit(run):
     """The commit of the clone that made the run (RUN is build/signoff/tokar in a clone)."""
     clone = run.resolve().parents[2]
@@ -176,39 +190,22 @@ def main():
 
     result = {"parts": PARTS, "seed": SEED, "commit": commit(run), "samples": SAMPLES,
               "comparator_samples": len(offsets), "sigmas": sigma, "corners": {}}
-    pooled = {"trimmed": [], "untrimmed": [], "drift_error": [], "drift_untrimmed": []}
+    pooled = {"trimmed": [], "untrimmed": [], "error_mv": [], "untrimmed_mv": []}
     for corner in CORNERS:
         nominal = tokar.from_json((run / "spec" / "model" / corner / "parameters.json").read_text())
         codes, trimmed, untrimmed = draw(nominal, sigma, offsets, rng)
         drift = drift_samples(run, corner)
         result["corners"][corner] = {
-            "yield_15_pct": 100 * float(np.mean(trimmed <= LIMITS_MV[0])),
-            "yield_10_pct": 100 * float(np.mean(trimmed <= LIMITS_MV[1])),
-            "model_untrimmed_mean_mv": float(np.mean(untrimmed)), "model_untrimmed_sigma_mv": float(np.std(untrimmed)),
-            "model_trimmed_mean_mv": float(np.mean(trimmed)), "model_trimmed_sigma_mv": float(np.std(trimmed)),
-            "drift_untrimmed_mean_mv": float(np.mean(drift["untrimmed_mv"])),
-            "drift_untrimmed_sigma_mv": float(np.std(drift["untrimmed_mv"], ddof=1)),
-            "drift_trimmed_mean_mv": float(np.mean(drift["error_mv"])),
-            "drift_trimmed_sigma_mv": float(np.std(drift["error_mv"], ddof=1)),
+            **spread(trimmed, untrimmed, drift),
             "code_low": int(codes.min()), "code_high": int(codes.max()),
             "model_trimmed_worst_mv": float(trimmed.max()),
         }
         pooled["trimmed"] += list(trimmed)
         pooled["untrimmed"] += list(untrimmed)
-        pooled["drift_error"] += list(drift["error_mv"])
-        pooled["drift_untrimmed"] += list(drift["untrimmed_mv"])
-
-    trimmed, untrimmed = np.array(pooled["trimmed"]), np.array(pooled["untrimmed"])
-    result.update({
-        "yield_15_pct": 100 * float(np.mean(trimmed <= LIMITS_MV[0])),
-        "yield_10_pct": 100 * float(np.mean(trimmed <= LIMITS_MV[1])),
-        "model_untrimmed_mean_mv": float(np.mean(untrimmed)), "model_untrimmed_sigma_mv": float(np.std(untrimmed)),
-        "model_trimmed_mean_mv": float(np.mean(trimmed)), "model_trimmed_sigma_mv": float(np.std(trimmed)),
-        "drift_untrimmed_mean_mv": float(np.mean(pooled["drift_untrimmed"])),
-        "drift_untrimmed_sigma_mv": float(np.std(pooled["drift_untrimmed"], ddof=1)),
-        "drift_trimmed_mean_mv": float(np.mean(pooled["drift_error"])),
-        "drift_trimmed_sigma_mv": float(np.std(pooled["drift_error"], ddof=1)),
-    })
+        pooled["error_mv"] += list(drift["error_mv"])
+        pooled["untrimmed_mv"] += list(drift["untrimmed_mv"])
+    result.update(spread(np.array(pooled["trimmed"]), np.array(pooled["untrimmed"]),
+                         {name: np.array(pooled[name]) for name in ("error_mv", "untrimmed_mv")}))
     (folder / "yield.json").write_text(json.dumps(result, indent=1) + "\n")
     (ROOT / "doc" / "yield.rst").write_text(report(result))
     for corner in CORNERS:

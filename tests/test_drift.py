@@ -67,7 +67,7 @@ def test_code_from_pins_needs_five_pins():
 
 def test_hold_deck_runs_both_codes_through_the_four_conditions():
     deck = drift.hold_deck(".lib x y\n.temp 0\n.param vdd=1.3\n", NETLIST, [12, 16])
-    assert deck.count("tran 500n 140u") == 2
+    assert deck.count(f"tran 500n {drift.HOLD_STOP}") == 2
     assert deck.index("alter vcode dc = 12") < deck.index("alter vcode dc = 16")
     assert deck.count("meas tran hold_vreg") == 2 * drift.POINTS
     assert drift.HOLD_SUPPLY in deck and drift.HOLD_LOAD in deck
@@ -151,7 +151,7 @@ def test_a_stalled_hold_runs_once_more_at_the_fine_step(monkeypatch, tmp_path):
     deck = drift.hold_deck(HEADER, NETLIST, [12, 16])
     assert drift.hold_run(deck, tmp_path, "hold0") == "hold_vreg = 0.9"
     assert [stem for stem, _ in runs] == ["hold0", "hold0_fine"]
-    assert runs[1][1].count(f"tran {drift.FINE_STEP} 140u") == 2
+    assert runs[1][1].count(f"tran {drift.FINE_STEP} {drift.HOLD_STOP}") == 2
 
 
 def test_a_hold_that_fails_otherwise_fails(monkeypatch, tmp_path):
