@@ -18,7 +18,7 @@ The circuit is the current-mode series regulator of van der Woerd, Serdijn, van 
 
 ## Results
 
-Every figure below comes from the whole sign-off run of CI on a clean clone (`.ci/run` of commit 5c7cdee, 2026-12-22, which ended SIGNOFF PASS for `tokar` and for `tokar_core`), whose table is `build/signoff/tokar/spec/table.md`. In every bench of the whole circuit the regulation core is its drawn and extracted netlist (Magic, capacitance only, `parasitics = "c"`), while the bias cell and the comparator, not drawn yet, run from their schematics; signoff therefore prints these rows as "met on the schematic". The bias cell's and the comparator's own rows are schematic runs of those blocks. The specification marks accuracy, load regulation, supply rejection, noise and phase margin "extracted core": all five are judged on it. Every figure of the regulator is the same, to the digits printed, as in the previous clean-clone run of commit b20b6a5.
+Every figure below comes from the whole sign-off run of CI on a clean clone (`.ci/run` of commit 7c8eb4c, 2026-12-23, which ended SIGNOFF PASS for `tokar` and for `tokar_core`), whose table is `build/signoff/tokar/spec/table.md`. In every bench of the whole circuit the regulation core is its drawn and extracted netlist (Magic, capacitance only, `parasitics = "c"`), while the bias cell and the comparator, not drawn yet, run from their schematics; signoff therefore prints these rows as "met on the schematic". The bias cell's and the comparator's own rows are schematic runs of those blocks. The specification marks accuracy, load regulation, supply rejection, noise and phase margin "extracted core": all five are judged on it. Every figure of the regulator is the same, to the digits printed, as in the earlier clean-clone runs of commits b20b6a5 and 5c7cdee; the drift holds' shorter windows of 7c8eb4c moved its figures by less than 1 uV.
 
 | Row | Limit | tt | slow | fast | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ Every figure below comes from the whole sign-off run of CI on a clean clone (`.c
 | ptat_ip, ptat_ilim, ptat_ib1, ptat_ib2 (own rows), both ramps | 4-9, 6-15, 0.25-0.65, 0.6-1.6 uA | 6.00, 9.73, 0.398, 0.973 uA | 4.96, 7.73, 0.329, 0.785 uA | 7.62, 12.67, 0.501, 1.255 uA | ptat: the bias cell alone, loaded as by the core | schematic |
 | vrm_startup_ic (own row), both ramps | 1.0 to 2.5 uA | 1.65 uA | 1.63 uA | 1.60 uA | startup | extracted core |
 | vrm_phase_margin (own row) at 0 and 100 uA | 45 deg | 73.9 deg | 76.4 deg | 70.9 deg | vrm_loop: the Vbe/R source's local loop, current injections at two labelled nets | extracted core |
-| model_agreement | 3 mV | 0.41 mV | 0.75 mV | 0.49 mV | model: block runs fit the model, whose code is then held in the whole regulator at 0, 27, 70 C | model against extracted core |
+| model_agreement, model_agreement_typ (own row, tt, for the planted R2 slip) | 3 mV | 0.41 mV | 0.75 mV | 0.49 mV | model: block runs fit the model, whose code is then held in the whole regulator at 0, 27, 70 C | model against extracted core |
 | logic_bench (sar_bench.failures) | 0 | 0 of 73 cases | | | sar_bench: cocotb bench of the search | RTL |
 | logic_reset (sar_reset.unknown_outputs) | 0 | 0 | | | sar_reset: Icarus | RTL |
 | logic_routed (sar_flow.violations) | 0 | 0 | | | sar_flow: stock OpenROAD flow, routed | routed logic |
@@ -52,24 +52,30 @@ The small-signal benches (psrr, noise, loop, vrm_loop) run through `scripts/sett
 
 ### Run time
 
-The clean-clone CI run took 39.2 minutes (2,351 s from the first apt step to the printed pending list) on 8 cores. The time of each bench, from the run folders of that run (`python3 scripts/bench_times.py`; the sign-off report holds no time per bench):
+The clean-clone CI run of commit 7c8eb4c took 46.4 minutes (2,784 s from the first apt step to the printed pending list) on 8 cores. The planted faults ran after the specification's rows, in 83 s. The time of each bench, from the run folders of that run (`python3 scripts/bench_times.py`; the sign-off report holds no time per bench):
 
 | Bench | Runs | Summed run time | Longest run |
 |---|---|---|---|
-| drift | 30 | 213.0 min | 8.8 min |
-| system | 3 | 17.1 min | 5.9 min |
-| startup | 6 | 16.5 min | 4.8 min |
-| comparator | 33 | 15.0 min | 0.5 min |
-| limit | 3 | 13.6 min | 4.7 min |
-| sweep | 3 | 8.8 min | 3.0 min |
-| loop | 6 | 2.6 min | 0.5 min |
-| vrm_loop | 6 | 2.5 min | 0.4 min |
-| noise | 6 | 2.3 min | 0.4 min |
-| ptat | 6 | 1.4 min | 0.4 min |
-| psrr | 3 | 1.3 min | 0.5 min |
-| load | 3 | 1.0 min | 0.4 min |
-| iq | 1 | 0.3 min | 0.3 min |
-| all | 109 | 295.3 min | |
+| drift | 30 | 236.8 min | 9.0 min |
+| startup | 6 | 22.1 min | 6.4 min |
+| limit | 3 | 19.7 min | 6.6 min |
+| system | 3 | 18.3 min | 6.5 min |
+| comparator | 33 | 17.6 min | 0.8 min |
+| sweep | 3 | 11.0 min | 3.8 min |
+| model | 3 | 3.9 min | 1.4 min |
+| loop | 6 | 3.7 min | 0.7 min |
+| noise | 6 | 3.6 min | 0.7 min |
+| vrm_loop | 6 | 3.2 min | 0.6 min |
+| ptat | 6 | 1.8 min | 0.6 min |
+| psrr | 3 | 1.7 min | 0.6 min |
+| load | 3 | 1.4 min | 0.5 min |
+| sar_flow | 1 | 1.1 min | 1.1 min |
+| iq | 1 | 0.6 min | 0.6 min |
+| sar_bench | 1 | 0.0 min | 0.0 min |
+| sar_reset | 1 | 0.0 min | 0.0 min |
+| all | 115 | 346.5 min | |
+
+This is 1.4 minutes over the 45 minutes that the whole run must keep to, so that limit is not met. Benches that did not change took 7 to 45 % longer than in the run of b20b6a5, which took 39.2 minutes (system 18.3 against 17.1 minutes, limit 19.7 against 13.6), so part of the rise is the machine's speed on the day. The rest is the model bench, the logic's flow and the four planted faults. The drift bench takes two thirds of the time. Of each sample's 7 to 9 minutes, some 5 go to the trim run, whose steps the comparator's strobes and the carries of the trim switches hold short.
 
 ## Blocks
 
@@ -191,7 +197,7 @@ The logic sits on vreg in the chip (0.900 V), as do the trim pin buffers of the 
 | | | slack_slow_ns | 0.747 ns (hold) | |
 | | | slack_fast_ns | 0.244 ns (hold) | |
 
-The figures come from the clean-clone CI run of commit 5c7cdee. The first two are RTL simulations in Icarus. The slacks are worst setup or hold slack of the routed layout with parasitics extracted by OpenRCX. Setup slack is 299.1 ns at slow and 299.6 ns at fast. All three benches are command benches with `no_corners`, since no process corner of the regulator bears on them, and each runs once.
+The figures come from the clean-clone CI runs of commits 5c7cdee and 7c8eb4c, which agree. The first two are RTL simulations in Icarus. The slacks are worst setup or hold slack of the routed layout with parasitics extracted by OpenRCX. Setup slack is 299.1 ns at slow and 299.6 ns at fast. All three benches are command benches with `no_corners`, since no process corner of the regulator bears on them, and each runs once.
 
 The cocotb bench (`tests/logic/trim_bench.py`, cocotb 2.1 on Icarus) checks the RTL against the Python model of the search in `tests/logic/trim_model.py`. Its comparator model answers 50 ns after each rising edge of `cmp_clk` and holds its answer until the next one. It decides on the trimmed code only once the code has settled for 16 clocks, and on the previous code before that. Every strobe must come on a falling clock edge and after the settling wait. Each search must end with `done` after exactly 86 clocks, five strobes, the code that the model gives from the same five decisions, and the code held for 40 clocks or more afterwards with no strobe. The random draws use fixed seeds. Each case is one cocotb test, and every case that does not pass is printed as a miss and counted in `failures`.
 
