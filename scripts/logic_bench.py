@@ -53,6 +53,8 @@ def main():
     runner.build(sources=[ROOT / "rtl" / "tokar_trim.sv"], hdl_toplevel="tokar_trim",
                  build_dir=WORK, timescale=("1ns", "1ps"), always=True,
                  log_file=WORK / "build.log")
+    # a crashed simulation must not leave the last run's results to be read
+    (WORK / "results.xml").unlink(missing_ok=True)
     results = runner.test(test_module="trim_bench", hdl_toplevel="tokar_trim", build_dir=WORK,
                           test_dir=WORK, seed=SEED,
                           log_file=WORK / "bench.log")
