@@ -16,6 +16,10 @@ POINTS = 4
 # a stalled hold reruns fine
 HOLD_STEP, FINE_STEP = "500n", "50n"
 HOLD_STOP = "108u"
+# ngspice cuts trtol from 7 to 1 for the whole circuit once it holds an XSPICE device, here
+# the logic's bridges; the trim run keeps the default of every other bench, which gave the
+# same code and output to 1 uV in 3 minutes instead of 4 (tt sample 1)
+XTRTOL = "set xtrtol=7"
 
 
 def corner_header(text, temperature, vdd):
@@ -56,7 +60,7 @@ def trim_deck(header, netlist, logic):
     if logic not in body:
         raise SimulationError("the trim run names no co-simulated logic")
     pins = "\n".join(f"meas tran trim_pin_v find v(t{bit}) at=158u" for bit in range(5))
-    control = (f".save v(vreg) v(done) v(t0) v(t1) v(t2) v(t3) v(t4)\n.control\ntran 250n 160u uic\n{pins}\nmeas tran trim_done_v find v(done) at=158u\n"
+    control = (f".save v(vreg) v(done) v(t0) v(t1) v(t2) v(t3) v(t4)\n.control\n{XTRTOL}\ntran 250n 160u uic\n{pins}\nmeas tran trim_done_v find v(done) at=158u\n"
                "meas tran trim_vreg avg v(vreg) from=150u to=158u\n.endc")
     return f"* drift trim\n{header}{includes(netlist)}.param iload=50u\n{body}\n{control}\n.end\n"
 
