@@ -12,7 +12,6 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/datasheet.mk
-include mk/kick.mk
 
 $(VENV)/done: requirements.txt
 	$(PYTHON) -m venv $(VENV)

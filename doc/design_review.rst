@@ -86,14 +86,14 @@ first-cut transistor runs showed; the figures are in the README.
      - minor
      - cmp_clk launched from a falling-edge flip-flop.
      - The cocotb bench (row logic_bench) requires every strobe on a falling
-       clock edge after the 16-clock wait. ``make kick`` (outside CI, about
-       8 minutes a corner) runs the logic as the kit's cells on vreg through a
-       strobe. The logic draws 0.18 to 0.32 pC at the strobe's falling edge
-       and 0.27 to 0.41 pC at a rising edge, but the larger disturbance at the
-       strobe is the comparator's own preamplifier enable, which shifts its
-       filtered inputs by 1.1 to 1.9 mV when the latch fires. The finding stays
-       open in the pending list (Design failures, "Comparator enable moves
-       vreg at the strobe").
+       clock edge after the 16-clock wait. The kick bench (row strobe_shift,
+       own, 2 mV) runs the logic as the kit's cells on vreg beside the whole
+       regulator through the first strobe at every corner. The logic draws
+       0.17 to 0.26 pC at the strobe's falling edge and 0.27 to 0.34 pC at the
+       rising edge before it. The larger disturbance at the strobe is the
+       comparator's own preamplifier enable: the filtered input difference
+       moves by 1.1 to 1.8 mV before the latch fires (Design failures,
+       "Comparator enable moves vreg at the strobe").
    * - 11
      - npn13G2 collectors near vdd, and bias points below the model's Vbe range.
      - minor

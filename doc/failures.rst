@@ -340,19 +340,33 @@ corner.
 Comparator enable moves vreg at the strobe
 ------------------------------------------
 
-The run of the trim logic as the kit's standard cells on vreg (``make kick``,
+The run of the trim logic as the kit's standard cells on vreg (the kick bench,
 76 cells with 19 flip-flops, through one strobe) showed that the falling edge
 is not quiet. Every flip-flop has clock inverters that switch on both edges, so
-the logic draws 65 to 78 % of its rising-edge charge at the strobe's falling
+the logic draws 60 to 75 % of its rising-edge charge at the strobe's falling
 edge. The larger step, though, comes from the comparator. When cmp_clk rises,
 its preamplifier tails (about 8.5 uA) switch on from vreg, and the regulator's
-answer to that load step moves vreg by 6.5 to 12.9 mV over the next 150 ns.
-Most of it is common mode, but the filtered inputs differ by 1.1 to 1.9 mV,
+answer to that load step moves vreg by 6.5 to 12 mV over the next 150 ns.
+Most of it is common mode, but the filtered inputs differ by 1.1 to 1.8 mV,
 toward "vreg low", when the latch fires some 230 ns after the strobe. The
 logic's own share of that is 0.2 to 0.3 mV by hand. The trimmed accuracy of the
 drift and system benches, which run the comparator as transistors, already
-contains the shift. Keeping the preamplifiers on through the whole search
-would remove the step and fits under the quiescent limit, but it is not made,
-and the item stays in the pending list. The first runs of this bench stopped
-on timestep too small in a unit of Q1 at the first rising clock edge (NaN in
-its self-heating) at 100 ns and 50 ns print steps; it runs at 20 ns.
+contains the shift. Cause: the comparator's idle current is zero with its clock
+low, as the plan wants, so its whole bias current starts at each strobe. Fix:
+none made. Keeping the preamplifiers on through the whole search would remove
+the step and fits under the quiescent limit, but it needs an enable from the
+logic, a pin that neither the comparator nor the top has in the plan. Instead
+the shift is held by an own row, strobe_shift, at 2 mV: the plan gives the
+comparator 3.5 mV of the trim budget for three sigma of offset with the kick
+and the strobe, and the offset's sigma is near 0.5 mV.
+
+The first runs of this bench simulated the whole search from power-up, and took
+8 minutes a corner, most of it in the fifteen clock cycles of the settling
+count. They stopped on timestep too small in a unit of Q1 at the first rising
+clock edge (NaN in its self-heating) at 100 ns and 50 ns steps, and ran at
+20 ns. The bench now settles the chip once with the search begun, and starts
+the kick run from that state with the count's flip-flops set to 15. Its
+operating point, with every node held, first needed gmin stepping (2 minutes)
+and stalled at the fast corner on its first step; it converges at once with
+the off flags and shunts of the small-signal benches, and with the logic's
+gates left free, since some of their inputs change with the count.

@@ -1,6 +1,10 @@
 #!/usr/bin/env python3
 """Supply kick on vreg at the comparator's strobe, with the trim logic as the kit's standard
-cells in transistors on vreg, running its search against the whole regulator."""
+cells in transistors on vreg beside the whole regulator (design review finding 10).
+
+Prints strobe_shift_mv, the move of the comparator's filtered input difference from the
+strobe's falling clock edge to its decision (row strobe_shift), with the kicks on vreg at the
+strobe and at the rising edge before it, the logic's charge at each, and the settling left."""
 
 import os
 import re
@@ -9,18 +13,33 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from logic_spice import NetlistError, build  # noqa: E402
+from drift import corner_header, values  # noqa: E402
+from settled import SHUNT, node_voltages, off_flags  # noqa: E402
 from spice_run import NUMBER, SimulationError, bench_text, includes, simulate  # noqa: E402
 
-# tester timing, in us: the clock starts once the regulator has settled from its supply
-# ramp, reset and start are released between clock edges
-CLOCK_START = 40.0
-RESET_RELEASE = CLOCK_START + 0.75
-START_RISE = CLOCK_START + 1.25
-# start is seen on the second rising edge, the settle count then runs 16 clocks, and the
-# strobe leaves on the falling edge after the count's last rising edge
-EDGE = CLOCK_START + 18.0
+# A settling run powers the chip up through a supply ramp, releases reset and raises start,
+# and gives the clock the two rising edges that begin the search (busy, trim = 10000, count 0);
+# the clock then stays low while the regulator settles at code 16, and every node voltage is
+# written at the end. The kick run's operating point holds those voltages, with the four count
+# flip-flops set to 1, as the 16-clock settling wait leaves them before its last rising edge.
+# This spares fifteen clock cycles of the logic's transistors, which took 8 minutes a corner
+# with the whole search; at tt the figures lie within 0.05 mV and 0.02 pC of those of the
+# whole search (run at 1.35 V). Times in us.
+RAMP = 10.0
+RESET_RELEASE = 12.75
+START_RISE = 13.25
+# start_last takes start low at the first edge, the search begins at the second
+FIRST_EDGES = (13.0, 14.0)
+# ss takes vreg past 40 us to settle; by 70 us it moves by less than 1 nV at every corner
+SETTLED = 70.0
+SETTLE_LIMIT = 50e-6
+# kick run: the rising edge that raises the logic's strobe, then the falling edge that raises cmp_clk
+EDGE = 1.0
 STROBE = EDGE + 0.5
 STOP = STROBE + 0.3
+COUNT = ("count0", "count1", "count2", "count3")
+# copied, node by node, from this flip-flop, which holds 1 in the same clock phase
+HOLDS_ONE = "busy"
 
 # windows, in ns: the level is taken just ahead of the clock edge
 AHEAD = 10
@@ -29,23 +48,37 @@ AHEAD = 10
 DECISION = 200
 # cmp_clk must rise within this of the falling clock edge
 LAUNCH = 100
-# A step of 50 ns or more lands on the first clock edge after reset with the shunt npn's
-# self-heating at NaN, and ngspice then cuts the step to nothing.
+# In the whole search, a step of 50 ns or more landed on the first clock edge after reset
+# with the shunt npn's self-heating at NaN, and ngspice then cut the step to nothing. The
+# settling run, whose two clock edges come before the regulator has settled, runs at 100 ns
+# (the same settled state as at 20 ns at every corner, in half the time) and once more at
+# 20 ns if it stalls; the kick run, which holds the edges that are measured, at 20 ns.
 STEP = "20n"
+SETTLE_STEP = "100n"
 TESTER = "0.9"
+# the trim conditions, at which alone the comparator strobes
+TRIM_TEMP, TRIM_VDD = 27, 1.3
+# the regulator must start at its working point, anywhere within the trim range of code 16
+VREG_RANGE = (0.85, 0.95)
 # the comparator's filtered inputs, on which its first stage decides; a drawn comparator
 # must label them in its top cell
 INPUTS = ("xdut.xcmp.inp_filtered", "xdut.xcmp.inn_filtered")
+STORAGE = r"sg13g2_(s?df|dl[hl])"
+CONTROL = ".control\n"
 
-MEASURES = ("strobe_at", "trim4_v", "done_v", "strobe_ref", "strobe_max", "strobe_min", "strobe_q",
+MEASURES = ("vreg_start", "strobe_at", "trim4_v", "done_v", "strobe_ref", "strobe_max", "strobe_min", "strobe_q",
             "strobe_i0", "edge_ref", "edge_max", "edge_min", "edge_q", "edge_i0", "quiet_max", "quiet_min",
             "input_ref", "input_max", "input_min")
 
 
-def tester_sources():
-    """Clock, reset and start, each through 1 kohm with 5 ns edges."""
+def settle_sources():
+    """Supply ramp; reset, start and two clock pulses through 1 kohm with 5 ns edges."""
+    points = ["0 0"]
+    for rise in FIRST_EDGES:
+        points += [f"{rise:g}u 0", f"{rise + 0.005:g}u {TESTER}", f"{rise + 0.5:g}u {TESTER}", f"{rise + 0.505:g}u 0"]
     return "\n".join([
-        f"vclk clk_t 0 pulse(0 {TESTER} {CLOCK_START:g}u 5n 5n 495n 1u)",
+        f"vsup vdd0 0 pwl(0 0.05 {RAMP:g}u {{vdd}})",
+        f"vclk clk_t 0 pwl({' '.join(points)})",
         "rclk clk_t clk 1k",
         f"vrst rst_t 0 pwl(0 0 {RESET_RELEASE:g}u 0 {RESET_RELEASE + 0.005:g}u {TESTER})",
         "rrst rst_t rst_n 1k",
@@ -54,25 +87,145 @@ def tester_sources():
     ]) + "\n"
 
 
+def kick_sources():
+    """The settled supply, reset released and start high, the clock low until the edge."""
+    return "\n".join([
+        "vsup vdd0 0 {vdd}",
+        f"vclk clk_t 0 pulse(0 {TESTER} {EDGE:g}u 5n 5n 495n 1u)",
+        "rclk clk_t clk 1k",
+        f"vrst rst_t 0 {TESTER}",
+        "rrst rst_t rst_n 1k",
+        f"vstart start_t 0 {TESTER}",
+        "rstart start_t start 1k",
+    ]) + "\n"
+
+
+# the bench's net on each pin of the logic; the logic sits on its own supply node, which an
+# ammeter joins to vreg
+PORT_NETS = {"clk": "clk", "rst_n": "rst_n", "start": "start", "cmp_out": "cmpout", "cmp_clk": "cmpclk",
+             "done": "done", "vreg": "vlogic", "vss": "0", **{f"trim{bit}": f"t{bit}" for bit in range(5)}}
+
+
+def bench_node(net):
+    """The bench's name of a net of the logic."""
+    return PORT_NETS.get(net, f"xlogic.{net}")
+
+
 def logic_instance(pins):
-    """The logic on its own supply node, which an ammeter joins to vreg."""
-    nets = {"clk": "clk", "rst_n": "rst_n", "start": "start", "cmp_out": "cmpout", "cmp_clk": "cmpclk",
-            "done": "done", "vreg": "vlogic", "vss": "0"}
-    nets.update({f"trim{bit}": f"t{bit}" for bit in range(5)})
+    """The logic's instance on the bench's nets."""
+    nets = PORT_NETS
     missing = [pin for pin in pins if pin not in nets]
     if missing or len(set(pins)) != len(nets):
         raise SimulationError(f"the logic's pins do not match the bench: {' '.join(pins)}")
     return f"XLOGIC {' '.join(nets[pin] for pin in pins)} tokar_trim\n"
 
 
+def circuit(header, netlist, logic, pins, sources):
+    if not re.search(r"(?im)^\s*\.lib\s+\S*cornerMOSlv\.lib\s", header):
+        raise SimulationError("the header does not load the kit's lv MOS models, which the cells use")
+    return (f"{header}{includes(netlist)}.include \"{logic}\"\n.param iload=50u\n"
+            f"{sources}rsup vdd0 vdd 20\n"
+            f"XDUT vdd 0 vreg t0 t1 t2 t3 t4 cmpclk cmpout vref tokar\n"
+            f"{bench_text('load_stage.spice')}\nvils ilset 0 {{iload/9.5}}\n"
+            f"vlogic vreg vlogic 0\n{logic_instance(pins)}"
+            f".option reltol=1e-4 method=gear\n")
+
+
+def settle_deck(header, netlist, logic, pins, step=SETTLE_STEP):
+    control = (f".save v(vreg) v(t4) v(done)\n.control\ntran {step} {SETTLED:g}u uic\n"
+               f"meas tran settle_trim4 find v(t4) at={SETTLED - 1:g}u\nmeas tran settle_done find v(done) at={SETTLED - 1:g}u\n"
+               f"meas tran settle_drift pp v(vreg) from={SETTLED - 5:g}u to={SETTLED:g}u\nwrnodev settled.ic\n.endc\n")
+    return (f"* kick settling: power-up, reset, start and the first two clock edges, then settling at code 16\n"
+            f"{circuit(header, netlist, logic, pins, settle_sources())}{control}.end\n")
+
+
+def flip_flops(text):
+    """{Q net: (instance, cell's inner nets)} of the logic's flip-flops, from its netlist."""
+    cells, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            cells[current] = {"pins": [pin.lower() for pin in words[2:]], "nets": set(), "instances": []}
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None and words[0].lower().startswith("x"):
+            nets = [word.lower() for word in words[1:] if "=" not in word]
+            cells[current]["instances"].append((words[0].lower(), nets[-1], nets[:-1]))
+            cells[current]["nets"].update(nets[:-1])
+    if "tokar_trim" not in cells:
+        raise SimulationError("the logic's netlist has no tokar_trim")
+    found = {}
+    for name, kind, nets in cells["tokar_trim"]["instances"]:
+        if re.match(STORAGE, kind):
+            if kind not in cells or "q" not in cells[kind]["pins"]:
+                raise SimulationError(f"the logic's netlist has no cell {kind} with a pin Q")
+            q = nets[cells[kind]["pins"].index("q")]
+            found[q] = (name, kind, sorted(cells[kind]["nets"] - set(cells[kind]["pins"])))
+    return found
+
+
+def preset(voltages, flops):
+    """The settled node voltages with the count's flip-flops set to 1, as the flip-flop
+    HOLDS_ONE holds it; and the nodes of every flip-flop, with their Q nets."""
+    levels = dict(voltages)
+    for name in (HOLDS_ONE, *COUNT):
+        if name not in flops:
+            raise SimulationError(f"the logic has no flip-flop on {name}")
+    source, kind, inner = flops[HOLDS_ONE]
+    for name in COUNT:
+        target, target_kind, _ = flops[name]
+        if target_kind != kind:
+            raise SimulationError(f"{name} is a {target_kind}, {HOLDS_ONE} a {kind}")
+        for net in inner:
+            levels[f"xlogic.{target}.{net}"] = levels[f"xlogic.{source}.{net}"]
+        levels[bench_node(name)] = levels[bench_node(HOLDS_ONE)]
+    held = {bench_node(q) for q in flops}
+    held.update(f"xlogic.{instance}.{net}" for instance, _, nets in flops.values() for net in nets)
+    return levels, held
+
+
+def ic_lines(levels):
+    return "".join(f".ic v({node})={volts:.9g}\n" for node, volts in levels.items())
+
+
+# the logic's input nets, held at their settled levels while its gates find their new levels
+INPUT_NETS = ("clk", "rst_n", "start", "cmpout")
+
+
+def gates_deck(header, logic, pins, levels, held):
+    """The logic alone on the settled vreg, its inputs at their settled levels and its
+    flip-flops held as preset, for 1 ps: the gates take the levels of the new count."""
+    sources = "".join(f"vin_{net} {net} 0 {levels[net]:.9g}\n" for net in INPUT_NETS)
+    return (f"* kick gates: the logic's gates at the preset count\n{header}.include \"{logic}\"\n"
+            f"vlogic vlogic 0 {levels['vreg']:.9g}\n{sources}{logic_instance(pins)}"
+            f"{ic_lines({node: levels[node] for node in sorted(held)})}"
+            f".control\ntran 1p 1p\nwrnodev gates.ic\n.endc\n.end\n")
+
+
+def with_gates(levels, held, gates):
+    """The preset levels, with the logic's other nodes at the gates run's levels."""
+    found = dict(gates)
+    merged = dict(levels)
+    for node in levels:
+        if node.startswith("xlogic.") and node not in held:
+            if node not in found:
+                raise SimulationError(f"the gates run gave no level for {node}")
+            merged[node] = found[node]
+    return merged
+
+
 def control():
     fall, edge = STROBE * 1e-6 - AHEAD * 1e-9, EDGE * 1e-6 - AHEAD * 1e-9
     quiet = (edge + 0.3e-6, fall)
     lines = [
-        f"tran {STEP} {STOP:g}u uic",
+        f"tran {STEP} {STOP:g}u",
+        f"meas tran vreg_start find v(vreg) at={EDGE / 2:g}u",
         "meas tran strobe_at when v(cmpclk)=0.45 rise=1",
-        f"meas tran trim4_v find v(t4) at={EDGE - 1:g}u",
-        f"meas tran done_v find v(done) at={EDGE - 1:g}u",
+        f"meas tran trim4_v find v(t4) at={EDGE - 0.1:g}u",
+        f"meas tran done_v find v(done) at={EDGE - 0.1:g}u",
         f"let strobe_end = strobe_at + {DECISION}n",
         f"let edge_end = strobe_end - {fall - edge:.6g}",
         f"meas tran strobe_ref find v(vreg) at={fall:.6g}",
@@ -93,20 +246,18 @@ def control():
         f"meas tran input_min min input from={fall:.6g} to=$&strobe_end",
     ]
     saved = " ".join(f"v({net})" for net in ("vreg", "cmpclk", "t4", "done", *INPUTS))
-    return f".save {saved} i(vlogic)\n.control\n" + "\n".join(lines) + "\n.endc\n"
+    return f".save {saved} i(vlogic)\n{CONTROL}" + "\n".join(lines) + "\n.endc\n"
 
 
-def deck(header, netlist, pins):
-    if not re.search(r"(?im)^\s*\.lib\s+\S*cornerMOSlv\.lib\s", header):
-        raise SimulationError("the header does not load the kit's lv MOS models, which the cells use")
-    return (f"* kick, trim logic in transistors on vreg, strobe against a clock edge\n{header}{includes(netlist)}"
-            f".include logic.spice\n.param iload=50u\n"
-            f"vsup vdd0 0 pwl(0 0.05 10u {{vdd}})\nrsup vdd0 vdd 20\n"
-            f"{tester_sources()}"
-            f"XDUT vdd 0 vreg t0 t1 t2 t3 t4 cmpclk cmpout vref tokar\n"
-            f"{bench_text('load_stage.spice')}\nvils ilset 0 {{iload/9.5}}\n"
-            f"vlogic vreg vlogic 0\n{logic_instance(pins)}"
-            f".option reltol=1e-4 method=gear\n{control()}.end\n")
+def kick_deck(header, netlist, logic, pins, ic, voltages):
+    """The kick run's operating point holds every node at the settled state (.ic), the logic's
+    at the preset count, with the bipolars that are off there flagged off and the 1e14 ohm
+    shunts of settled.py, without which Newton meets NaN in a self-heating node and falls to
+    gmin stepping. Gates held at levels of the old count stalled the first step at ff."""
+    body = circuit(header, netlist, logic, pins, kick_sources())
+    flags = off_flags(body, voltages)
+    return (f"* kick, trim logic in transistors on vreg, strobe against a clock edge\n{body}"
+            f"* the settled state, count at 15\n{ic}{SHUNT}{control().replace(CONTROL, CONTROL + flags, 1)}.end\n")
 
 
 def measures(log):
@@ -127,6 +278,8 @@ def figures(values):
         raise SimulationError(f"cmp_clk rose at {values['strobe_at'] * 1e6:.4f} us, not on the falling edge at {STROBE:g} us")
     if values["trim4_v"] < 0.45 or values["done_v"] > 0.45:
         raise SimulationError("the search did not start: trim4 low or done high before the strobe")
+    if not VREG_RANGE[0] <= values["vreg_start"] <= VREG_RANGE[1]:
+        raise SimulationError(f"vreg starts at {values['vreg_start']:.4f} V, not at the regulator's working point")
     window = values["strobe_at"] + DECISION * 1e-9 - (strobe - AHEAD * 1e-9)
 
     def excursion(name):
@@ -137,6 +290,7 @@ def figures(values):
         return 1e12 * (values[f"{name}_q"] - values[f"{name}_i0"] * window)
 
     return {
+        "strobe_shift_mv": excursion("input") / 1000,
         "kick_strobe_uv": excursion("strobe"),
         "input_shift_uv": excursion("input"),
         "kick_edge_uv": excursion("edge"),
@@ -150,11 +304,36 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    pins, flops, cells = build(folder / "logic.spice")
+    header = corner_header(header, TRIM_TEMP, TRIM_VDD)
+    logic = (folder / "logic.spice").resolve()
+    pins, flops, cells = build(logic)
     print(f"kick: {cells} cells, {flops} flip-flops", file=sys.stderr)
-    log = simulate(deck(header, netlist, pins), folder, "kick")
+    (folder / "settled.ic").unlink(missing_ok=True)
+    try:
+        log = simulate(settle_deck(header, netlist, logic, pins), folder, "settle")
+    except SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        # first log kept
+        print(f"kick: the settling run stalled (settle.log); run again at {STEP}", file=sys.stderr)
+        (folder / "settled.ic").unlink(missing_ok=True)
+        log = simulate(settle_deck(header, netlist, logic, pins, STEP), folder, "settle_fine")
+    settled = {name: values(log, name) for name in ("settle_trim4", "settle_done", "settle_drift")}
+    if any(len(found) != 1 for found in settled.values()):
+        raise SimulationError("the settling run did not print its state once")
+    if settled["settle_trim4"][0] < 0.45 or settled["settle_done"][0] > 0.45:
+        raise SimulationError("the search did not start in the settling run: trim4 low or done high")
+    if settled["settle_drift"][0] > SETTLE_LIMIT:
+        raise SimulationError(f"vreg still moves by {1e6 * settled['settle_drift'][0]:.4g} uV at the end of the settling run")
+    voltages = node_voltages((folder / "settled.ic").read_text())
+    levels, held = preset(voltages, flip_flops(logic.read_text()))
+    (folder / "gates.ic").unlink(missing_ok=True)
+    simulate(gates_deck(header, logic, pins, levels, held), folder, "gates")
+    levels = with_gates(levels, held, node_voltages((folder / "gates.ic").read_text(), supply="vlogic"))
+    log = simulate(kick_deck(header, netlist, logic, pins, ic_lines(levels), voltages), folder, "kick")
     for name, value in figures(measures(log)).items():
         print(f"{name} = {value:.4g}")
+    print(f"settle_drift_uv = {1e6 * settled['settle_drift'][0]:.4g}")
 
 
 if __name__ == "__main__":

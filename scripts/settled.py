@@ -37,8 +37,9 @@ SHUNT = ".option rshunt=1e14\n"
 SETTLE = ".option reltol=1e-4 method=gear\n.control\ntran 500n 150u uic\nwrnodev settled.ic\n.endc\n"
 
 
-def node_voltages(text):
-    """(node, volts) from the .ic lines that ngspice's wrnodev writes; any other line is an error."""
+def node_voltages(text, supply="vreg"):
+    """(node, volts) from the .ic lines that ngspice's wrnodev writes; any other line, or no
+    line for the supply node, is an error."""
     found = []
     for line in text.splitlines():
         line = line.strip()
@@ -48,8 +49,8 @@ def node_voltages(text):
         if not match:
             raise SimulationError(f"unread line in the node voltages: {line}")
         found.append((match[1], float(match[2])))
-    if "vreg" not in dict(found):
-        raise SimulationError("the node voltages have no vreg")
+    if supply not in dict(found):
+        raise SimulationError(f"the node voltages have no {supply}")
     return found
 
 

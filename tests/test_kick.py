@@ -137,14 +137,89 @@ def test_logic_instance_refuses_other_pins():
         kick.logic_instance(["clk", "rst_n", "start", "cmp_out", "trim0", "cmp_clk", "done", "vreg", "vss"])
 
 
-def test_deck_needs_the_kit_lv_models():
+def test_decks_need_the_kit_lv_models():
+    leaves = ROOT / "tests" / "cases" / "leaves.spice"
     with pytest.raises(kick.SimulationError, match="lv MOS"):
-        kick.deck(".temp 27\n", ROOT / "tests" / "cases" / "leaves.spice", [])
+        kick.settle_deck(".temp 27\n", leaves, CASES / "logic.spice", [])
+    with pytest.raises(kick.SimulationError, match="lv MOS"):
+        kick.kick_deck(".temp 27\n", leaves, CASES / "logic.spice", [], "", [])
+
+
+# the logic's state before the strobe
+
+LOGIC = """.subckt tokar_trim clk busy count0 count1 count2 count3 vreg vss
+x1 busy clk n1 rst vreg vss sg13g2_dfrbpq_1
+x2 count0 clk n2 rst vreg vss sg13g2_dfrbpq_1
+x3 count1 clk n3 rst vreg vss sg13g2_dfrbpq_1
+x4 count2 clk n4 rst vreg vss sg13g2_dfrbpq_1
+x5 count3 clk n5 rst vreg vss sg13g2_dfrbpq_1
+x6 n1 busy vreg vss sg13g2_inv_1
+.ends
+.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
+XN1 net5 CLK VSS VSS sg13_lv_nmos w=1u l=0.13u
+XP1 Q net5 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XN2 net2 net5 VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends
+.subckt sg13g2_inv_1 Y A VDD VSS
+XN1 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends
+"""
+
+
+def test_flip_flops_by_their_q_net():
+    found = kick.flip_flops(LOGIC)
+    assert sorted(found) == ["busy", "count0", "count1", "count2", "count3"]
+    assert found["count2"] == ("x4", "sg13g2_dfrbpq_1", ["net2", "net5"])
+
+
+def settled_levels():
+    voltages = [("vreg", 0.91), ("xlogic.busy", 0.91), ("xlogic.x1.net5", 0.91), ("xlogic.x1.net2", 0.0),
+                ("xlogic.n2", 0.91), ("xlogic.x6.inner", 0.5)]
+    for bit, name in enumerate(("x2", "x3", "x4", "x5")):
+        voltages += [(f"xlogic.count{bit}", 0.0), (f"xlogic.{name}.net5", 0.0), (f"xlogic.{name}.net2", 0.91)]
+    return voltages
+
+
+def test_preset_copies_the_flip_flop_that_holds_one():
+    levels, held = kick.preset(settled_levels(), kick.flip_flops(LOGIC))
+    ic = kick.ic_lines(levels)
+    assert ".ic v(xlogic.x4.net5)=0.91\n" in ic
+    assert ".ic v(xlogic.x4.net2)=0\n" in ic
+    assert ".ic v(xlogic.count3)=0.91\n" in ic
+    assert ".ic v(vreg)=0.91\n" in ic
+    assert "xlogic.x4.net5" in held and "xlogic.count3" in held and "xlogic.n2" not in held
+
+
+def test_gates_take_their_new_levels():
+    levels, held = kick.preset(settled_levels(), kick.flip_flops(LOGIC))
+    merged = kick.with_gates(levels, held, [("xlogic.n2", 0.0), ("xlogic.x6.inner", 0.2), ("xlogic.count3", 0.0)])
+    assert merged["xlogic.n2"] == 0.0 and merged["xlogic.x6.inner"] == 0.2
+    # a held node keeps its preset level
+    assert merged["xlogic.count3"] == 0.91
+    with pytest.raises(kick.SimulationError, match="xlogic.x6.inner"):
+        kick.with_gates(levels, held, [("xlogic.n2", 0.0)])
+
+
+def test_ports_of_the_logic_go_by_the_bench_nets():
+    assert kick.bench_node("trim4") == "t4" and kick.bench_node("cmp_clk") == "cmpclk"
+    assert kick.bench_node("n31") == "xlogic.n31"
+
+
+def test_preset_needs_the_count_and_busy():
+    with pytest.raises(kick.SimulationError, match="count3"):
+        kick.preset([("vreg", 0.9)], kick.flip_flops(LOGIC.replace("x5 count3 clk n5 rst vreg vss sg13g2_dfrbpq_1\n", "")))
+    with pytest.raises(kick.SimulationError, match="busy"):
+        kick.preset([("vreg", 0.9)], kick.flip_flops(LOGIC.replace("x1 busy clk", "x1 idle clk")))
+
+
+def test_preset_needs_every_node_of_the_model_flip_flop():
+    with pytest.raises(KeyError):
+        kick.preset([("vreg", 0.9), ("xlogic.busy", 0.9)], kick.flip_flops(LOGIC))
 
 
 def values(**changes):
     strobe = kick.STROBE * 1e-6
-    found = {"strobe_at": strobe + 3e-9, "trim4_v": 0.9, "done_v": 0.0,
+    found = {"vreg_start": 0.91, "strobe_at": strobe + 3e-9, "trim4_v": 0.9, "done_v": 0.0,
              "strobe_ref": 0.9, "strobe_max": 0.90001, "strobe_min": 0.89998, "strobe_q": 2e-14, "strobe_i0": 1e-9,
              "edge_ref": 0.9, "edge_max": 0.90002, "edge_min": 0.89990, "edge_q": 1e-13, "edge_i0": 0.0,
              "quiet_max": 0.900005, "quiet_min": 0.9, "input_ref": -0.0017, "input_max": -0.0016,
@@ -158,6 +233,7 @@ def test_figures_from_measures():
     assert result["kick_strobe_uv"] == pytest.approx(20)
     assert result["kick_edge_uv"] == pytest.approx(100)
     assert result["input_shift_uv"] == pytest.approx(100)
+    assert result["strobe_shift_mv"] == pytest.approx(0.1)
     assert result["quiet_uv"] == pytest.approx(5)
     assert result["edge_charge_pc"] == pytest.approx(0.1)
     assert result["strobe_charge_pc"] == pytest.approx(0.02 - 1e-9 * 213e-9 * 1e12)
@@ -166,6 +242,11 @@ def test_figures_from_measures():
 def test_late_or_missing_strobe_fails():
     with pytest.raises(kick.SimulationError, match="cmp_clk rose"):
         kick.figures(values(strobe_at=kick.STROBE * 1e-6 + 0.5e-6))
+
+
+def test_regulator_off_its_working_point_fails():
+    with pytest.raises(kick.SimulationError, match="working point"):
+        kick.figures(values(vreg_start=0.02))
 
 
 def test_search_that_never_started_fails():

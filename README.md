@@ -165,7 +165,6 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make layout` | draws the regulation core with `layout/tokar_core.py` (KLayout and the kit's PCells) into `build/gds/tokar_core.gds`, and its picture `doc/tokar_core.png` |
 | `make yield` | outside CI: the trim yield from the model and the mismatch of block runs, after a whole sign-off run (`SIGNOFF_RUN=build/signoff/tokar`), into `doc/yield.rst` |
 | `make plots`, `make datasheet` | outside CI: the datasheet's plots from simulations of a whole sign-off run's netlists at tt, and `doc/datasheet.md` from that run's figures and the trim yield (`SIGNOFF_RUN=build/signoff/tokar`) |
-| `make kick` | outside CI, about 8 minutes a corner: the trim logic synthesised to the kit's cells and run as transistors on vreg through one strobe, with the whole regulator of a sign-off run (`scripts/kick.py`) |
 | `make crossings` | outside CI: runs the shortest bench of each block once at the four crossings of the specification's ranges and writes `doc/crossings.rst` |
 | `make test` | what CI runs: builds the logic, runs the project's own tests in `tests/`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
@@ -212,7 +211,7 @@ The cocotb bench (`tests/logic/trim_bench.py`, cocotb 2.1 on Icarus) checks the 
 
 The reset test (`tests/logic/trim_reset.sv`) drives every input to x, clock included, and clocks the logic with x on its other inputs so that the flip-flops load x. It then asserts reset, gives known inputs and releases reset between clock edges. From 10 ns after reset is asserted to the end of a whole search after the release, it checks every output bit on both clock edges and counts those that were ever unknown.
 
-`make kick` runs the synthesised logic as the kit's standard cells on vreg, with the whole regulator, through one strobe. In its runs at tt, slow and fast on the circuit of commit 5c7cdee (extracted core, bias cell and comparator from their schematics) the logic draws 0.18 to 0.32 pC from vreg at the strobe's falling edge and 0.27 to 0.41 pC at a rising edge, but the comparator's own preamplifier enable moves its filtered inputs by 1.1 to 1.9 mV when it decides (Design failures, "Comparator enable moves vreg at the strobe"); this stays open in `signoff/pending`.
+The kick bench (`scripts/kick.py`, a command bench at every corner, row strobe_shift) runs the synthesised logic as the kit's standard cells on vreg beside the whole regulator through the first strobe, at the trim conditions (27 C, 1.3 V, 50 uA). A settling run powers the chip up, begins a search and lets the regulator settle at code 16; the kick run starts from that state with the settling count's flip-flops set to 15, so that it simulates only the rising edge that ends the count and the falling edge that raises cmp_clk. It prints `strobe_shift_mv`, the move of the comparator's filtered input difference from that falling edge to the latch's decision, with the kicks on vreg and the logic's charge at both edges. The comparator's own preamplifier enable, not the logic, moves the decision most (Design failures, "Comparator enable moves vreg at the strobe").
 
 The planted fault `tests/faults/logic_cmp_sense.patch` reads `cmp_out` the wrong way round in the bit decision. Every search then runs to code 0 or 31, and sar_bench reports 73 failures.
 
