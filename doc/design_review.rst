@@ -88,7 +88,8 @@ first-cut transistor runs showed; the figures are in the README.
      - The cocotb bench (row logic_bench) requires every strobe on a falling
        clock edge after the 16-clock wait. The kick bench (row strobe_shift,
        own, 2 mV) runs the logic as the kit's cells on vreg beside the whole
-       regulator through the first strobe at every corner. The logic draws
+       regulator through the first strobe at every corner. In the clean-clone
+       CI run of commit ecd0541 the logic draws
        0.17 to 0.26 pC at the strobe's falling edge and 0.27 to 0.34 pC at the
        rising edge before it. The larger disturbance at the strobe is the
        comparator's own preamplifier enable: the filtered input difference

@@ -18,7 +18,7 @@ The circuit is the current-mode series regulator of van der Woerd, Serdijn, van 
 
 ## Results
 
-Every figure below comes from the whole sign-off run of CI on a clean clone (`.ci/run` of commit 7c8eb4c, 2026-12-23, which ended SIGNOFF PASS for `tokar` and for `tokar_core`), whose table is `build/signoff/tokar/spec/table.md`. In every bench of the whole circuit the regulation core is its drawn and extracted netlist (Magic, capacitance only, `parasitics = "c"`), while the bias cell and the comparator, not drawn yet, run from their schematics; signoff therefore prints these rows as "met on the schematic". The bias cell's and the comparator's own rows are schematic runs of those blocks. The specification marks accuracy, load regulation, supply rejection, noise and phase margin "extracted core": all five are judged on it. Every figure of the regulator is the same, to the digits printed, as in the earlier clean-clone runs of commits b20b6a5 and 5c7cdee; the drift holds' shorter windows of 7c8eb4c moved its figures by less than 1 uV.
+Every figure below comes from the whole sign-off run of CI on a clean clone (`.ci/run` of commit ecd0541, 2026-12-23, which ended SIGNOFF PASS for `tokar` and for `tokar_core`), whose table is `build/signoff/tokar/spec/table.md`. In every bench of the whole circuit the regulation core is its drawn and extracted netlist (Magic, capacitance only, `parasitics = "c"`), while the bias cell and the comparator, not drawn yet, run from their schematics; signoff therefore prints these rows as "met on the schematic". The bias cell's and the comparator's own rows are schematic runs of those blocks. The specification marks accuracy, load regulation, supply rejection, noise and phase margin "extracted core": all five are judged on it. Every figure of the regulator is the same, to the digits printed, as in the earlier clean-clone runs of commits b20b6a5, 5c7cdee and 7c8eb4c; the drift holds' shorter windows of 7c8eb4c moved its figures by less than 1 uV, and the default trtol of the trim runs in ecd0541 (see Run time) moved only lv_max_system, the peak of a transient, by less than 0.3 mV.
 
 | Row | Limit | tt | slow | fast | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -42,6 +42,7 @@ Every figure below comes from the whole sign-off run of CI on a clean clone (`.c
 | vrm_startup_ic (own row), both ramps | 1.0 to 2.5 uA | 1.65 uA | 1.63 uA | 1.60 uA | startup | extracted core |
 | vrm_phase_margin (own row) at 0 and 100 uA | 45 deg | 73.9 deg | 76.4 deg | 70.9 deg | vrm_loop: the Vbe/R source's local loop, current injections at two labelled nets | extracted core |
 | model_agreement, model_agreement_typ (own row, tt, for the planted R2 slip) | 3 mV | 0.41 mV | 0.75 mV | 0.49 mV | model: block runs fit the model, whose code is then held in the whole regulator at 0, 27, 70 C | model against extracted core |
+| strobe_shift (own row), at 27 C, 1.3 V, 50 uA | 2 mV | 1.36 mV | 1.12 mV | 1.80 mV | kick: the trim logic as the kit's cells on vreg through the first strobe (design review finding 10) | extracted core, logic as kit cells |
 | logic_bench (sar_bench.failures) | 0 | 0 of 73 cases | | | sar_bench: cocotb bench of the search | RTL |
 | logic_reset (sar_reset.unknown_outputs) | 0 | 0 | | | sar_reset: Icarus | RTL |
 | logic_routed (sar_flow.violations) | 0 | 0 | | | sar_flow: stock OpenROAD flow, routed | routed logic |
@@ -52,30 +53,31 @@ The small-signal benches (psrr, noise, loop, vrm_loop) run through `scripts/sett
 
 ### Run time
 
-The clean-clone CI run of commit 7c8eb4c took 46.4 minutes (2,784 s from the first apt step to the printed pending list) on 8 cores. The planted faults ran after the specification's rows, in 83 s. The time of each bench, from the run folders of that run (`python3 scripts/bench_times.py`; the sign-off report holds no time per bench):
+The clean-clone CI run of commit ecd0541 took 38.5 minutes (2,310 s from the first apt step to the printed pending list) on 8 cores: 35.6 minutes for the specification's rows and 100 s for the planted faults of `tokar`, the rest for the venv, the logic, the layout and `tokar_core`. The time of each bench, from the run folders of that run (`python3 scripts/bench_times.py`; the sign-off report holds no time per bench):
 
 | Bench | Runs | Summed run time | Longest run |
 |---|---|---|---|
-| drift | 30 | 236.8 min | 9.0 min |
-| startup | 6 | 22.1 min | 6.4 min |
-| limit | 3 | 19.7 min | 6.6 min |
-| system | 3 | 18.3 min | 6.5 min |
-| comparator | 33 | 17.6 min | 0.8 min |
-| sweep | 3 | 11.0 min | 3.8 min |
-| model | 3 | 3.9 min | 1.4 min |
-| loop | 6 | 3.7 min | 0.7 min |
-| noise | 6 | 3.6 min | 0.7 min |
-| vrm_loop | 6 | 3.2 min | 0.6 min |
-| ptat | 6 | 1.8 min | 0.6 min |
-| psrr | 3 | 1.7 min | 0.6 min |
-| load | 3 | 1.4 min | 0.5 min |
-| sar_flow | 1 | 1.1 min | 1.1 min |
-| iq | 1 | 0.6 min | 0.6 min |
+| drift | 30 | 166.8 min | 7.3 min |
+| startup | 6 | 22.1 min | 6.6 min |
+| comparator | 33 | 19.6 min | 0.7 min |
+| limit | 3 | 16.2 min | 5.8 min |
+| sweep | 3 | 12.7 min | 4.3 min |
+| system | 3 | 12.4 min | 4.2 min |
+| kick | 3 | 10.0 min | 3.4 min |
+| model | 3 | 5.5 min | 1.9 min |
+| loop | 6 | 3.3 min | 0.6 min |
+| vrm_loop | 6 | 2.9 min | 0.5 min |
+| noise | 6 | 2.9 min | 0.6 min |
+| ptat | 6 | 1.6 min | 0.5 min |
+| psrr | 3 | 1.4 min | 0.5 min |
+| sar_flow | 1 | 1.3 min | 1.3 min |
+| load | 3 | 1.1 min | 0.4 min |
+| iq | 1 | 0.4 min | 0.4 min |
 | sar_bench | 1 | 0.0 min | 0.0 min |
 | sar_reset | 1 | 0.0 min | 0.0 min |
-| all | 115 | 346.5 min | |
+| all | 118 | 280.1 min | |
 
-This is 1.4 minutes over the 45 minutes that the whole run must keep to, so that limit is not met. Benches that did not change took 7 to 45 % longer than in the run of b20b6a5, which took 39.2 minutes (system 18.3 against 17.1 minutes, limit 19.7 against 13.6), so part of the rise is the machine's speed on the day. The rest is the model bench, the logic's flow and the four planted faults. The drift bench takes two thirds of the time. Of each sample's 7 to 9 minutes, some 5 go to the trim run, whose steps the comparator's strobes and the carries of the trim switches hold short.
+The run before, of commit 7c8eb4c, took 46.4 minutes, with 346.5 minutes of bench time. ngspice cuts its trtol from 7 to 1 for the whole circuit once an XSPICE device is in it, here the bridges of the co-simulated logic, so that the trim runs of drift and system took far shorter steps than every other bench. Both now keep the default (`set xtrtol=7`); in the two runs every drift sample at every corner trims to the same code, and every figure but lv_max_system is the same to the digits printed, while the drift bench fell from 236.8 to 166.8 minutes and system from 18.3 to 12.4. The drift bench still takes 60 % of the time, mostly at the comparator's strobes and the trim switches' carries.
 
 ## Blocks
 
@@ -196,7 +198,7 @@ The logic sits on vreg in the chip (0.900 V), as do the trim pin buffers of the 
 | | | slack_slow_ns | 0.747 ns (hold) | |
 | | | slack_fast_ns | 0.244 ns (hold) | |
 
-The figures come from the clean-clone CI runs of commits 5c7cdee and 7c8eb4c, which agree. The first two are RTL simulations in Icarus. The slacks are worst setup or hold slack of the routed layout with parasitics extracted by OpenRCX. Setup slack is 299.1 ns at slow and 299.6 ns at fast. All three benches are command benches with `no_corners`, since no process corner of the regulator bears on them, and each runs once.
+The figures come from the clean-clone CI runs of commits 5c7cdee, 7c8eb4c and ecd0541, which agree. The first two are RTL simulations in Icarus. The slacks are worst setup or hold slack of the routed layout with parasitics extracted by OpenRCX. Setup slack is 299.1 ns at slow and 299.6 ns at fast. All three benches are command benches with `no_corners`, since no process corner of the regulator bears on them, and each runs once.
 
 The cocotb bench (`tests/logic/trim_bench.py`, cocotb 2.1 on Icarus) checks the RTL against the Python model of the search in `tests/logic/trim_model.py`. Its comparator model answers 50 ns after each rising edge of `cmp_clk` and holds its answer until the next one. It decides on the trimmed code only once the code has settled for 16 clocks, and on the previous code before that. Every strobe must come on a falling clock edge and after the settling wait. Each search must end with `done` after exactly 86 clocks, five strobes, the code that the model gives from the same five decisions, and the code held for 40 clocks or more afterwards with no strobe. The random draws use fixed seeds. Each case is one cocotb test, and every case that does not pass is printed as a miss and counted in `failures`.
 
@@ -211,7 +213,7 @@ The cocotb bench (`tests/logic/trim_bench.py`, cocotb 2.1 on Icarus) checks the 
 
 The reset test (`tests/logic/trim_reset.sv`) drives every input to x, clock included, and clocks the logic with x on its other inputs so that the flip-flops load x. It then asserts reset, gives known inputs and releases reset between clock edges. From 10 ns after reset is asserted to the end of a whole search after the release, it checks every output bit on both clock edges and counts those that were ever unknown.
 
-The kick bench (`scripts/kick.py`, a command bench at every corner, row strobe_shift) runs the synthesised logic as the kit's standard cells on vreg beside the whole regulator through the first strobe, at the trim conditions (27 C, 1.3 V, 50 uA). A settling run powers the chip up, begins a search and lets the regulator settle at code 16; the kick run starts from that state with the settling count's flip-flops set to 15, so that it simulates only the rising edge that ends the count and the falling edge that raises cmp_clk. It prints `strobe_shift_mv`, the move of the comparator's filtered input difference from that falling edge to the latch's decision, with the kicks on vreg and the logic's charge at both edges. The comparator's own preamplifier enable, not the logic, moves the decision most (Design failures, "Comparator enable moves vreg at the strobe").
+The kick bench (`scripts/kick.py`, a command bench at every corner, row strobe_shift) runs the synthesised logic as the kit's standard cells on vreg beside the whole regulator through the first strobe, at the trim conditions (27 C, 1.3 V, 50 uA). A settling run powers the chip up, begins a search and lets the regulator settle at code 16; the kick run starts from that state with the settling count's flip-flops set to 15, so that it simulates only the rising edge that ends the count and the falling edge that raises cmp_clk. It prints `strobe_shift_mv`, the move of the comparator's filtered input difference from that falling edge to the latch's decision, with the kicks on vreg and the logic's charge at both edges. In the CI run of commit ecd0541 the logic draws 0.17 to 0.26 pC from vreg at the strobe's falling edge and 0.27 to 0.34 pC at the rising edge before it, and vreg dips by 6.5 to 12.1 mV after the strobe, mostly from the comparator's own preamplifier enable, which moves its filtered input difference by 1.12 to 1.80 mV toward "vreg low" when it decides, against the own limit of 2 mV (Design failures, "Comparator enable moves vreg at the strobe").
 
 The planted fault `tests/faults/logic_cmp_sense.patch` reads `cmp_out` the wrong way round in the bit decision. Every search then runs to code 0 or 31, and sar_bench reports 73 failures.
 
