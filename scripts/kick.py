@@ -51,7 +51,7 @@ LAUNCH = 100
 # In the whole search, a step of 50 ns or more landed on the first clock edge after reset
 # with the shunt npn's self-heating at NaN, and ngspice then cut the step to nothing. The
 # settling run, whose two clock edges come before the regulator has settled, runs at 100 ns
-# (the same settled state as at 20 ns at every corner, in half the time) and once more at
+# (vreg settles to the same microvolt as at 20 ns at every corner, in half the time) and once more at
 # 20 ns if it stalls; the kick run, which holds the edges that are measured, at 20 ns.
 STEP = "20n"
 SETTLE_STEP = "100n"
@@ -140,7 +140,7 @@ def settle_deck(header, netlist, logic, pins, step=SETTLE_STEP):
 
 
 def flip_flops(text):
-    """{Q net: (instance, cell's inner nets)} of the logic's flip-flops, from its netlist."""
+    """{Q net: (instance, cell, the cell's inner nets)} of the logic's flip-flops, from its netlist."""
     cells, current = {}, None
     for line in text.splitlines():
         words = line.split()
