@@ -5,8 +5,7 @@ TOKAR whole circuit: start-up, self-trim, load steps
 .save v(vreg) v(done) v(t0) v(t1) v(t2) v(t3) v(t4)
 
 .control
-* ngspice cuts trtol to 1 for a circuit with XSPICE devices (the logic's bridges); the
-* analog part keeps the default of every other bench
+* default trtol beside xspice bridges
 set xtrtol=7
 tran 250n 270u uic
 meas tran v_trim avg v(vreg) from=150u to=158u

@@ -344,8 +344,9 @@ The run of the trim logic as the kit's standard cells on vreg (the kick bench,
 76 cells with 19 flip-flops, through one strobe; figures of the clean-clone CI
 run of commit ecd0541) showed that the falling edge is not quiet. Every
 flip-flop has clock inverters that switch on both edges, so the logic draws 61
-to 78 % of its rising-edge charge at the strobe's falling edge. The larger step, though, comes from the comparator. When cmp_clk rises,
-its preamplifier tails (about 8.5 uA) switch on from vreg, and the regulator's
+to 78 % of its rising-edge charge at the strobe's falling edge. The larger
+step, though, comes from the comparator. When cmp_clk rises, its preamplifier
+tails (about 8.5 uA) switch on from vreg, and the regulator's
 answer to that load step moves vreg by 6.5 to 12 mV over the next 150 ns.
 Most of it is common mode, but the filtered inputs differ by 1.1 to 1.8 mV,
 toward "vreg low", when the latch fires some 230 ns after the strobe. The

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice_run import NUMBER, ROOT, SimulationError, bench_text, includes, simulate  # noqa: E402
+from spice_run import NUMBER, ROOT, SimulationError, bench_text, includes, simulate, simulate_finer  # noqa: E402
 
 TARGET = 0.900
 MID_CODE = 16
@@ -16,9 +16,7 @@ POINTS = 4
 # a stalled hold reruns fine
 HOLD_STEP, FINE_STEP = "500n", "50n"
 HOLD_STOP = "108u"
-# ngspice cuts trtol from 7 to 1 for the whole circuit once it holds an XSPICE device, here
-# the logic's bridges; the trim run keeps the default of every other bench, which gave the
-# same code and output to 1 uV in 3 minutes instead of 4 (tt sample 1)
+# default trtol beside xspice bridges
 XTRTOL = "set xtrtol=7"
 
 
@@ -107,16 +105,8 @@ def hold_deck(header, netlist, codes, check=False):
 
 
 def hold_run(deck, folder, stem):
-    """One hold deck; on a stall, once more at the fine step, with both logs kept."""
-    try:
-        return simulate(deck, folder, stem)
-    except SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        # first log kept
-        print(f"drift: {stem} stalled on its supply ramp ({stem}.log); run again at {FINE_STEP}", file=sys.stderr)
-        fine = deck.replace(f"tran {HOLD_STEP} {HOLD_STOP} uic", f"tran {FINE_STEP} {HOLD_STOP} uic")
-        return simulate(fine, folder, f"{stem}_fine")
+    """One hold deck; on a stall, once more at the fine step."""
+    return simulate_finer(deck, folder, stem, HOLD_STEP, FINE_STEP, run=simulate)
 
 
 def main():

@@ -2,6 +2,20 @@
 """Supply kick on vreg at the comparator's strobe, with the trim logic as the kit's standard
 cells in transistors on vreg beside the whole regulator (design review finding 10).
 
+A settling run powers the chip up, releases reset, raises start and gives the clock the two
+rising edges that begin the search (busy, trim 10000, count 0); the clock then stays low while
+vreg settles at code 16, and every node voltage is written. The kick run's operating point
+holds those voltages with the count's flip-flops set to 15, as the 16-clock wait leaves them
+before its last rising edge, and the logic's gates at the levels of a 1 ps run of the logic
+alone. The kick run then simulates that rising edge and the falling edge that raises cmp_clk.
+This spares fifteen clock cycles of the logic's transistors: the whole search took 8 minutes
+a corner, and at tt (1.35 V) its figures lie within 0.05 mV and 0.02 pC of these.
+
+The settling run's two edges come before vreg has settled, so it runs at 100 ns (the same
+settled vreg to the microvolt as at 20 ns at every corner, in half the time), and at 20 ns
+once more if it stalls; in the whole search, steps of 50 ns or more stalled on the first edge
+after reset with the shunt npn's self-heating at NaN.
+
 Prints strobe_shift_mv, the move of the comparator's filtered input difference from the
 strobe's falling clock edge to its decision (row strobe_shift), with the kicks on vreg at the
 strobe and at the rising edge before it, the logic's charge at each, and the settling left."""
@@ -12,56 +26,42 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from logic_spice import NetlistError, build  # noqa: E402
+from logic_spice import NetlistError, build, kit_cells  # noqa: E402
 from drift import corner_header, values  # noqa: E402
 from settled import SHUNT, node_voltages, off_flags  # noqa: E402
-from spice_run import NUMBER, SimulationError, bench_text, includes, simulate  # noqa: E402
+from spice_run import NUMBER, SimulationError, bench_text, includes, simulate, simulate_finer  # noqa: E402
 
-# A settling run powers the chip up through a supply ramp, releases reset and raises start,
-# and gives the clock the two rising edges that begin the search (busy, trim = 10000, count 0);
-# the clock then stays low while the regulator settles at code 16, and every node voltage is
-# written at the end. The kick run's operating point holds those voltages, with the four count
-# flip-flops set to 1, as the 16-clock settling wait leaves them before its last rising edge.
-# This spares fifteen clock cycles of the logic's transistors, which took 8 minutes a corner
-# with the whole search; at tt the figures lie within 0.05 mV and 0.02 pC of those of the
-# whole search (run at 1.35 V). Times in us.
+# settling run, us
 RAMP = 10.0
 RESET_RELEASE = 12.75
 START_RISE = 13.25
-# start_last takes start low at the first edge, the search begins at the second
+# start seen at the second
 FIRST_EDGES = (13.0, 14.0)
-# ss takes vreg past 40 us to settle; by 70 us it moves by less than 1 nV at every corner
+# ss settles past 40 us
 SETTLED = 70.0
 SETTLE_LIMIT = 50e-6
-# kick run: the rising edge that raises the logic's strobe, then the falling edge that raises cmp_clk
+# kick run, us
 EDGE = 1.0
 STROBE = EDGE + 0.5
 STOP = STROBE + 0.3
 COUNT = ("count0", "count1", "count2", "count3")
-# copied, node by node, from this flip-flop, which holds 1 in the same clock phase
+# holds 1, same clock phase
 HOLDS_ONE = "busy"
 
-# windows, in ns: the level is taken just ahead of the clock edge
+# windows, ns
 AHEAD = 10
-# the comparator's latch fires about 230 ns after cmp_clk rises, so this window holds what
-# its input stages settle on, and leaves out the latch's own draw
+# before the latch fires
 DECISION = 200
-# cmp_clk must rise within this of the falling clock edge
+# cmp_clk after the edge
 LAUNCH = 100
-# In the whole search, a step of 50 ns or more landed on the first clock edge after reset
-# with the shunt npn's self-heating at NaN, and ngspice then cut the step to nothing. The
-# settling run, whose two clock edges come before the regulator has settled, runs at 100 ns
-# (vreg settles to the same microvolt as at 20 ns at every corner, in half the time) and once more at
-# 20 ns if it stalls; the kick run, which holds the edges that are measured, at 20 ns.
 STEP = "20n"
 SETTLE_STEP = "100n"
 TESTER = "0.9"
-# the trim conditions, at which alone the comparator strobes
+# trim conditions
 TRIM_TEMP, TRIM_VDD = 27, 1.3
-# the regulator must start at its working point, anywhere within the trim range of code 16
+# code 16 within trim range
 VREG_RANGE = (0.85, 0.95)
-# the comparator's filtered inputs, on which its first stage decides; a drawn comparator
-# must label them in its top cell
+# labelled in a drawn comparator
 INPUTS = ("xdut.xcmp.inp_filtered", "xdut.xcmp.inn_filtered")
 STORAGE = r"sg13g2_(s?df|dl[hl])"
 CONTROL = ".control\n"
@@ -100,8 +100,7 @@ def kick_sources():
     ]) + "\n"
 
 
-# the bench's net on each pin of the logic; the logic sits on its own supply node, which an
-# ammeter joins to vreg
+# vlogic: ammeter to vreg
 PORT_NETS = {"clk": "clk", "rst_n": "rst_n", "start": "start", "cmp_out": "cmpout", "cmp_clk": "cmpclk",
              "done": "done", "vreg": "vlogic", "vss": "0", **{f"trim{bit}": f"t{bit}" for bit in range(5)}}
 
@@ -131,8 +130,8 @@ def circuit(header, netlist, logic, pins, sources):
             f".option reltol=1e-4 method=gear\n")
 
 
-def settle_deck(header, netlist, logic, pins, step=SETTLE_STEP):
-    control = (f".save v(vreg) v(t4) v(done)\n.control\ntran {step} {SETTLED:g}u uic\n"
+def settle_deck(header, netlist, logic, pins):
+    control = (f".save v(vreg) v(t4) v(done)\n.control\ntran {SETTLE_STEP} {SETTLED:g}u uic\n"
                f"meas tran settle_trim4 find v(t4) at={SETTLED - 1:g}u\nmeas tran settle_done find v(done) at={SETTLED - 1:g}u\n"
                f"meas tran settle_drift pp v(vreg) from={SETTLED - 5:g}u to={SETTLED:g}u\nwrnodev settled.ic\n.endc\n")
     return (f"* kick settling: power-up, reset, start and the first two clock edges, then settling at code 16\n"
@@ -141,29 +140,20 @@ def settle_deck(header, netlist, logic, pins, step=SETTLE_STEP):
 
 def flip_flops(text):
     """{Q net: (instance, cell, the cell's inner nets)} of the logic's flip-flops, from its netlist."""
-    cells, current = {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            current = words[1]
-            cells[current] = {"pins": [pin.lower() for pin in words[2:]], "nets": set(), "instances": []}
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current is not None and words[0].lower().startswith("x"):
-            nets = [word.lower() for word in words[1:] if "=" not in word]
-            cells[current]["instances"].append((words[0].lower(), nets[-1], nets[:-1]))
-            cells[current]["nets"].update(nets[:-1])
+    cells = {name: ([pin.lower() for pin in pins], [line.lower().split() for line in lines])
+             for name, (pins, lines) in kit_cells(text).items()}
     if "tokar_trim" not in cells:
         raise SimulationError("the logic's netlist has no tokar_trim")
     found = {}
-    for name, kind, nets in cells["tokar_trim"]["instances"]:
+    for words in cells["tokar_trim"][1]:
+        names = [word for word in words[1:] if "=" not in word]
+        nets, kind = names[:-1], names[-1]
         if re.match(STORAGE, kind):
-            if kind not in cells or "q" not in cells[kind]["pins"]:
+            if kind not in cells or "q" not in cells[kind][0]:
                 raise SimulationError(f"the logic's netlist has no cell {kind} with a pin Q")
-            q = nets[cells[kind]["pins"].index("q")]
-            found[q] = (name, kind, sorted(cells[kind]["nets"] - set(cells[kind]["pins"])))
+            pins, devices = cells[kind]
+            inner = {net for device in devices for net in [w for w in device[1:] if "=" not in w][:-1]}
+            found[nets[pins.index("q")]] = (words[0], kind, sorted(inner - set(pins)))
     return found
 
 
@@ -191,7 +181,7 @@ def ic_lines(levels):
     return "".join(f".ic v({node})={volts:.9g}\n" for node, volts in levels.items())
 
 
-# the logic's input nets, held at their settled levels while its gates find their new levels
+# held while gates settle
 INPUT_NETS = ("clk", "rst_n", "start", "cmpout")
 
 
@@ -309,15 +299,7 @@ def main():
     pins, flops, cells = build(logic)
     print(f"kick: {cells} cells, {flops} flip-flops", file=sys.stderr)
     (folder / "settled.ic").unlink(missing_ok=True)
-    try:
-        log = simulate(settle_deck(header, netlist, logic, pins), folder, "settle")
-    except SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        # first log kept
-        print(f"kick: the settling run stalled (settle.log); run again at {STEP}", file=sys.stderr)
-        (folder / "settled.ic").unlink(missing_ok=True)
-        log = simulate(settle_deck(header, netlist, logic, pins, STEP), folder, "settle_fine")
+    log = simulate_finer(settle_deck(header, netlist, logic, pins), folder, "settle", SETTLE_STEP, STEP)
     settled = {name: values(log, name) for name in ("settle_trim4", "settle_done", "settle_drift")}
     if any(len(found) != 1 for found in settled.values()):
         raise SimulationError("the settling run did not print its state once")

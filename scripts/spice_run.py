@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,6 +30,20 @@ def simulate(deck, folder, stem):
     if done.returncode or problems:
         raise SimulationError(f"{stem}: " + (problems[0] if problems else f"ngspice exit {done.returncode}"))
     return log
+
+
+def simulate_finer(deck, folder, stem, coarse, fine, run=simulate):
+    """One deck; if it stalls on timestep too small, once more at the fine step, both logs kept."""
+    try:
+        return run(deck, folder, stem)
+    except SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        finer = deck.replace(f"tran {coarse} ", f"tran {fine} ")
+        if finer == deck:
+            raise SimulationError(f"{stem}: stalled, and has no tran at {coarse} to run finer") from error
+        print(f"{stem} stalled ({stem}.log); run again at {fine}", file=sys.stderr)
+        return run(finer, folder, f"{stem}_fine")
 
 
 def defined_cells(text):

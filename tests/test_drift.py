@@ -161,3 +161,11 @@ def test_a_hold_that_fails_otherwise_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(drift, "simulate", fake)
     with pytest.raises(drift.SimulationError):
         drift.hold_run(drift.hold_deck(HEADER, NETLIST, [12, 16]), tmp_path, "hold0")
+
+
+def test_a_stall_without_the_coarse_step_fails(monkeypatch, tmp_path):
+    def fake(deck, folder, stem):
+        raise drift.SimulationError("hold0: doAnalyses: TRAN:  Timestep too small")
+
+    with pytest.raises(drift.SimulationError, match="no tran at 500n"):
+        drift.simulate_finer("tran 100n 10u uic\n", tmp_path, "hold0", "500n", "50n", run=fake)
