@@ -77,7 +77,7 @@ The clean-clone CI run of commit ecd0541 took 38.5 minutes (2,310 s from the fir
 | sar_reset | 1 | 0.0 min | 0.0 min |
 | all | 118 | 280.1 min | |
 
-The run before, of commit 7c8eb4c, took 46.4 minutes, with 346.5 minutes of bench time. ngspice cuts its trtol from 7 to 1 for the whole circuit once an XSPICE device is in it, here the bridges of the co-simulated logic, so that the trim runs of drift and system took far shorter steps than every other bench. Both now keep the default (`set xtrtol=7`); in the two runs every drift sample at every corner trims to the same code, and every figure but lv_max_system is the same to the digits printed, while the drift bench fell from 236.8 to 166.8 minutes and system from 18.3 to 12.4. The drift bench still takes 60 % of the time, mostly at the comparator's strobes and the trim switches' carries.
+The clean-clone CI run of commit 376b909, which changed only how the benches rerun a stalled run and read the logic's netlist, gave the same values in every row and took 35.3 minutes (2,119 s). The run before, of commit 7c8eb4c, took 46.4 minutes, with 346.5 minutes of bench time. ngspice cuts its trtol from 7 to 1 for the whole circuit once an XSPICE device is in it, here the bridges of the co-simulated logic, so that the trim runs of drift and system took far shorter steps than every other bench. Both now keep the default (`set xtrtol=7`); in the two runs every drift sample at every corner trims to the same code, and every figure but lv_max_system is the same to the digits printed, while the drift bench fell from 236.8 to 166.8 minutes and system from 18.3 to 12.4. The drift bench still takes 60 % of the time, mostly at the comparator's strobes and the trim switches' carries.
 
 ## Blocks
 
