@@ -13,7 +13,7 @@ vils ilset 0 {iload/9.5}
 * ic at this corner and temperature; under mismatch it has its own draw, not that of r2
 bcopy copy 0 v=v(xdut.xcore.xvrm_nbc)
 vcopy copy copy_r2 0
-XR2copy copy_r2 0 0 rppd w=1u l=1383u
+XR2copy copy_r2 0 0 rppd w=1u l=1263.56u
 .option reltol=1e-4 method=gear
 .tran 50n {tramp+150u} uic
 .save v(vreg) v(vdd) v(trn) v(xdut.ip) v(xdut.xcore.xvbe_e1a) v(xdut.xcore.xvbe_e3) v(xdut.xcore.xvbe_nc2) v(xdut.xcore.sense)

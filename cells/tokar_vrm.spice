@@ -5,8 +5,8 @@
 XMb1 ib2 ib2 vdd vdd sg13_hv_pmos w=20u l=10u ng=2 as=7.6p ad=7.6p ps=41u pd=41u
 XMb2 nc ib2 vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 XQc nc nbc vss vss npn13G2 Nx=1
-* 360 kohm, ratio to rtop sets the tempco
-XR2 nbc vss vss rppd w=1u l=1383u
+* 330 kohm, ratio to rtop sets the tempco
+XR2 nbc vss vss rppd w=1u l=1263.56u
 XMn ng nc ns vss sg13_hv_nmos w=20u l=2u ng=2 as=7.6p ad=7.6p ps=41u pd=41u
 * 50 kohm degeneration puts the local crossover near 0.3 MHz, below the poles at ng
 * and nbc; without it the loop rang at 1.4 MHz at ss and 0 C
@@ -34,7 +34,7 @@ XMsk nk ib2 vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8
 XMsc nc nsi nk vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 
 * r1: rtop, fixed part and 31 trim units from tap to b
-XRt vreg tap vss rppd w=1u l=188.9u
+XRt vreg tap vss rppd w=1u l=183.42u
 XRf tap s5 vss rppd w=1u l=1u
 * bit 4, 16 units of 3.4 mV at 6 uA
 XRu4_0 s5 u4_1 vss rppd w=2u l=4.1u

@@ -301,13 +301,13 @@ row3 = [
 ]
 
 # row 4: r2 with rtop's units spread through it, then rs
-# the unit lengths differ slightly so that each resistor keeps its schematic length
-r2 = chain(1, 20.95, 66, "xvrm.nbc", "vss", "xvrm.r2_")
-rtop = chain(1, 20.99, 9, "vreg", "xvrm.tap", "xvrm.rt_")
+r2 = chain(1, 20.38, 62, "xvrm.nbc", "vss", "xvrm.r2_")
+rtop = chain(1, 20.38, 9, "vreg", "xvrm.tap", "xvrm.rt_")
 rs = chain(1, 21.33, 9, "xvrm.ns", "vss", "xvrm.rs_")
-spread = {round((k + 0.5) * 75 / 9 - 0.5): k for k in range(9)}
+slots = 62 + 9
+spread = {round((k + 0.5) * slots / 9 - 0.5): k for k in range(9)}
 mixed, next_r2 = [], 0
-for slot in range(75):
+for slot in range(slots):
     if slot in spread:
         mixed.append((rtop, spread[slot]))
     else:

@@ -17,10 +17,10 @@ TEMPERATURES = (0.0, 27.0, 70.0)
 # resistor units as the core draws them (the schematic's rtop and r2 are chains of these,
 # whose heads add some 4 % to each), the voltages across the whole, and their number
 RESISTORS = {
-    "rt": ("w=1u l=20.99u", 0.85, 0.65, 9),
+    "rt": ("w=1u l=20.38u", 0.85, 0.65, 9),
     "rf": ("w=1u l=1u", 0.66, 0.65, 1),
     "ru": ("w=2u l=4.1u", 0.66, 0.65, 1),
-    "r2": ("w=1u l=20.95u", 0.60, 0.0, 66),
+    "r2": ("w=1u l=20.38u", 0.60, 0.0, 62),
     "rp": ("w=1u l=107u", 0.08, 0.0, 1),
 }
 SWITCH = "w=400u l=0.13u ng=40 as=152p ad=152p ps=830u pd=830u"

@@ -172,6 +172,24 @@ def trim_code(p):
     return code
 
 
+def centre(p, code=MID_CODE):
+    """Factors on rtop and R2 that put the output at a code on TARGET at the trim conditions,
+    with no first-order temperature coefficient there."""
+    def scaled(x):
+        return replace(p, rt=replace(p.rt, at_t0=p.rt.at_t0 * x[0]), r2=replace(p.r2, at_t0=p.r2.at_t0 * x[1]))
+
+    def residual(x):
+        q = scaled(x)
+        slope = (vreg(q, TRIM_TEMP + 1, code, TRIM_VDD, TRIM_LOAD)
+                 - vreg(q, TRIM_TEMP - 1, code, TRIM_VDD, TRIM_LOAD)) / 2
+        return [vreg(q, TRIM_TEMP, code, TRIM_VDD, TRIM_LOAD) - TARGET, slope]
+
+    fit = least_squares(residual, x0=[1.0, 1.0], bounds=([0.5, 0.5], [2.0, 2.0]), xtol=1e-12, ftol=1e-12)
+    if max(abs(r) for r in fit.fun) > 1e-5:
+        raise ModelError(f"no centred rtop and R2 near the design: residual {list(fit.fun)}")
+    return float(fit.x[0]), float(fit.x[1])
+
+
 def hold_outputs(p, code):
     """vreg at a held code over the hold's temperatures, supplies and loads."""
     return [vreg(p, t, code, vdd, load) for t in HOLD_TEMPS for vdd in HOLD_VDDS for load in HOLD_LOADS]

@@ -65,6 +65,23 @@ def test_one_step_is_ip_times_a_unit():
         assert step == pytest.approx(tokar.ip(p, 27) * 565.0, rel=1e-9)
 
 
+def test_centring_puts_the_mid_code_on_target_with_no_slope():
+    p = parameters(rt=tokar.Linear(49e3, 1.7e-4), r2=tokar.Linear(360e3, 1.7e-4))
+    rt, r2 = tokar.centre(p)
+    centred = tokar.with_offsets(p, resistor_factors={"rt": rt, "r2": r2})
+    at = tokar.vreg(centred, 27, tokar.MID_CODE, tokar.TRIM_VDD, tokar.TRIM_LOAD)
+    assert at == pytest.approx(tokar.TARGET, abs=1e-6)
+    slope = tokar.vreg(centred, 28, tokar.MID_CODE, tokar.TRIM_VDD, tokar.TRIM_LOAD) - tokar.vreg(centred, 26, tokar.MID_CODE, tokar.TRIM_VDD, tokar.TRIM_LOAD)
+    assert abs(slope) < 2e-6
+    # a shorter rtop at the start takes a larger factor
+    assert rt < tokar.centre(parameters(rt=tokar.Linear(47e3, 1.7e-4), r2=tokar.Linear(360e3, 1.7e-4)))[0]
+
+
+def test_centring_out_of_reach_fails():
+    with pytest.raises(tokar.ModelError):
+        tokar.centre(parameters(q2=tokar.Junction(0.2, 1.17, 4.0)))
+
+
 def test_search_keeps_bits_at_or_below_the_reference():
     p = parameters()
     code = tokar.trim_code(p)
