@@ -17,12 +17,12 @@ $(COSIM_VVP): $(COSIM_SOURCES) mk/logic.mk
 
 # cocotb bench of the search
 logic-bench: $(VENV)/done
-	$(VENV)/bin/python scripts/logic_bench.py
+	$(VENV)/bin/python benches/logic_bench.py
 
 # unknown inputs before reset, in Icarus
 logic-reset:
-	$(PYTHON) scripts/logic_reset.py
+	$(PYTHON) benches/logic_reset.py
 
 # stock OpenROAD flow, routed, timed at the slow and fast corners
 logic-flow:
-	$(PYTHON) scripts/logic_flow.py
+	$(PYTHON) benches/logic_flow.py

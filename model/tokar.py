@@ -5,7 +5,7 @@
     vreg   = Vbe_2(T) + Ip (Rt + Rf + k Ru + 5 ron) - Ic Rt - Zout Iload + Sline (vdd - 1.3 V)
     Vbe(T) = Eg - (Eg - Vbe(T0)) T/T0 - (eta - alpha) Vt ln(T/T0)
 
-Every parameter is fitted to figures of block runs (scripts/model_bench.py).
+Every parameter is fitted to figures of block runs (benches/model_bench.py).
 """
 
 import json

@@ -16,6 +16,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 from drift import corner_header  # noqa: E402
 from spice_run import NUMBER, SimulationError, simulate  # noqa: E402

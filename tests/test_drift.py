@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("drift", ROOT / "scripts" / "drift.py")
+spec = importlib.util.spec_from_file_location("drift", ROOT / "benches" / "drift.py")
 drift = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(drift)
 

@@ -12,15 +12,15 @@ CASES = ROOT / "tests" / "cases" / "kick"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
+def load(folder, name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / folder / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
 
 
-logic_spice = load("logic_spice")
-kick = load("kick")
+logic_spice = load("scripts", "logic_spice")
+kick = load("benches", "kick")
 
 CELLS = (CASES / "cells.spice").read_text()
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "scripts" / "logic_bench.py")
+spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic_bench.py")
 logic_bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(logic_bench)
 

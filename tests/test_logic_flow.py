@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("logic_flow", ROOT / "scripts" / "logic_flow.py")
+spec = importlib.util.spec_from_file_location("logic_flow", ROOT / "benches" / "logic_flow.py")
 logic_flow = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(logic_flow)
 FlowError = logic_flow.FlowError

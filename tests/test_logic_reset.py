@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("logic_reset", ROOT / "scripts" / "logic_reset.py")
+spec = importlib.util.spec_from_file_location("logic_reset", ROOT / "benches" / "logic_reset.py")
 logic_reset = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(logic_reset)
 

@@ -25,6 +25,7 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from logic_spice import NetlistError, build, kit_cells  # noqa: E402
 from drift import corner_header, values  # noqa: E402

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 from spice_run import NUMBER, ROOT, SimulationError, bench_text, includes, simulate, simulate_finer  # noqa: E402
 
 TARGET = 0.900

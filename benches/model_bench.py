@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 from drift import corner_header, hold_deck, hold_run, values  # noqa: E402
 from spice_run import SimulationError  # noqa: E402

@@ -49,7 +49,7 @@ Every figure below comes from the whole sign-off run of CI on a clean clone (`.c
 | logic_slack_slow, logic_slack_fast | 0 ns | 0.747 ns, 0.244 ns (hold) | | | sar_flow, 5% derate, each corner timed alone | routed logic |
 | core_vreg (`signoff/tokar_core.toml`) | 0.85 to 0.95 V | 0.914 V | 0.919 V | 0.909 V | core: the core alone at code 16 and 50 uA, ideal bias sinks | extracted core |
 
-The small-signal benches (psrr, noise, loop, vrm_loop) run through `scripts/settled.py`, which settles the deck's own circuit by a supply-ramp transient and starts Newton from that state, with every bipolar that the settled state leaves off flagged off and a 1e14 ohm shunt on every node (Design failures, "Small-signal operating point failed on the extracted core"). The drift bench (`scripts/drift.py`) trims through the co-simulated logic and then holds the code in short transients at each temperature; a hold that stalls on its supply ramp is run once more at a 50 ns step, and both logs are kept; in the CI run above two holds, of slow samples 1 and 2, were rerun (Design failures, "Shunt npn stalled at the larger step").
+The small-signal benches (psrr, noise, loop, vrm_loop) run through `scripts/settled.py`, which settles the deck's own circuit by a supply-ramp transient and starts Newton from that state, with every bipolar that the settled state leaves off flagged off and a 1e14 ohm shunt on every node (Design failures, "Small-signal operating point failed on the extracted core"). The drift bench (`benches/drift.py`) trims through the co-simulated logic and then holds the code in short transients at each temperature; a hold that stalls on its supply ramp is run once more at a 50 ns step, and both logs are kept; in the CI run above two holds, of slow samples 1 and 2, were rerun (Design failures, "Shunt npn stalled at the larger step").
 
 ### Run time
 
@@ -135,7 +135,7 @@ vreg   = Vbe(Q2, T) + Ip (Rtop + Rf + k Ru + 5 ron) - Ic Rtop - Zout Iload + Sli
 Vbe(T) = Eg - (Eg - Vbe(T0)) T/T0 - (eta - 1) Vt ln(T/T0)
 ```
 
-and from them the trim code that the search finds (the largest code whose output at 27 C, 1.3 V and 50 uA is at or below 0.9017 V plus the comparator's offset), the trimmed and untrimmed error over 0 to 70 C, 1.2 to 1.45 V and 0 to 100 uA, and the output noise from 100 Hz to 8 kHz. The `model` bench (`scripts/model_bench.py`) fits every parameter to block runs at the bench's corner and then holds the model's code in the whole regulator.
+and from them the trim code that the search finds (the largest code whose output at 27 C, 1.3 V and 50 uA is at or below 0.9017 V plus the comparator's offset), the trimmed and untrimmed error over 0 to 70 C, 1.2 to 1.45 V and 0 to 100 uA, and the output noise from 100 Hz to 8 kHz. The `model` bench (`benches/model_bench.py`) fits every parameter to block runs at the bench's corner and then holds the model's code in the whole regulator.
 
 | Parameter | Block run (`model/blocks.py`), at 0, 27 and 70 C unless noted |
 |---|---|
@@ -170,7 +170,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make crossings` | outside CI: runs the shortest bench of each block once at the four crossings of the specification's ranges and writes `doc/crossings.rst` |
 | `make test` | what CI runs: builds the logic, runs the project's own tests in `tests/`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
-The benches in `benches/` are plain ngspice decks, one per figure of the specification. `drift` is a command bench (`scripts/drift.py`) that trims at 27 C and holds the code at 0, 27 and 70 C; psrr, noise and loop are decks run through `scripts/settled.py`. `signoff/tokar.limits.toml` is a copy of the locked limits and is never edited. The Design review, with the test that covers each finding, Design failures, each failure met so far with its cause and fix, the datasheet and the Trim yield page are in `doc/`.
+The benches in `benches/` are plain ngspice decks, one per figure of the specification. `drift` is a command bench (`benches/drift.py`) that trims at 27 C and holds the code at 0, 27 and 70 C; psrr, noise and loop are decks run through `scripts/settled.py`. `signoff/tokar.limits.toml` is a copy of the locked limits and is never edited. The Design review, with the test that covers each finding, Design failures, each failure met so far with its cause and fix, the datasheet and the Trim yield page are in `doc/`.
 
 ## Trim logic
 
@@ -192,9 +192,9 @@ The logic sits on vreg in the chip (0.900 V), as do the trim pin buffers of the 
 
 | Bench | Command | Figure | Result | Run time |
 |---|---|---|---|---|
-| sar_bench | `build/venv/bin/python scripts/logic_bench.py` | failures | 0 of 73 cases | 1 s |
-| sar_reset | `python3 scripts/logic_reset.py` | unknown_outputs | 0 of 7 output bits | 1 s |
-| sar_flow | `python3 scripts/logic_flow.py` | violations | 0 | 50 s |
+| sar_bench | `build/venv/bin/python benches/logic_bench.py` | failures | 0 of 73 cases | 1 s |
+| sar_reset | `python3 benches/logic_reset.py` | unknown_outputs | 0 of 7 output bits | 1 s |
+| sar_flow | `python3 benches/logic_flow.py` | violations | 0 | 50 s |
 | | | slack_slow_ns | 0.747 ns (hold) | |
 | | | slack_fast_ns | 0.244 ns (hold) | |
 
@@ -213,13 +213,13 @@ The cocotb bench (`tests/logic/trim_bench.py`, cocotb 2.1 on Icarus) checks the 
 
 The reset test (`tests/logic/trim_reset.sv`) drives every input to x, clock included, and clocks the logic with x on its other inputs so that the flip-flops load x. It then asserts reset, gives known inputs and releases reset between clock edges. From 10 ns after reset is asserted to the end of a whole search after the release, it checks every output bit on both clock edges and counts those that were ever unknown.
 
-The kick bench (`scripts/kick.py`, a command bench at every corner, row strobe_shift) runs the synthesised logic as the kit's standard cells on vreg beside the whole regulator through the first strobe, at the trim conditions (27 C, 1.3 V, 50 uA). A settling run powers the chip up, begins a search and lets the regulator settle at code 16; the kick run starts from that state with the settling count's flip-flops set to 15, so that it simulates only the rising edge that ends the count and the falling edge that raises cmp_clk. It prints `strobe_shift_mv`, the move of the comparator's filtered input difference from that falling edge to the latch's decision, with the kicks on vreg and the logic's charge at both edges. In the CI run of commit ecd0541 the logic draws 0.17 to 0.26 pC from vreg at the strobe's falling edge and 0.27 to 0.34 pC at the rising edge before it, and vreg dips by 6.5 to 12.1 mV after the strobe, mostly from the comparator's own preamplifier enable, which moves its filtered input difference by 1.12 to 1.80 mV toward "vreg low" when it decides, against the own limit of 2 mV (Design failures, "Comparator enable moves vreg at the strobe").
+The kick bench (`benches/kick.py`, a command bench at every corner, row strobe_shift) runs the synthesised logic as the kit's standard cells on vreg beside the whole regulator through the first strobe, at the trim conditions (27 C, 1.3 V, 50 uA). A settling run powers the chip up, begins a search and lets the regulator settle at code 16; the kick run starts from that state with the settling count's flip-flops set to 15, so that it simulates only the rising edge that ends the count and the falling edge that raises cmp_clk. It prints `strobe_shift_mv`, the move of the comparator's filtered input difference from that falling edge to the latch's decision, with the kicks on vreg and the logic's charge at both edges. In the CI run of commit ecd0541 the logic draws 0.17 to 0.26 pC from vreg at the strobe's falling edge and 0.27 to 0.34 pC at the rising edge before it, and vreg dips by 6.5 to 12.1 mV after the strobe, mostly from the comparator's own preamplifier enable, which moves its filtered input difference by 1.12 to 1.80 mV toward "vreg low" when it decides, against the own limit of 2 mV (Design failures, "Comparator enable moves vreg at the strobe").
 
 The planted fault `tests/faults/logic_cmp_sense.patch` reads `cmp_out` the wrong way round in the bit decision. Every search then runs to code 0 or 31, and sar_bench reports 73 failures.
 
 ### Flow
 
-`scripts/logic_flow.py` runs the stock OpenROAD flow of the kit (`$FLOW_HOME`, platform ihp-sg13g2) from `flow/config.mk` through `make finish` in `build/logic/flow`, on 2 cores, and stops with an error if any step fails. It then times the routed design once for each corner with `flow/timing.tcl`, which reads only that corner's Liberty, extracts the parasitics with the platform's OpenRCX rules, and scales R and C by 1.11 at slow and 0.89 at fast because the kit ships one set of rules. `violations` is the sum of the detailed router's DRC count, the antenna-violating nets, the flow's final slew, capacitance, fanout, setup and hold violation counts, and the slew, capacitance and fanout violations of each corner. The DRC report and the route metrics must agree on the count.
+`benches/logic_flow.py` runs the stock OpenROAD flow of the kit (`$FLOW_HOME`, platform ihp-sg13g2) from `flow/config.mk` through `make finish` in `build/logic/flow`, on 2 cores, and stops with an error if any step fails. It then times the routed design once for each corner with `flow/timing.tcl`, which reads only that corner's Liberty, extracts the parasitics with the platform's OpenRCX rules, and scales R and C by 1.11 at slow and 0.89 at fast because the kit ships one set of rules. `violations` is the sum of the detailed router's DRC count, the antenna-violating nets, the flow's final slew, capacitance, fanout, setup and hold violation counts, and the slew, capacitance and fanout violations of each corner. The DRC report and the route metrics must agree on the count.
 
 | Setting | Value | Reason |
 |---|---|---|
