@@ -14,7 +14,9 @@ vcode codev 0 pwl(0 0 108u 0 108.01u 1 116u 1 116.01u 2 124u 2 124.01u 3 132u 3 
 + 284u 22 284.01u 23 292u 23 292.01u 24 300u 24 300.01u 25 308u 25 308.01u 26 316u 26 316.01u 27 324u 27 324.01u 28 332u 28 332.01u 29
 + 340u 29 340.01u 30 348u 30 348.01u 31)
 vils ilset 0 {iload/9.5}
-.option reltol=1e-4 method=gear
+* trapezoidal steps: under gear, ngspice lost the npn13G2 thermal node to NaN three steps
+* into some code edges and stopped there, at the same instant for every step size
+.option reltol=1e-4 method=trap
 .tran 100n 356u uic
 .save v(vreg)
 
