@@ -293,7 +293,8 @@ a 1e14 ohm shunt, and with the code changed over 500 ns; with the 10 um
 fingers the same deck runs through at all three corners. The cause is not
 found, and the switches stay in 40 fingers of 10 um. The same stall came back
 with the 10 um fingers in the crossings run at ss MOS with bcs passives, 0 C
-and 1.2 V, at the carry 23 to 24 (Crossings page); it stays open.
+and 1.2 V, at the carry 23 to 24, and was traced to the integration method
+("Trim sweep lost a thermal node under gear").
 
 The rest of the time went to the transients' print step, which also bounds ngspice's largest step: 500 ns for
 the holds, load and quiescent current, 250 ns for the runs with the 1 MHz
@@ -371,3 +372,44 @@ operating point, with every node held, first needed gmin stepping (2 minutes)
 and stalled at the fast corner on its first step; it converges at once with
 the off flags and shunts of the small-signal benches, and with the logic's
 gates left free, since some of their inputs change with the count.
+
+Untrimmed output sat 14 mV high
+-------------------------------
+
+The 30 drift samples of the first drawn core trimmed to a mean code near 12, so
+code 16 sat some 14 mV above 0.900 V and the untrimmed error was one-sided
+(6.4 to 30.6 mV in the clean-clone CI run of commit ecd0541, extracted core).
+Rtop and R2 had been sized by hand on the schematic's single resistors, before
+the drawn units' heads and Q2's extra base current were known (the two entries
+above). Each trim step is PTAT, so the code that the search found had a slope
+near -0.03 mV/K where code 16 had +0.01 mV/K. The model's centring (Model page,
+"Centring") set new lengths from the fit of the extracted core at tt. Rtop and
+R2 are now nine and 62 units of one 20.38 um unit, in place of nine of 20.99 um
+and 66 of 20.95 um. In a ``signoff sim`` run of the drift bench at commit
+978d6ff the 30 samples trimmed to a mean code of 15.6 (13 to 19), with the
+untrimmed error within 12.9 mV and the trimmed error within 2.8 mV (extracted
+core).
+
+Trim sweep lost a thermal node under gear
+-----------------------------------------
+
+With the centred core the trim sweep stopped at tt (carry 15 to 16) and slow
+(carry 19 to 20) on timestep too small in Qs, the Vbe/R start-up sense, whose
+log reports NaN in the temperature limiting function of the npn13G2
+self-heating. Every stop lay 30 % into a code ramp, 3 ns into the 10 ns ramp
+and 30 ns into a 100 ns one, before any trim bit had moved and at every print
+step tried (50 and 100 ns). Once an iterate holds NaN, ngspice fails at every
+smaller step, down to 1e-19 s. The stalled devices sat at ordinary bias points.
+Before the centring the same stop had hit a unit of Q1 at 2.2 uA and 0.84 V in
+the crossing of ss MOS with bcs passives (carry 23 to 24), and with 16 um
+switch fingers at tt. A copy of that crossing's deck run by hand with
+``selft=0`` on every npn13G2 ran through, with a span of 105.86 mV and steps of
+3.399 to 3.521 mV, while the default deck stopped at 292.003 us. At tt with the
+centred core, the default deck under gear stopped at 228.003 us, and the same
+deck with ``selft=0`` gave a span of 105.207 mV and steps of 3.3883 to
+3.4280 mV. The cause is the kit's self-heating network under ngspice's
+second-order gear steps after a breakpoint, not the circuit. Fix: the sweep
+integrates by the trapezoidal rule, with self-heating on as in every bench.
+That deck runs through at every corner and crossing, and at tt it gives a span
+of 105.197 mV and steps of 3.3880 to 3.4277 mV, within 1 uV a step of the
+``selft=0`` run (``signoff sim`` runs of commit 10ff2ef, extracted core).
