@@ -14,7 +14,8 @@ a corner, and at tt (1.35 V) its figures lie within 0.05 mV and 0.02 pC of these
 The settling run's two edges come before vreg has settled, so it runs at 100 ns (the same
 settled vreg to the microvolt as at 20 ns at every corner, in half the time), and at 20 ns
 once more if it stalls; in the whole search, steps of 50 ns or more stalled on the first edge
-after reset with the shunt npn's self-heating at NaN.
+after reset with the shunt npn's self-heating at NaN. The kick run is run once more at 5 ns
+if it stalls at 20 ns, and both logs are kept.
 
 Prints strobe_shift_mv, the move of the comparator's filtered input difference from the
 strobe's falling clock edge to its decision (row strobe_shift), with the kicks on vreg at the
@@ -57,6 +58,8 @@ DECISION = 200
 LAUNCH = 100
 STEP = "20n"
 SETTLE_STEP = "100n"
+# the kick run stalled on its first step at ff with the centred core, and ran through at 5 ns
+KICK_FINE_STEP = "5n"
 TESTER = "0.9"
 # trim conditions
 TRIM_TEMP, TRIM_VDD = 27, 1.3
@@ -313,7 +316,8 @@ def main():
     (folder / "gates.ic").unlink(missing_ok=True)
     simulate(gates_deck(header, logic, pins, levels, held), folder, "gates")
     levels = with_gates(levels, held, node_voltages((folder / "gates.ic").read_text(), supply="vlogic"))
-    log = simulate(kick_deck(header, netlist, logic, pins, ic_lines(levels), voltages), folder, "kick")
+    deck = kick_deck(header, netlist, logic, pins, ic_lines(levels), voltages)
+    log = simulate_finer(deck, folder, "kick", STEP, KICK_FINE_STEP)
     for name, value in figures(measures(log)).items():
         print(f"{name} = {value:.4g}")
     print(f"settle_drift_uv = {1e6 * settled['settle_drift'][0]:.4g}")

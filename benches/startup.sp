@@ -14,7 +14,8 @@ vils ilset 0 {iload/9.5}
 bcopy copy 0 v=v(xdut.xcore.xvrm_nbc)
 vcopy copy copy_r2 0
 XR2copy copy_r2 0 0 rppd w=1u l=1263.56u
-.option reltol=1e-4 method=gear
+* trapezoidal steps: under gear the start-up sense npn lost its thermal node to nan at ss
+.option reltol=1e-4 method=trap
 .tran 50n {tramp+150u} uic
 .save v(vreg) v(vdd) v(trn) v(xdut.ip) v(xdut.xcore.xvbe_e1a) v(xdut.xcore.xvbe_e3) v(xdut.xcore.xvbe_nc2) v(xdut.xcore.sense)
 .save v(xdut.xcore.xvrm_nc) v(xdut.xcore.xvrm_nbc) v(xdut.xcore.xvrm_nsu) i(vcopy)

@@ -294,7 +294,7 @@ fingers the same deck runs through at all three corners. The cause is not
 found, and the switches stay in 40 fingers of 10 um. The same stall came back
 with the 10 um fingers in the crossings run at ss MOS with bcs passives, 0 C
 and 1.2 V, at the carry 23 to 24, and was traced to the integration method
-("Trim sweep lost a thermal node under gear").
+("Runs lost an npn13G2 thermal node after the centring").
 
 The rest of the time went to the transients' print step, which also bounds ngspice's largest step: 500 ns for
 the holds, load and quiescent current, 250 ns for the runs with the 1 MHz
@@ -390,26 +390,40 @@ and 66 of 20.95 um. In a ``signoff sim`` run of the drift bench at commit
 untrimmed error within 12.9 mV and the trimmed error within 2.8 mV (extracted
 core).
 
-Trim sweep lost a thermal node under gear
------------------------------------------
+Runs lost an npn13G2 thermal node after the centring
+----------------------------------------------------
 
-With the centred core the trim sweep stopped at tt (carry 15 to 16) and slow
-(carry 19 to 20) on timestep too small in Qs, the Vbe/R start-up sense, whose
-log reports NaN in the temperature limiting function of the npn13G2
-self-heating. Every stop lay 30 % into a code ramp, 3 ns into the 10 ns ramp
-and 30 ns into a 100 ns one, before any trim bit had moved and at every print
-step tried (50 and 100 ns). Once an iterate holds NaN, ngspice fails at every
-smaller step, down to 1e-19 s. The stalled devices sat at ordinary bias points.
-Before the centring the same stop had hit a unit of Q1 at 2.2 uA and 0.84 V in
-the crossing of ss MOS with bcs passives (carry 23 to 24), and with 16 um
-switch fingers at tt. A copy of that crossing's deck run by hand with
-``selft=0`` on every npn13G2 ran through, with a span of 105.86 mV and steps of
-3.399 to 3.521 mV, while the default deck stopped at 292.003 us. At tt with the
-centred core, the default deck under gear stopped at 228.003 us, and the same
+With the centred core four runs that had passed stopped on timestep too small
+in Qs, the Vbe/R start-up sense, whose log reports NaN in the temperature
+limiting function of the npn13G2 self-heating: the trim sweep at tt (carry 15
+to 16) and slow (carry 19 to 20), the start-up at slow on both ramps, and the
+kick run at fast. Qs runs in deep saturation by design (6 nA from Msl, Vce
+near 9 mV at fast), below the Vce range to which the kit fitted its model
+(0.4 to 2.0 V). Its state did not change at the stops, which lay where nothing
+in the circuit moved.
+
+Each sweep stop lay 30 % into a code ramp, 3 ns into the 10 ns ramp and 30 ns
+into a 100 ns one, before any trim bit had moved, and at both print steps tried
+(50 and 100 ns). Once an iterate holds NaN, ngspice fails at every smaller step,
+down to 1e-19 s. Before the centring the same stop had hit a unit of Q1 at
+2.2 uA and 0.84 V in the crossing of ss MOS with bcs passives (carry 23 to 24),
+and with 16 um switch fingers at tt. A copy of that crossing's deck run by hand
+with ``selft=0`` on every npn13G2 ran through, with a span of 105.86 mV and
+steps of 3.399 to 3.521 mV, while the default deck stopped at 292.003 us. At tt
+with the centred core the sweep under gear stopped at 228.003 us, and the same
 deck with ``selft=0`` gave a span of 105.207 mV and steps of 3.3883 to
-3.4280 mV. The cause is the kit's self-heating network under ngspice's
-second-order gear steps after a breakpoint, not the circuit. Fix: the sweep
-integrates by the trapezoidal rule, with self-heating on as in every bench.
-That deck runs through at every corner and crossing, and at tt it gives a span
-of 105.197 mV and steps of 3.3880 to 3.4277 mV, within 1 uV a step of the
-``selft=0`` run (``signoff sim`` runs of commit 10ff2ef, extracted core).
+3.4280 mV. The start-up runs at slow ran through with ``selft=0`` too (settling
+35.604 us on the 10 us ramp).
+
+Fix: the sweep and the start-up bench integrate by the trapezoidal rule, with
+self-heating on as in every bench. The sweep then runs through at every corner
+and crossing, and at tt it gives a span of 105.197 mV and steps of 3.3880 to
+3.4277 mV, within 1 uV a step of the ``selft=0`` run. The start-up bench runs
+through at every corner, and at tt its settling time moved from 21.562 us to
+21.567 us. The kick run at fast stopped on its first step from the preset state
+under gear, under the trapezoidal rule and with ``selft=0`` (then in a unit of
+the bias cell), so the cause there is the preset start, not the self-heating.
+It ran through at 5 ns and 1 ns steps, whose strobe dips agree within 2 uV, and
+the bench now runs it once more at 5 ns when the 20 ns run stalls, with both
+logs kept. These are ``signoff sim`` runs and hand runs of their decks at
+commit 10ff2ef (extracted core).
