@@ -200,7 +200,12 @@ sign-off configuration, one whole-circuit waveform and a whole CI run. Findings
      - The plan named the wrong crossings of the specification's ranges.
      - minor
      - Plan corrected.
-     - ``make crossings`` writes the Crossings page.
+     - ``make crossings`` writes the Crossings page. At commit ab05a1e every
+       row is met at all four crossings but the noise stretch (13.5 to
+       16.4 uV against 8 uV). The trim sweep, which had stopped at ss MOS with
+       bcs passives on an npn13G2 thermal node, runs through since it
+       integrates by the trapezoidal rule (Design failures, "Runs lost an
+       npn13G2 thermal node after the centring").
    * - 21
      - ``limit`` released its overload in 10 us only, and slower releases were
        untested against the 1.2 V rating of the lv devices.
