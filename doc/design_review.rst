@@ -89,11 +89,11 @@ first-cut transistor runs showed; the figures are in the README.
        clock edge after the 16-clock wait. The kick bench (row strobe_shift,
        own, 2 mV) runs the logic as the kit's cells on vreg beside the whole
        regulator through the first strobe at every corner. In the clean-clone
-       CI run of commit ecd0541 the logic draws 0.17 to 0.26 pC at the
-       strobe's falling edge and 0.27 to 0.34 pC at the rising edge before
+       CI run of commit 3857efb the logic draws 0.17 to 0.23 pC at the
+       strobe's falling edge and 0.27 to 0.35 pC at the rising edge before
        it. The larger disturbance at the strobe is the comparator's own
-       preamplifier enable: the filtered input difference moves by 1.1 to
-       1.8 mV before the latch fires (Design failures, "Comparator enable
+       preamplifier enable: the filtered input difference moves by 0.71 to
+       1.24 mV before the latch fires (1.1 to 1.8 mV before the centring) (Design failures, "Comparator enable
        moves vreg at the strobe"). Status: strobe_shift met at every corner
        on the schematic comparator and extracted core; the enable's shift is
        not removed.

@@ -385,10 +385,11 @@ above). Each trim step is PTAT, so the code that the search found had a slope
 near -0.03 mV/K where code 16 had +0.01 mV/K. The model's centring (Model page,
 "Centring") set new lengths from the fit of the extracted core at tt. Rtop and
 R2 are now nine and 62 units of one 20.38 um unit, in place of nine of 20.99 um
-and 66 of 20.95 um. In a ``signoff sim`` run of the drift bench at commit
-978d6ff the 30 samples trimmed to a mean code of 15.6 (13 to 19), with the
-untrimmed error within 12.9 mV and the trimmed error within 2.8 mV (extracted
-core).
+and 66 of 20.95 um. In the clean-clone CI run of commit 3857efb the 30 drift
+samples trim to a mean code of 15.6 (13 to 19), with the untrimmed error within
+12.9 mV and the trimmed error within 2.8 mV (extracted core). The mean code
+sits 0.4 step below 16, inside one step, so neither the search's reference nor
+the comparator's offset needed a change.
 
 Runs lost an npn13G2 thermal node after the centring
 ----------------------------------------------------

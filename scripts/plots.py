@@ -191,9 +191,10 @@ def trim_code(run, work):
     return sum(1 << bit for bit in range(5) if printed(log, f"pin{bit}") > 0.45)
 
 
-def temperature(run, work, code):
+def temperature(run, work, code, label):
     """Output against temperature on a held code: a dc sweep from the 27 C state, checked by transients at both ends."""
-    folder = prepare(work / f"temperature_code{code}")
+    # the trimmed code can be the middle one, so each curve has its own folder
+    folder = prepare(work / f"temperature_{label}_code{code}")
     supply = f"vsup vdd0 0 {TRIM_VDD:g}"
     # sweeps start at 27 C, where the nodesets hold, and step so that they land on 0 and 70 C
     analysis = ("op\necho \"op_vreg = $&v(vreg)\"\n"
@@ -221,7 +222,8 @@ def codes(run, work):
     body = run.regulator(f"pwl(0 0 {steps})", load_source(TRIM_LOAD), ramp_supply())
     measures = "\n".join(f"meas tran code{k} avg v(vreg) from={105 + 8 * k}u to={108 + 8 * k}u\necho \"code{k} = $&code{k}\""
                          for k in range(32))
-    control = f".option reltol=1e-4 method=gear\n.save v(vreg)\n.control\ntran 100n 356u uic\n{measures}\n.endc"
+    # trapezoidal, as the sweep bench, which stalled under gear at tt
+    control = f".option reltol=1e-4 method=trap\n.save v(vreg)\n.control\ntran 100n 356u uic\n{measures}\n.endc"
     log = simulate(run.deck("output at each trim code", TRIM_TEMP, TRIM_VDD, body, control), folder, "codes")
     return list(range(32)), [printed(log, f"code{k}") for k in range(32)]
 
@@ -273,8 +275,12 @@ def finish(figure, run, conditions, path):
 
 def plot_temperature(run, out, trimmed_code, trimmed, middle):
     figure, axes = plt.subplots(**FIGURE)
-    for code, (temps, volts), style in ((trimmed_code, trimmed, "-"), (MID_CODE, middle, "--")):
-        label = f"code {code}, found by the trim at 27 C" if code == trimmed_code else f"code {code}, untrimmed"
+    curves = [(trimmed_code, trimmed, "-", f"code {trimmed_code}, found by the trim at 27 C")]
+    if trimmed_code == MID_CODE:
+        curves[0] = curves[0][:3] + (f"code {MID_CODE}, untrimmed and found by the trim at 27 C",)
+    else:
+        curves.append((MID_CODE, middle, "--", f"code {MID_CODE}, untrimmed"))
+    for code, (temps, volts), style, label in curves:
         axes.plot(temps, [1000 * v for v in volts], style, marker=".", label=label)
     axes.axhline(900, color="grey", linewidth=0.8)
     axes.set(xlabel="Temperature (C)", ylabel="vreg (mV)", xlim=(0, 70), title="Output against temperature, held code")
@@ -346,7 +352,7 @@ def main():
 
     def trimmed():
         code = trim_code(run, work)
-        return code, temperature(run, work, code)
+        return code, temperature(run, work, code, "trimmed")
 
     # longest first
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -354,7 +360,7 @@ def main():
             "trimmed": pool.submit(trimmed),
             "codes": pool.submit(codes, run, work),
             "load": pool.submit(load_line, run, work),
-            "middle": pool.submit(temperature, run, work, MID_CODE),
+            "middle": pool.submit(temperature, run, work, MID_CODE, "middle"),
             "rejection": [(iload, pool.submit(supply_rejection, run, work, iload)) for iload in (0.0, 100e-6)],
             "noise": [(iload, pool.submit(noise, run, work, iload)) for iload in (0.0, 100e-6)],
         }

@@ -1,0 +1,168 @@
+Sign-off runs
+=============
+
+CI runs ``signoff run`` on ``signoff/tokar.toml`` (every row of the
+specification and the project's own rows, at tt, slow and fast, with the planted
+faults) and on ``signoff/tokar_core.toml`` (the drawn core's DRC, LVS,
+extraction, its own row and the layout fault). In every bench of the whole
+circuit the regulation core is its drawn and extracted netlist (Magic,
+capacitance only, ``parasitics = "c"``), while the bias cell and the comparator,
+not drawn yet, run from their schematics. signoff therefore prints these rows as
+"met on the schematic". The bias cell's and the comparator's own rows are
+schematic runs of those blocks.
+
+Benches
+-------
+
+The benches in ``benches/`` are plain ngspice decks, one per figure of the
+specification, and command benches for the figures that need several runs. The
+small-signal benches (psrr, noise, loop, vrm_loop) run through
+``scripts/settled.py``, which settles the deck's own circuit by a supply-ramp
+transient and starts Newton from that state, with every bipolar that the settled
+state leaves off flagged off and a 1e14 ohm shunt on every node (Design
+failures, "Small-signal operating point failed on the extracted core").
+
+The drift bench (``benches/drift.py``) trims each mismatch sample through the
+co-simulated logic at 27 C, 1.3 V and 50 uA, and then holds the code in short
+transients at 0, 27 and 70 C, each stepping through 1.2 and 1.45 V and 0 and
+100 uA. A hold that stalls on its supply ramp is run once more at a 50 ns step,
+and both logs are kept (Design failures, "Shunt npn stalled at the larger
+step"). ngspice cuts its trtol from 7 to 1 for the whole circuit once an XSPICE
+device is in it, here the bridges of the co-simulated logic, so the trim runs of
+drift and system set ``xtrtol=7`` to keep the default of every other bench.
+
+Run time
+--------
+
+The clean-clone CI run of commit 3857efb took 33.2 minutes (1,992 s from the
+first apt step to the printed pending list) on 8 cores, with nothing else
+running. The rows of ``tokar`` took 1,856 s and its planted faults 71 s, and the
+rest went to the venv, the logic, the layout and ``tokar_core``. The drift bench
+takes 65 % of the bench time.
+
+The time of each bench comes from the run folders of that run
+(``python3 scripts/bench_times.py``), since the sign-off report holds no time
+per bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Summed run time
+     - Longest run
+   * - drift
+     - 30
+     - 155.5 min
+     - 6.3 min
+   * - startup
+     - 6
+     - 15.6 min
+     - 4.6 min
+   * - limit
+     - 3
+     - 13.9 min
+     - 4.7 min
+   * - comparator
+     - 33
+     - 13.1 min
+     - 0.4 min
+   * - system
+     - 3
+     - 11.3 min
+     - 3.9 min
+   * - kick
+     - 3
+     - 8.0 min
+     - 2.8 min
+   * - sweep
+     - 3
+     - 7.7 min
+     - 2.6 min
+   * - model
+     - 3
+     - 3.7 min
+     - 1.3 min
+   * - loop
+     - 6
+     - 2.6 min
+     - 0.5 min
+   * - vrm_loop
+     - 6
+     - 2.6 min
+     - 0.5 min
+   * - noise
+     - 6
+     - 2.3 min
+     - 0.4 min
+   * - ptat
+     - 6
+     - 1.4 min
+     - 0.4 min
+   * - psrr
+     - 3
+     - 1.2 min
+     - 0.4 min
+   * - load
+     - 3
+     - 1.1 min
+     - 0.4 min
+   * - sar_flow
+     - 1
+     - 0.8 min
+     - 0.8 min
+   * - iq
+     - 1
+     - 0.3 min
+     - 0.3 min
+   * - sar_bench
+     - 1
+     - 0.0 min
+     - 0.0 min
+   * - sar_reset
+     - 1
+     - 0.0 min
+     - 0.0 min
+   * - all
+     - 118
+     - 241.0 min
+     -
+
+History
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - CI run
+     - Bench time
+     - What changed
+   * - b20b6a5
+     - 39.2 min
+     -
+     - trim switches back to 10 um fingers
+   * - 5c7cdee
+     - 52 min
+     -
+     - model bench and logic flow, with other work on the cores
+   * - 4b1c45d
+     - 46.9 min
+     -
+     - kick run outside CI
+   * - 7c8eb4c
+     - 46.4 min
+     - 346.5 min
+     - drift holds settle 6 us after each step
+   * - ecd0541
+     - 38.5 min
+     - 280.1 min
+     - trim runs keep the default trtol, and the kick bench joins CI
+   * - 376b909
+     - 35.3 min
+     -
+     - one rerun helper for stalled runs
+   * - 3857efb
+     - 33.2 min
+     - 241.0 min
+     - centred output, sweep and start-up by the trapezoidal rule
