@@ -125,7 +125,7 @@ those that were ever unknown.
 
 The planted fault ``tests/faults/logic_cmp_sense.patch`` reads ``cmp_out`` the
 wrong way round in the bit decision. Every search then runs to code 0 or 31, and
-sar_bench reports 73 failures.
+sar_bench reports 73 failures in the CI run of commit 3857efb.
 
 Strobe on vreg
 --------------
@@ -201,7 +201,7 @@ count unless the fanout limit has been looked up first, which
      - no decap cells, and the router then routes around the fillers cleanly
    * - die, core
      - 110 um square, 70 um square
-     - 115 cells and 19 flip-flops at 54 % utilization
+     - 19 flip-flops at 54 % utilization (CI run of commit 3857efb)
 
 The flow times the logic with the platform's slow Liberty (1.08 V, 125 C) and
 fast Liberty (1.32 V, -40 C). The kit has no standard-cell Liberty below 1.08 V,

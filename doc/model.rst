@@ -46,16 +46,17 @@ regulator.
 
 The model's noise adds the thermal noise of R1, ip's noise through R1, the shot
 noise of Q2 and ib1's noise through Vt/Ic(Q2), and R2's thermal current through
-Rtop. The flicker noise of the M8:M9 and Md, Mc1, Mo mirrors is not in it, so it
-reads some 1 to 2 uV below the noise bench.
+Rtop. The flicker noise of the M8:M9 and Md, Mc1, Mo mirrors is not in it, so in
+the clean-clone CI run of commit 3857efb it reads 13.5, 13.9 and 12.8 uV at tt,
+slow and fast (model), 0.6 to 2.3 uV below the noise bench (extracted core).
 
 The bench prints ``agreement_mv``, the largest difference between the model and
 the transistors at the model's code over the three temperatures and five supply
 and load points of the hold (row model_agreement, 3 mV), with the model's
 ``code``, ``error_mv``, ``untrimmed_mv``, ``vn_uv``, ``zout_ohm`` and
 ``step_mv``. A patch that makes R2 a quarter short in the schematic and the
-drawn core (``tests/faults/r2_length.patch``) moves Ic by a third and is caught
-by model_agreement.
+drawn core (``tests/faults/r2_length.patch``) moves Ic by a third, and in the CI
+run of commit 3857efb model_agreement_typ caught it at 28.0 mV.
 
 Centring
 --------

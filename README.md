@@ -74,7 +74,7 @@ The noise stretch (8 uV) is missed at every corner. The trim logic's benches and
 
 The joint base of Q1 and Q3 is a pin of the core (`base`), which `tokar` joins to `ib1` and which the loop bench opens around the extracted core. The Vrm network sinks Ip at `b` itself, so it has no `ip` pin.
 
-The one pole-splitting capacitor is Cc, 3.75 pF of MIM from vreg to the joint base of Q1 and Q3. The amplifying mirror has no Miller capacitor at S, because emitter resistors of 52 kohm on Q1 and Q3 and small M6 and M7 keep the pole at S above 10 MHz, and a capacitor there with a nulling resistor lost 13 to 20 deg at the slow corner (Design failures). The comparator has a two-stage preamplifier in front of its StrongARM latch, because a StrongARM alone with its inputs near the top of the 0.9 V rail had 3.5 mV of offset.
+The one pole-splitting capacitor is Cc, 3.75 pF of MIM from vreg to the joint base of Q1 and Q3. The amplifying mirror has no Miller capacitor at S, because emitter resistors of 52 kohm on Q1 and Q3 and small M6 and M7 keep the pole at S above 10 MHz, and a capacitor there with a nulling resistor lost 13 to 20 deg at the slow corner and no load on the schematic core (Design failures, "Miller capacitor at the amplifying mirror, tried again"). The comparator has a two-stage preamplifier in front of its StrongARM latch, because a StrongARM alone with its inputs near the top of the 0.9 V rail had 3.5 mV of offset.
 
 ## Layout of the core
 
