@@ -2,7 +2,7 @@
 
 XPTAT vdd vss ilim ip ib1 ib2 tokar_ptat
 * the shunt base joins the follower output
-XCORE vdd vreg vss ilim ip ib1 ib1 ib2 trim0 trim1 trim2 trim3 trim4 tokar_core
+XCORE vdd vreg vss ilim ip ib1 ib1 ib2 trim0 trim1 trim2 trim3 trim4 iok tokar_core
 XCMP vreg vss vreg vref_test cmp_clk cmp_out tokar_comparator
 
 * estimated wire loads between ptat and core

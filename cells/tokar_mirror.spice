@@ -1,4 +1,4 @@
-.subckt tokar_mirror vdd vreg vss sense ilim
+.subckt tokar_mirror vdd vreg vss sense ilim iok
 
 * sense mirror 1:4 returns ibias into s
 * wide, q3's collector within 0.4 V of its base at ss
@@ -7,6 +7,8 @@ XM5a ilim sense vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=7.6p ad=7.6p ps=41u pd=4
 XM5b ilim sense vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=7.6p ad=7.6p ps=41u pd=41u
 XM5c ilim sense vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=7.6p ad=7.6p ps=41u pd=41u
 XM5d ilim sense vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=7.6p ad=7.6p ps=41u pd=41u
+* one small unit, ibias/10, tells the brown-out flag that the loop regulates
+XM4k iok sense vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
 * amplifying mirror 1:30
 * small, so that s stays light with 0.5 uA in m6 at no load
