@@ -128,7 +128,7 @@ def circuit(header, netlist, logic, pins, sources):
         raise SimulationError("the header does not load the kit's lv MOS models, which the cells use")
     return (f"{header}{includes(netlist)}.include \"{logic}\"\n.param iload=50u\n"
             f"{sources}rsup vdd0 vdd 20\n"
-            f"XDUT vdd 0 vreg t0 t1 t2 t3 t4 cmpclk cmpout vref tokar\n"
+            f"rcv done cv 1k\nXDUT vdd 0 vreg t0 t1 t2 t3 t4 cmpclk cmpout vref cv cellok tokar\ncok cellok 0 5f\n"
             f"{bench_text('load_stage.spice')}\nvils ilset 0 {{iload/9.5}}\n"
             f"vlogic vreg vlogic 0\n{logic_instance(pins)}"
             f".option reltol=1e-4 method=gear\n")

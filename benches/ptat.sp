@@ -23,6 +23,9 @@ vip nip ip 0
 XRip rail nip 0 rppd w=1u l=165u
 vib1 nib1 ib1 0
 XRib1 rail nib1 0 rppd w=0.5u l=481u
+* ibod feeds a copy of the brown-out flag's bias diode
+vibod nibod ibod 0
+XMpb nibod nibod vdd vdd sg13_hv_pmos w=5u l=4u ng=1 as=1.9p ad=1.9p ps=10.76u pd=10.76u
 
 * tramp as a node voltage, for the control block
 vtr trn 0 {tramp}
@@ -32,13 +35,14 @@ CWl ilim 0 40f
 CWp ip 0 40f
 CW1 ib1 0 40f
 CW2 ib2 0 40f
+CWb ibod 0 40f
 
-xptat vdd 0 ilim ip ib1 ib2 tokar_ptat
+xptat vdd 0 ilim ip ib1 ib2 ibod tokar_ptat
 .option method=gear reltol=1e-4
 .tran 100n {tramp+50u} uic
 
 .control
-save vdd ip ilim ib1 ib2 trn i(vip) i(vilim) i(vib1) i(vib2) i(vsupply)
+save vdd ip ilim ib1 ib2 trn i(vip) i(vilim) i(vib1) i(vib2) i(vibod) i(vsupply)
 run
 * currents over the last 10 us of a run that ends 50 us after the ramp
 let tend = v(trn)[0] + 50u
@@ -47,6 +51,7 @@ meas tran ip_avg avg i(vip) from=$&tfirst to=$&tend
 meas tran ilim_avg avg i(vilim) from=$&tfirst to=$&tend
 meas tran ib1_avg avg i(vib1) from=$&tfirst to=$&tend
 meas tran ib2_avg avg i(vib2) from=$&tfirst to=$&tend
+meas tran ibod_avg avg i(vibod) from=$&tfirst to=$&tend
 meas tran supply_avg avg i(vsupply) from=$&tfirst to=$&tend
 meas tran v_ip avg v(ip) from=$&tfirst to=$&tend
 meas tran v_ilim avg v(ilim) from=$&tfirst to=$&tend
@@ -56,8 +61,9 @@ let ip_ua = ip_avg*1e6
 let ilim_ua = ilim_avg*1e6
 let ib1_ua = ib1_avg*1e6
 let ib2_ua = ib2_avg*1e6
-* the supply also feeds the ilim and ib2 loads
-let cell_ua = -supply_avg*1e6 - ilim_ua - ib2_ua
-print ip_ua ilim_ua ib1_ua ib2_ua cell_ua v_ip v_ilim v_ib1 v_ib2
+let ibod_ua = ibod_avg*1e6
+* the supply also feeds the ilim, ib2 and ibod loads
+let cell_ua = -supply_avg*1e6 - ilim_ua - ib2_ua - ibod_ua
+print ip_ua ilim_ua ib1_ua ib2_ua ibod_ua cell_ua v_ip v_ilim v_ib1 v_ib2
 .endc
 .end

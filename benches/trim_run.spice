@@ -23,7 +23,10 @@ rt2 t2_l t2 1k
 rt1 t1_l t1 1k
 rt0 t0_l t0 1k
 
-XDUT vdd 0 vreg t0 t1 t2 t3 t4 cmpclk cmpout vref tokar
+* the code is valid once the search is done
+rcv done cv 1k
+XDUT vdd 0 vreg t0 t1 t2 t3 t4 cmpclk cmpout vref cv cellok tokar
+cok cellok 0 5f
 
 .include load_stage.spice
 * load reference: iload while trimming, then 0 and 100 uA

@@ -1,4 +1,4 @@
-.subckt tokar_ptat vdd vss ilim ip ib1 ib2
+.subckt tokar_ptat vdd vss ilim ip ib1 ib2 ibod
 
 * delta-vbe pair, 4 against 96 units
 XQ1_1 base base vss vss npn13G2 Nx=1
@@ -71,6 +71,8 @@ XRP2 emitter2 vss vss rppd w=1u l=107u
 XMN0 nref nref vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 * 0.4 of the reference
 XMN1 ib1 nref vss vss sg13_hv_nmos w=1.6u l=2u ng=1 as=0.608p ad=0.608p ps=3.96u pd=3.96u
+* a quarter of the reference for the brown-out flag
+XMN4 ibod nref vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 * 10 % wider for its low vds under the cascode
 XMN2 ib2_cascode nref vss vss sg13_hv_nmos w=4.4u l=2u ng=1 as=1.672p ad=1.672p ps=9.56u pd=9.56u
 * cascode on the base line, because the ib2 port follows vdd

@@ -1,0 +1,90 @@
+TOKAR brown-out flag near its thresholds under load steps and comparator strobes
+.include tokar_cells.spice
+.include hookup.spice
+.param iload=0 code=16
+
+* the first run finds both thresholds on slow ramps with the comparator idle; the
+* second holds the supply 5 mV inside each and steps the load while the comparator strobes
+vsup vdd0 0 pwl(0 0.05 10u {vdd} 100u {vdd} 110u 1.3 250u 1.3 255u 1.255 455u 1.215 460u 1.245 660u 1.285)
+rsup vdd0 vdd 20
+vclk clk 0 pulse(0 0 0 5n 5n 495n 1u)
+vcode codev 0 {code}
+vils ilset 0 pwl(0 0 1 0)
+.option reltol=1e-4 method=gear
+.save v(vreg) v(vdd) v(cellok)
+
+.control
+tran 200n 660u 0 1u uic
+meas tran ok_set find v(cellok) at=250u
+meas tran fall_v find v(vdd) when v(cellok)=0.45 fall=1 from=255u to=455u
+meas tran rise_v find v(vdd) when v(cellok)=0.45 rise=1 from=460u to=660u
+if ok_set lt 0.45
+  echo "the flag is not set at 1.30 V"
+else
+  let above = fall_v + 5m
+  let below = rise_v - 5m
+  let h1 = 260u
+  let h2 = h1 + 150u
+  let h3 = h2 + 10u
+  let h4 = h3 + 30u
+  let h5 = h4 + 10u
+  let h6 = h5 + 150u
+  alter @vsup[pwl] = [ 0 0.05 10u 1.3 250u 1.3 $&h1 $&above $&h2 $&above $&h3 1.15 $&h4 1.15 $&h5 $&below $&h6 $&below ]
+
+  * 0 to 100 uA and back every 20 us in 100 ns, from 30 us into each hold
+  let s1 = h1 + 30u
+  let s2 = h5 + 30u
+  alter @vclk[pulse] = [ 0 0.9 0 5n 5n 495n 1u ]
+  let e = s1
+  compose edges values 0 0 $&s1 0
+  repeat 3
+    let e1 = e + 100n
+    let e2 = e + 20u
+    let e3 = e2 + 100n
+    let e = e2 + 20u
+    compose edges values $&edges $&e1 10.5u $&e2 10.5u $&e3 0 $&e 0
+  end
+  let e = s2
+  compose edges values $&edges $&s2 0
+  repeat 3
+    let e1 = e + 100n
+    let e2 = e + 20u
+    let e3 = e2 + 100n
+    let e = e2 + 20u
+    compose edges values $&edges $&e1 10.5u $&e2 10.5u $&e3 0 $&e 0
+  end
+  alter @vils[pwl] = edges
+  tran 200n $&h6 0 1u uic
+
+  * the times again, in the new run's plot
+  let h1 = 260u
+  let h2 = h1 + 150u
+  let h5 = h2 + 50u
+  let h6 = h5 + 150u
+  let s1 = h1 + 30u
+  let s2 = h5 + 30u
+
+  * toggles of cell_ok inside each hold, once the supply has settled there
+  let high = v(cellok) gt 0.45
+  let n = length(high)
+  let change = abs(high[1,n-1] - high[0,n-2])
+  let t = time[1,n-1]
+  let in_holds = ((t gt (h1 + 20u))*(t lt h2)) + ((t gt (h5 + 20u))*(t lt h6))
+  let counted = change*in_holds
+  let toggles = mean(counted)*length(counted)
+  meas tran ok_above find v(cellok) at=$&s1
+  meas tran ok_below find v(cellok) at=$&s2
+  if ok_above lt 0.45
+    echo "the flag is not set 5 mV above its falling threshold"
+  else
+    if ok_below gt 0.45
+      echo "the flag is set 5 mV below its rising threshold"
+    else
+      let fall_v = tran1.fall_v
+      let rise_v = tran1.rise_v
+      print fall_v rise_v toggles
+    end
+  end
+end
+.endc
+.end
