@@ -38,8 +38,11 @@ rt2 trim2 0 1k
 rt1 trim1 0 1k
 rt0 trim0 0 1k
 
+* brown-out flag's sink
+iiok iok 0 50n
+
 * the shunt base joins the follower output, as in tokar
-xcore vdd vreg 0 ilim ip ib1 ib1 ib2 trim0 trim1 trim2 trim3 trim4 tokar_core
+xcore vdd vreg 0 ilim ip ib1 ib1 ib2 trim0 trim1 trim2 trim3 trim4 iok tokar_core
 .option method=gear reltol=1e-4
 
 .control

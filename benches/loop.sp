@@ -5,12 +5,14 @@ TOKAR regulation loop gain, opened at the joint base of q1 and q3
 * tokar with the joint base of q1 and q3 split from ib1
 .subckt tokar_open vdd vss vreg trim0 trim1 trim2 trim3 trim4 cmp_clk cmp_out vref_test base ib1
 XPTAT vdd vss ilim ip ib1 ib2 tokar_ptat
-XCORE vdd vreg vss ilim ip ib1 base ib2 trim0 trim1 trim2 trim3 trim4 tokar_core
+XCORE vdd vreg vss ilim ip ib1 base ib2 trim0 trim1 trim2 trim3 trim4 iok tokar_core
 XCMP vreg vss vreg vref_test cmp_clk cmp_out tokar_comparator
 CWl ilim vss 40f
 CWp ip vss 40f
 CW1 ib1 vss 40f
 CW2 ib2 vss 40f
+* brown-out flag's sink
+IIOK iok vss 50n
 .ends
 
 vsup vdd0 0 {vdd}

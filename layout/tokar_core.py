@@ -33,7 +33,7 @@ npn_cell.copy_tree(kit_gds.cell("npn13G2"))
 
 POWER = {"vdd", "vss", "vreg"}
 PINS = ["vdd", "vreg", "vss", "ilim", "ip", "ib1", "base", "ib2",
-        "trim0", "trim1", "trim2", "trim3", "trim4"]
+        "trim0", "trim1", "trim2", "trim3", "trim4", "iok"]
 PROBES = ["xvbe.e1a", "xvbe.e3", "xvbe.nc2", "sense", "xvrm.nc", "xvrm.nbc", "xvrm.nsu",
           "xvrm.ng", "xvrm.tap"]
 
@@ -256,13 +256,15 @@ def dummy_p(w, l, ng):
 m8 = lambda: pmos_hv(10, 5, 1, "xvbe.nc2", "xvbe.nc2", "vdd")
 m9 = lambda: pmos_hv(10, 5, 1, "ib1", "xvbe.nc2", "vdd")
 m4 = lambda: pmos_hv(20, 1, 2, "sense", "sense", "vdd")
+# the flag's unit sits beyond the dummy, since its ibias/10 needs no close match to m4
+m4k = lambda: pmos_hv(2, 1, 1, "iok", "sense", "vdd")
 m5 = lambda: pmos_hv(20, 1, 2, "ilim", "sense", "vdd")
 m7 = lambda: pmos_hv(45, 0.5, 15, "vreg", "ilim", "vdd")
 
 row0 = [
     with_tap([dummy_p(10, 5, 1), m8(), m9(), m9(), m8(), dummy_p(10, 5, 1)], "vdd", "ntap1", "up", well="vdd", thick=True),
     with_tap([dummy_p(20, 1, 2), m5(), m5(), m4(), m5(), m5(),
-              dummy_p(20, 1, 2)], "vdd", "ntap1", "up", well="vdd", thick=True),
+              dummy_p(20, 1, 2), m4k()], "vdd", "ntap1", "up", well="vdd", thick=True),
     with_tap([dummy_p(3, 0.5, 1), m7(), pmos_hv(3, 0.5, 1, "ilim", "ilim", "vdd"), m7(), dummy_p(3, 0.5, 1)],
              "vdd", "ntap1", "up", well="vdd", thick=True),
     with_tap([pmos_hv(20, 10, 2, "ib2", "ib2", "vdd"), pmos_hv(1, 10, 1, "xvrm.nc", "ib2", "vdd"),

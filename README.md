@@ -56,9 +56,9 @@ The noise stretch (8 uV) is missed at every corner. The trim logic's benches and
 | PTAT source | `cells/tokar_ptat.spice` | vdd vss ilim ip ib1 ib2 |
 | Vbe generator | `cells/tokar_vbe.spice` | vdd vreg vss b ib1 base sense |
 | Vrm network | `cells/tokar_vrm.spice` | vdd vreg vss b ib2 trim0..trim4 |
-| Mirrors | `cells/tokar_mirror.spice` | vdd vreg vss sense ilim |
+| Mirrors | `cells/tokar_mirror.spice` | vdd vreg vss sense ilim iok |
 | Comparator | `cells/tokar_comparator.spice` | vreg vss inp inn clk out |
-| Core (drawn) | `cells/tokar_core.spice`, `layout/tokar_core.py` | vdd vreg vss ilim ip ib1 base ib2 trim0..trim4 |
+| Core (drawn) | `cells/tokar_core.spice`, `layout/tokar_core.py` | vdd vreg vss ilim ip ib1 base ib2 trim0..trim4 iok |
 | Top | `cells/tokar.spice` | vdd vss vreg trim0..trim4 cmp_clk cmp_out vref_test |
 | Trim logic | `rtl/tokar_trim.sv` | clk rst_n start cmp_out trim[4:0] cmp_clk done |
 
