@@ -26,7 +26,8 @@ rsup vdd0 vdd 20
 vclk clk 0 0
 vcode codev 0 0
 vils ilset 0 pwl(0 0 1 0)
-* trapezoidal steps: under gear the start-up sense npn lost its thermal node to nan at ss
+* trapezoidal steps of at most 200 ns: under gear, or at 1 us, the start-up sense npn
+* lost its thermal node to nan
 .option reltol=1e-4 method=trap
 .save v(vreg) v(vdd) v(cellok)
 
@@ -44,7 +45,7 @@ let t4 = t3 + 10u
 
 * reset code and code_valid low: ramp to the corner's supply, then 1.45 V and 1.30 V
 let stop = t4 + 50u
-tran 200n $&stop 0 1u uic
+tran 100n $&stop 0 200n uic
 meas tran cvlow_v max v(cellok)
 
 * trimmed code and code_valid high: the same ramp, then an overload at 1.30 V, then
@@ -61,7 +62,7 @@ let f2 = f1 + 30u
 let f3 = f2 + 1.45m
 alter @vsup[pwl] = [ 0 0 $&tr $&supply $&t1 $&supply $&t2 1.45 $&t3 1.45 $&t4 1.3 $&f0 1.3 $&f1 1.45 $&f2 1.45 $&f3 0 ]
 alter @vils[pwl] = [ 0 10.5u $&o1 10.5u $&o2 73.7u $&o3 73.7u $&o4 10.5u $&f3 10.5u ]
-tran 200n $&f3 0 1u uic
+tran 100n $&f3 0 200n uic
 
 * the times again, in the new run's plot
 let tr = @vtr[dc]

@@ -14,7 +14,7 @@ vils ilset 0 pwl(0 0 1 0)
 .save v(vreg) v(vdd) v(cellok)
 
 .control
-tran 200n 660u 0 1u uic
+tran 200n 660u uic
 meas tran ok_set find v(cellok) at=250u
 meas tran fall_v find v(vdd) when v(cellok)=0.45 fall=1 from=255u to=455u
 meas tran rise_v find v(vdd) when v(cellok)=0.45 rise=1 from=460u to=660u
@@ -34,7 +34,9 @@ else
   * 0 to 100 uA and back every 20 us in 100 ns, from 30 us into each hold
   let s1 = h1 + 30u
   let s2 = h5 + 30u
-  alter @vclk[pulse] = [ 0 0.9 0 5n 5n 495n 1u ]
+  * strobes from the first hold on; through the start-up their 5 ns edges held the steps so
+  * short that the start-up sense npn lost its thermal node to nan
+  alter @vclk[pulse] = [ 0 0.9 $&h1 5n 5n 495n 1u ]
   let e = s1
   compose edges values 0 0 $&s1 0
   repeat 3
@@ -54,7 +56,7 @@ else
     compose edges values $&edges $&e1 10.5u $&e2 10.5u $&e3 0 $&e 0
   end
   alter @vils[pwl] = edges
-  tran 200n $&h6 0 1u uic
+  tran 200n $&h6 uic
 
   * the times again, in the new run's plot
   let h1 = 260u

@@ -3,16 +3,17 @@ TOKAR regulation loop gain, opened at the joint base of q1 and q3
 .param iload=0 code=16
 
 * tokar with the joint base of q1 and q3 split from ib1
-.subckt tokar_open vdd vss vreg trim0 trim1 trim2 trim3 trim4 cmp_clk cmp_out vref_test base ib1
-XPTAT vdd vss ilim ip ib1 ib2 tokar_ptat
+.subckt tokar_open vdd vss vreg trim0 trim1 trim2 trim3 trim4 cmp_clk cmp_out vref_test code_valid cell_ok base ib1
+XPTAT vdd vss ilim ip ib1 ib2 ibod tokar_ptat
 XCORE vdd vreg vss ilim ip ib1 base ib2 trim0 trim1 trim2 trim3 trim4 iok tokar_core
+XBOD vdd vss vreg ibod iok code_valid cell_ok tokar_bod
 XCMP vreg vss vreg vref_test cmp_clk cmp_out tokar_comparator
 CWl ilim vss 40f
 CWp ip vss 40f
 CW1 ib1 vss 40f
 CW2 ib2 vss 40f
-* brown-out flag's sink
-IIOK iok vss 50n
+CWb ibod vss 40f
+CWk iok vss 40f
 .ends
 
 vsup vdd0 0 {vdd}
@@ -21,7 +22,9 @@ vclk clk 0 0
 vils ilset 0 {iload/9.5}
 vcode codev 0 {code}
 
-XDUT vdd 0 vreg t0 t1 t2 t3 t4 clk cmpout vref base ib1 tokar_open
+XDUT vdd 0 vreg t0 t1 t2 t3 t4 clk cmpout vref cv cellok base ib1 tokar_open
+rcv vreg cv 1k
+cok cellok 0 5f
 .include load_stage.spice
 .include trim_pins.spice
 

@@ -16,7 +16,7 @@ PAGE = Path("doc/crossings.rst")
 OUT = Path("build/crossings")
 # longest first, so that the workers finish close together
 BENCHES = ("startup", "limit", "sweep", "noise", "loop", "vrm_loop", "psrr", "load", "iq",
-           "comparator", "ptat")
+           "bod_threshold", "comparator", "ptat")
 WORKERS = 6
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # signoff prints a vector as its least and greatest value
