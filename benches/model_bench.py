@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Fit the model to block runs at this corner, then hold its trim code in the whole regulator
-at 0, 27 and 70 C and print the largest difference between model and transistors."""
+at 0, 27 and 70 C and print the largest difference between model and transistors; the same
+for the brown-out flag's thresholds against the threshold bench."""
 
 import os
 import sys
@@ -11,9 +12,9 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 from drift import corner_header, hold_deck, hold_run, values  # noqa: E402
-from spice_run import SimulationError  # noqa: E402
+from spice_run import SimulationError, simulate  # noqa: E402
 
-from model import blocks, tokar  # noqa: E402
+from model import blocks, bod, tokar  # noqa: E402
 
 # hold windows of the drift bench: (vdd, load) in order, after the check at the trim conditions
 WINDOWS = ((1.2, 0.0), (1.2, 100e-6), (1.45, 100e-6), (1.45, 0.0))
@@ -48,6 +49,31 @@ def agreement_mv(parameters, code, held):
     return 1000 * worst
 
 
+def bod_model_mv(parameters, thresholds):
+    """Largest |model - transistors| over both thresholds, each temperature and each vreg."""
+    if not thresholds:
+        raise SimulationError("no flag thresholds to judge")
+    worst = 0.0
+    for temperature, by_vreg in thresholds.items():
+        for vreg, (fall, rise) in by_vreg.items():
+            worst = max(worst, abs(bod.fall_threshold(parameters, temperature, vreg) - fall),
+                        abs(bod.rise_threshold(parameters, temperature, vreg) - rise))
+    return 1000 * worst
+
+
+def flag(header, netlist, folder):
+    """Flag parameters from block runs, and the threshold bench at each temperature."""
+    ratios, offsets = blocks.run_flag_blocks(lambda t: corner_header(header, t, blocks.FLAG_VDD), netlist, folder)
+    parameters = blocks.fit_flag(ratios, offsets)
+    (folder / "flag_parameters.json").write_text(bod.to_json(parameters) + "\n")
+    vregs = blocks.flag_vregs()
+    thresholds = {}
+    for t in blocks.TEMPERATURES:
+        deck = blocks.threshold_deck(corner_header(header, t, blocks.FLAG_VDD), netlist)
+        thresholds[t] = blocks.read_thresholds(simulate(deck, folder, f"flag_thresholds{t:g}"), vregs)
+    return parameters, offsets, thresholds
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -75,6 +101,17 @@ def main():
     print(f"vn_uv = {tokar.noise_uv(parameters):.4f}")
     print(f"zout_ohm = {zout:.4f}")
     print(f"step_mv = {1000 * tokar.ip(parameters, 27.0) * parameters.ru.at(27.0):.4f}")
+
+    flag_parameters, (fall_offset, rise_offset), thresholds = flag(header, netlist, folder)
+    for t, by_vreg in thresholds.items():
+        for vreg, (fall, rise) in by_vreg.items():
+            model_fall = bod.fall_threshold(flag_parameters, t, vreg)
+            model_rise = bod.rise_threshold(flag_parameters, t, vreg)
+            print(f"flag at {t:g} C and vreg {vreg:.3f} V: fall {fall:.5f} V, model {model_fall:.5f} V;"
+                  f" rise {rise:.5f} V, model {model_rise:.5f} V")
+    print(f"vos_fall_mv = {1000 * fall_offset:.4f}")
+    print(f"vos_rise_mv = {1000 * rise_offset:.4f}")
+    print(f"bod_model_mv = {bod_model_mv(flag_parameters, thresholds):.4f}")
 
 
 if __name__ == "__main__":

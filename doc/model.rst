@@ -58,6 +58,25 @@ and load points of the hold (row model_agreement, 3 mV), with the model's
 drawn core (``tests/faults/r2_length.patch``) moves Ic by a third, and in the CI
 run of commit 3857efb model_agreement_typ caught it at 28.0 mV.
 
+Brown-out flag
+--------------
+
+``model/bod.py`` gives the flag's thresholds from its divider and comparator::
+
+   Vfall(T) = (vreg + Vos) / k_fall(T)    k_fall = (Rb + Rh) / (Ra + Rb + Rh)
+   Vrise(T) = (vreg + Vos) / k_rise(T)    k_rise = Rb / (Ra + Rb)
+
+With the flag set, Mh is off and the whole of Rh is in the divider; with it clear,
+Mh shorts Rh. The ``model`` bench fits k_fall and k_rise, each linear in T, to
+the tap over vdd of the bias cell and the flag at 1.35 V, at 0, 27 and 70 C, set
+and then cleared from code_valid. Vos is the tap less vreg where the flag falls
+and where it rises as vreg moves through the tap at 0.05 mV/us, at 27 C; the
+flag's delay puts equal and opposite shares on the two, and the model takes
+their mean. The bench then runs ``benches/bod_threshold.sp`` at 0, 27 and 70 C,
+prints each threshold beside the model's, and prints ``bod_model_mv``, the
+largest difference over both thresholds, the three temperatures and both of
+the bench's vreg values.
+
 Centring
 --------
 

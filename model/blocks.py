@@ -8,9 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT))
-from spice_run import NUMBER, SimulationError, simulate  # noqa: E402
+from spice_run import NUMBER, SimulationError, bench_text, includes, simulate  # noqa: E402
 
-from model import tokar  # noqa: E402
+from model import bod, tokar  # noqa: E402
 
 TEMPERATURES = (0.0, 27.0, 70.0)
 
@@ -49,7 +49,9 @@ def circuit(header, netlist):
         f'.include "{netlist}"',
         "vsup vdd0 0 pwl(0 0.05 10u {vdd})",
         "rsup vdd0 vdd 20",
-        "xptat vdd 0 ilim ip ib1 ib2 tokar_ptat",
+        "xptat vdd 0 ilim ip ib1 ib2 ibod tokar_ptat",
+        "* ibod feeds a copy of the flag's bias diode",
+        "xpb ibod ibod vdd vdd sg13_hv_pmos w=5u l=4u ng=1 as=1.9p ad=1.9p ps=10.76u pd=10.76u",
         "* ip ends on q2's base, as in the core",
         "eip ip 0 nq2 0 1",
         "vib1 ib1 0 pwl(0 0 10u 0.8)",
@@ -191,4 +193,154 @@ def fit(runs, zout, sline, load=tokar.TRIM_LOAD):
         ip_noise=runs[27.0]["ip_noise"],
         ib1_noise=runs[27.0]["ib1_noise"],
         q2_current=q2_currents[temps.index(27.0)],
+    )
+
+
+# brown-out flag
+
+FLAG_BENCH = "bod_threshold.sp"
+FLAG_VDD, FLAG_VREG = 1.35, 0.9
+FLAG_SUPPLY = f"vsupply supply 0 pwl(0 10m 10u {FLAG_VDD})"
+# set from the supply ramp, then cleared from code_valid at 60 us
+RATIO_CODE_VALID = f"vcv cvs 0 pwl(0 {FLAG_VREG} 60u {FLAG_VREG} 61u 0)"
+RATIO_WINDOWS = {"set": (50e-6, 60e-6), "clear": (70e-6, 80e-6)}
+# vreg 10 mV under the clear tap sets the flag; it then goes slowly up through the set tap
+# and, once the flag has fallen, slowly down through the clear tap
+OFFSET_SLOPE = 0.05e-3 / 1e-6
+OFFSET_SPAN = 20e-3
+OFFSET_SET, OFFSET_START = 60e-6, 100e-6
+OFFSET_MEASURES = ("fall_tap", "fall_vreg", "rise_tap", "rise_vreg")
+
+
+def flag_bench():
+    """The threshold bench without its title and cell includes, as its circuit and its control."""
+    lines = bench_text(FLAG_BENCH).splitlines()[1:]
+    body = "\n".join(line for line in lines if not re.match(r"(?i)\s*\.include\s", line)) + "\n"
+    control = re.search(r"(?im)^\.option\b", body)
+    if not control:
+        raise SimulationError(f"{FLAG_BENCH} has no .option line before its control")
+    return body[:control.start()], body[control.start():]
+
+
+def swap(circuit, name, lines):
+    """The circuit with the one card of this name replaced by lines."""
+    found = re.findall(rf"(?im)^{re.escape(name)}\s.*$", circuit)
+    if len(found) != 1:
+        raise SimulationError(f"{FLAG_BENCH} has {len(found)} cards named {name}")
+    return circuit.replace(found[0], "\n".join(lines))
+
+
+def flag_vregs():
+    """The vreg values that the threshold bench runs at, in its order."""
+    _, control = flag_bench()
+    found = re.search(r"(?im)^\s*foreach\s+vr\s+(.+)$", control)
+    if not found:
+        raise SimulationError(f"{FLAG_BENCH} names no vreg values")
+    return [float(value) for value in found[1].split()]
+
+
+def threshold_deck(header, netlist):
+    """The threshold bench as it stands, on this run's header and netlist."""
+    circuit, control = flag_bench()
+    return f"* flag thresholds\n{header}{includes(netlist)}{circuit}{control}"
+
+
+def ratio_deck(header, netlist):
+    """Tap and vdd at 1.35 V, with the flag set and then cleared from code_valid."""
+    circuit, _ = flag_bench()
+    circuit = swap(circuit, "vvreg", [f"vvreg vreg0 0 {FLAG_VREG}"])
+    circuit = swap(circuit, "vsupply", [FLAG_SUPPLY])
+    circuit = swap(circuit, "rcv", ["rcv cvs cv 1k", RATIO_CODE_VALID])
+    control = [".option method=gear reltol=1e-4", ".save v(vdd) v(cellok) v(xbod.tap)", ".control",
+               f"tran 100n {RATIO_WINDOWS['clear'][1]:g} 0 1u uic"]
+    for state, (first, last) in RATIO_WINDOWS.items():
+        control += [f"meas tran {state}_tap avg v(xbod.tap) from={first:g} to={last:g}",
+                    f"meas tran {state}_vdd avg v(vdd) from={first:g} to={last:g}",
+                    f"meas tran {state}_ok find v(cellok) at={last:g}"]
+    control += [".endc", ".end", ""]
+    return f"* flag ratios\n{header}{includes(netlist)}{circuit}" + "\n".join(control)
+
+
+def offset_deck(header, netlist):
+    """vdd held at 1.35 V and vreg slowly through the tap, up with the flag set and down once it has fallen."""
+    circuit, _ = flag_bench()
+    set_tap, clear_tap = FLAG_VDD * bod.K_FALL, FLAG_VDD * bod.K_RISE
+    half, slow = OFFSET_SPAN / 2, OFFSET_SPAN / OFFSET_SLOPE
+    up = OFFSET_START + slow
+    down, stop = up + 10e-6, up + 10e-6 + slow
+    ramp = " ".join(f"{t:.6g} {v:.6g}" for t, v in (
+        (0, clear_tap - half), (OFFSET_SET, clear_tap - half), (OFFSET_START, set_tap - half),
+        (up, set_tap + half), (down, clear_tap + half), (stop, clear_tap - half)))
+    circuit = swap(circuit, "vvreg", [f"vvreg vreg0 0 pwl({ramp})"])
+    circuit = swap(circuit, "vsupply", [FLAG_SUPPLY])
+    control = [".option method=gear reltol=1e-4", ".save v(vdd) v(vreg) v(cellok) v(xbod.tap)", ".control",
+               f"tran 100n {stop:.6g} 0 1u uic"]
+    for edge, first, last in (("fall", OFFSET_START, up), ("rise", down, stop)):
+        control += [f"meas tran {edge}_{node} find v({probe}) when v(cellok)=0.45 {edge}=1 from={first:.6g} to={last:.6g}"
+                    for node, probe in (("tap", "xbod.tap"), ("vreg", "vreg"))]
+    control += [".endc", ".end", ""]
+    return f"* flag offset\n{header}{includes(netlist)}{circuit}" + "\n".join(control)
+
+
+def read_ratios(log):
+    """k_fall and k_rise from the tap over vdd, with the flag in the state that each needs."""
+    found = numbers(log, [f"{state}_{what}" for state in RATIO_WINDOWS for what in ("tap", "vdd", "ok")])
+    if found["set_ok"] < FLAG_VREG / 2:
+        raise SimulationError("the flag is not set at 1.35 V with code_valid high")
+    if found["clear_ok"] > FLAG_VREG / 2:
+        raise SimulationError("the flag is still set with code_valid low")
+    try:
+        ratios = {"k_fall": found["set_tap"] / found["set_vdd"], "k_rise": found["clear_tap"] / found["clear_vdd"]}
+    except ZeroDivisionError:
+        raise SimulationError("a flag ratio run printed no supply") from None
+    bad = [name for name, value in ratios.items() if not 0 < value < 1]
+    if bad:
+        raise SimulationError(f"flag ratios out of range: {', '.join(bad)}")
+    return ratios
+
+
+def read_offsets(log):
+    """The tap less vreg where the flag falls and where it rises."""
+    found = numbers(log, OFFSET_MEASURES)
+    return found["fall_tap"] - found["fall_vreg"], found["rise_tap"] - found["rise_vreg"]
+
+
+def printed(log, name):
+    """Every 'name = number' of the log's print lines; meas lines pad the name and are left out."""
+    found = []
+    for line in log.splitlines():
+        match = re.fullmatch(rf"\s*{re.escape(name)} = (\S+)\s*", line)
+        if match:
+            if not re.fullmatch(NUMBER, match[1]):
+                raise SimulationError(f"garbled figure: {line.strip()}")
+            found.append(float(match[1]))
+    return found
+
+
+def read_thresholds(log, vregs):
+    """{vreg: (fall, rise)} from the threshold bench's prints, one of each for each vreg."""
+    falls, rises = printed(log, "fall_v"), printed(log, "rise_v")
+    if len(falls) != len(vregs) or len(rises) != len(vregs):
+        raise SimulationError(f"the threshold run printed {len(falls)} falls and {len(rises)} rises"
+                              f" for {len(vregs)} vreg values")
+    return dict(zip(vregs, zip(falls, rises)))
+
+
+def run_flag_blocks(header_at, netlist, folder, temperatures=TEMPERATURES):
+    """{temperature: ratios} from a ratio run at each temperature, and the offsets at 27 C."""
+    ratios = {t: read_ratios(simulate(ratio_deck(header_at(t), netlist), folder, f"flag_ratios{t:g}"))
+              for t in temperatures}
+    offsets = read_offsets(simulate(offset_deck(header_at(27.0), netlist), folder, "flag_offset27"))
+    return ratios, offsets
+
+
+def fit_flag(ratios, offsets):
+    """Flag parameters: each ratio linear in temperature, and the mean of the fall and rise offsets."""
+    # the flag answers some 10 us late, which on the ramp puts about 0.6 mV on the fall's
+    # offset and as much, with the other sign, on the rise's; the mean leaves the comparator
+    temps = sorted(ratios)
+    return bod.Parameters(
+        k_fall=tokar.fit_linear(temps, [ratios[t]["k_fall"] for t in temps]),
+        k_rise=tokar.fit_linear(temps, [ratios[t]["k_rise"] for t in temps]),
+        offset=sum(offsets) / len(offsets),
     )
