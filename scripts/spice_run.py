@@ -11,9 +11,6 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # the levels above the listed leaves, lowest first
 LEVELS = ("tokar_core", "tokar")
 
-# the flag has no layout; benches whose cell lists predate it take its schematic
-UNLISTED_LEAVES = ("tokar_bod",)
-
 
 class SimulationError(RuntimeError):
     pass
@@ -54,14 +51,13 @@ def defined_cells(text):
 
 
 def includes(netlist):
-    """The run's netlist, then each unlisted leaf and each level above the leaves that it does
-    not define itself."""
+    """The run's netlist, then each level above its leaves that it does not define itself."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise SimulationError(f"no netlist at {netlist}")
     defined = defined_cells(netlist.read_text())
     lines = [f'.include "{netlist}"']
-    lines += [f'.include "{ROOT / "cells" / cell}.spice"' for cell in UNLISTED_LEAVES + LEVELS if cell not in defined]
+    lines += [f'.include "{ROOT / "cells" / level}.spice"' for level in LEVELS if level not in defined]
     lines.append(f'.include "{ROOT / "benches" / "preamp_load.spice"}"')
     return "\n".join(lines) + "\n"
 

@@ -121,15 +121,6 @@ def test_includes_add_only_the_levels_that_the_netlist_lacks(tmp_path):
     assert "tokar_core.spice" not in text and "cells/tokar.spice" in text
 
 
-def test_includes_add_the_flag_only_where_the_netlist_lacks_it(tmp_path):
-    leaves = tmp_path / "leaves.spice"
-    leaves.write_text(".subckt tokar_ptat vdd vss\n.ends\n")
-    assert "cells/tokar_bod.spice" in drift.includes(leaves)
-    listed = tmp_path / "listed.spice"
-    listed.write_text(".subckt tokar_bod vdd vss\n.ends\n")
-    assert "tokar_bod.spice" not in drift.includes(listed)
-
-
 def test_includes_need_the_netlist(tmp_path):
     with pytest.raises(drift.SimulationError):
         drift.includes(tmp_path / "missing.spice")
