@@ -1,5 +1,3 @@
-TOKAR brown-out flag near its thresholds under load steps and comparator strobes
-.include tokar_cells.spice
 .include hookup.spice
 .param iload=0 code=16
 
@@ -89,4 +87,3 @@ else
   end
 end
 .endc
-.end
