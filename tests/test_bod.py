@@ -187,7 +187,7 @@ def test_fit_returns_the_ratios_and_the_mean_offset():
 def test_threshold_deck_is_the_bench_on_the_run_netlist():
     deck = blocks.threshold_deck(HEADER, NETLIST)
     assert "../cells" not in deck
-    assert str(NETLIST) in deck and "cells/tokar_bod.spice" in deck
+    assert str(NETLIST) in deck and "tokar_bod.spice" not in deck
     assert "foreach vr 0.897 0.903" in deck and "vsupply supply 0 pwl(0 10m 10u 1.45)" in deck
     assert blocks.flag_vregs() == [0.897, 0.903]
 
