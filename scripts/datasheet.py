@@ -25,7 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = ("schematic", "configured", "layout")
-BLOCKS = {"tokar_core": "core", "tokar_ptat": "bias cell", "tokar_comparator": "comparator"}
+BLOCKS = {"tokar_core": "core", "tokar_ptat": "bias cell", "tokar_comparator": "comparator", "tokar_bod": "brown-out flag"}
 MODEL_FIGURES = ("agreement_mv", "error_mv", "untrimmed_mv", "code", "vn_uv")
 YIELD_KEYS = ("parts", "seed", "commit", "yield_15_pct", "yield_10_pct",
               "model_untrimmed_mean_mv", "model_untrimmed_sigma_mv", "model_trimmed_mean_mv", "model_trimmed_sigma_mv",
@@ -50,8 +50,38 @@ CHARACTERISTICS = (
     ("trim_step_min", (), "Trim step, smallest", ""),
     ("trim_step_max", (), "Trim step, largest", ""),
     ("comparator_offset", (), "Comparator offset", "comparator alone on a 0.9 V rail"),
+    ("bod_fall", (), "Brown-out falling threshold, vdd at which cell_ok falls",
+     "bias cell and flag, vreg held at 0.897 V and 0.903 V, slow ramps, 10 mismatch samples a corner"),
+    ("bod_hysteresis", (), "Brown-out hysteresis, rising less falling threshold", "as above"),
+    ("bod_hysteresis_typ", (), "Brown-out hysteresis, nominal part", "as above without mismatch"),
+    ("bod_current", (), "Brown-out flag current from vdd", "vdd at 1.45 V, the sense mirror's small unit included"),
+    ("bod_response", (), "Brown-out flag response",
+     "fall of cell_ok after a step of vdd from 1.30 V to 1.20 V at 100 uA, and its rise after the step back"),
+    ("bod_steady", (), "Toggles of cell_ok near its thresholds",
+     "vdd 5 mV above the falling and 5 mV below the rising threshold, 0 to 100 uA load steps in 100 ns, "
+     "comparator strobes at 1 MHz"),
+    ("bod_failsafe", (), "Highest cell_ok where it must read 0",
+     "code_valid low, the ramp below 1.23 V, 20 us into an overload at 1.30 V, the slow fall below 1.19 V at 100 uA"),
     ("model_agreement", (), "Model against transistors, output over temperature", "largest difference, 0 to 70 C"),
+    ("bod_model", (), "Model against transistors, brown-out thresholds",
+     "largest difference in either threshold, vreg at 0.897 V and 0.903 V"),
 )
+
+# figures of the flag's own section
+FLAG_FIGURES = (
+    ("bod_fall", "Falling threshold"),
+    ("bod_hysteresis", "Hysteresis"),
+    ("bod_response", "Response, fall or rise"),
+    ("bod_current", "Current from vdd"),
+)
+FLAG_ROWS = ("bod_fall", "bod_hysteresis", "bod_hysteresis_typ", "bod_current", "bod_response", "bod_steady",
+             "bod_failsafe", "bod_model")
+# a worst over unlike cases, whose least and mean say nothing
+WORST_ONLY = {"bod_failsafe"}
+# the threshold's limits lie 40 mV apart, so it is given to the millivolt
+DECIMALS = {"bod_fall": 3}
+# divider units of 61 kohm rhigh
+DIVIDER = dict(ra=11, rb=27.5, rh=2.5)
 
 TOKAR_PINS = (
     ("vdd", "supply", "1.2 V to 1.45 V from the cell, 20 ohm source"),
@@ -61,6 +91,9 @@ TOKAR_PINS = (
     ("cmp_clk", "input", "comparator strobe at vreg level, compares while high"),
     ("cmp_out", "output", "1 when vreg is above vref_test, held until the next strobe"),
     ("vref_test", "input", "tester reference during trim"),
+    ("code_valid", "input", "at vreg level, high once the code is valid: fuses loaded, or done of the trim logic at test"),
+    ("cell_ok", "output", "at vreg level, 1 while vdd is above the brown-out threshold, the regulator regulates "
+                          "and code_valid is high"),
 )
 LOGIC_PINS = (
     ("clk", "input", "tester clock at vreg level, 1 MHz at most"),
@@ -79,6 +112,8 @@ PLOTS = (
     ("supply_rejection.png", "Supply rejection and output impedance against frequency at 1.2 V, with no load and with 100 uA."),
     ("noise.png", "Output noise density from .noise over 100 Hz to 8 kHz, with the integrated noise."),
     ("load.png", "Output against load current, ramped through the current limit."),
+    ("brown_out.png", "cell_ok against vdd on the threshold bench's slow falling and rising ramps at 27 C, vreg held at "
+                      "0.900 V, with the two thresholds marked. The bias cell and the flag run alone, as in the bench."),
 )
 
 # the kit's fixed npn13G2 cell with the 0.8 um gap at which the core's rows place it, um
@@ -197,11 +232,13 @@ def parse_where(where):
         raise DatasheetError(f"no corner in {where!r}")
     sample, conditions = None, []
     rest = words[1:]
-    if rest[:1] == ["sample"]:
-        if len(rest) < 2 or not rest[1].isdigit():
-            raise DatasheetError(f"unread sample in {where!r}")
-        sample, rest = int(rest[1]), rest[2:]
-    for word in rest:
+    while rest:
+        word = rest.pop(0)
+        if word == "sample":
+            if sample is not None or not rest or not rest[0].isdigit():
+                raise DatasheetError(f"unread sample in {where!r}")
+            sample = int(rest.pop(0))
+            continue
         name, equals, value = word.partition("=")
         if not equals or not name or not value:
             raise DatasheetError(f"unread condition {word!r} in {where!r}")
@@ -211,7 +248,8 @@ def parse_where(where):
 
 def summarise(values, row, corners):
     """For each set of conditions of a row: least and greatest over every corner and sample, and
-    the typical value (the tt value, or the mean of the tt samples)."""
+    the typical value, the mean of every tt value. A bench may print a row's figure several times
+    a run, and each of those values counts like a sample's."""
     found = [value for value in values if value["row"] == row]
     if not found:
         raise DatasheetError(f"the run has no value of row {row}")
@@ -226,10 +264,14 @@ def summarise(values, row, corners):
         if not typical:
             raise DatasheetError(f"row {row} has no typical value at {conditions}")
         numbers = [value["value"] for value in group]
+        runs = {}
+        for value in group:
+            if value["where"]["corner"] == "tt":
+                runs[value["where"]["sample"]] = runs.get(value["where"]["sample"], 0) + 1
         summaries.append(dict(
             conditions=conditions, least=min(numbers), typical=statistics.fmean(typical), greatest=max(numbers),
             corners=sorted({value["where"]["corner"] for value in group}, key=corners.index),
-            samples=len(typical) if any(value["where"]["sample"] for value in group) else 0,
+            samples=len([sample for sample in runs if sample is not None]), per_run=max(runs.values()),
             statistic=group[0]["where"]["statistic"], unit=group[0]["unit"],
             netlists={value["netlist"] for value in group}))
     return summaries
@@ -358,7 +400,7 @@ def subcircuits(text):
 
 
 def device_area(cells, name, seen=()):
-    """Devices of a cell: MIM area and other device area (MOS gate and diffusions, rppd body) in um2, and npn13G2 units."""
+    """Devices of a cell: MIM area and other device area (MOS gate and diffusions, resistor body) in um2, and npn13G2 units."""
     if name in seen or name not in cells:
         raise DatasheetError(f"no netlist of cell {name}")
     found = dict(mim=0.0, other=0.0, npn=0)
@@ -369,7 +411,7 @@ def device_area(cells, name, seen=()):
         model = [word for word in words[1:] if "=" not in word][-1].lower()
         if model in ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"):
             found["other"] += 1e12 * (si(parameters["w"]) * si(parameters["l"]) + si(parameters["as"]) + si(parameters["ad"]))
-        elif model == "rppd":
+        elif model in ("rppd", "rhigh"):
             found["other"] += 1e12 * si(parameters["w"]) * si(parameters["l"])
         elif model == "cap_cmim":
             found["mim"] += 1e12 * si(parameters["w"]) * si(parameters["l"])
@@ -410,7 +452,7 @@ def areas(clone, core_area):
     text = "\n".join(path.read_text() for path in sorted((Path(clone) / "cells").glob("*.spice")))
     cells = subcircuits(text)
     pitch = NPN_PITCH[0] * NPN_PITCH[1]
-    devices = {name: device_area(cells, name) for name in ("tokar_core", "tokar_ptat", "tokar_comparator")}
+    devices = {name: device_area(cells, name) for name in BLOCKS}
     core = devices["tokar_core"]
     # the core's MIM capacitors lie over its other devices, so the ratio leaves them out
     ratio = (core_area - core["npn"] * pitch) / core["other"]
@@ -440,10 +482,14 @@ def check_pins(clone):
     if not tokar or not logic:
         raise DatasheetError("no port list of tokar or tokar_trim")
     ports = set(tokar[1].split())
+    listed = set()
     for pin, _, _ in TOKAR_PINS:
         names = [f"trim{bit}" for bit in range(5)] if pin == "trim0..trim4" else [pin]
         if not set(names) <= ports:
             raise DatasheetError(f"tokar has no pin {pin}")
+        listed |= set(names)
+    if ports - listed:
+        raise DatasheetError(f"the pin table lacks {', '.join(sorted(ports - listed))} of tokar")
     logic_ports = set(re.findall(r"(\w+)\s*(?:,|$)", logic[1].strip()))
     for pin, _, _ in LOGIC_PINS:
         if pin.split("[")[0] not in logic_ports:
@@ -469,7 +515,9 @@ def png_source(path):
 
 # text
 
-def number(value):
+def number(value, decimals=None):
+    if decimals is not None:
+        return f"{value:.{decimals}f}"
     size = abs(value)
     if size >= 100:
         return f"{value:,.0f}"
@@ -524,17 +572,95 @@ def characteristics(run, values, rows, corners, status, commit):
         for summary in summarise(values, name, corners):
             kind = source(bench, summary["netlists"], {} if bench == "model" else bench_kinds(run, bench))
             words = [text for text in (conditions, condition_text(summary["conditions"])) if text]
-            if summary["samples"]:
-                words.append(f"typical is the mean of {summary['samples']} tt samples")
+            each = f", {summary['per_run']} values each" if summary["per_run"] > 1 else ""
+            worst = name in WORST_ONLY
+            if worst:
+                words.append(f"greatest of {summary['per_run']} values a run")
+            elif summary["samples"]:
+                words.append(f"typical is the mean of {summary['samples']} tt samples{each}")
+            elif summary["per_run"] > 1:
+                words.append(f"typical is the mean of the {summary['per_run']} tt values")
             if summary["statistic"]:
                 words.append(summary["statistic"])
             if summary["corners"] != corners:
                 words.append(f"at {join(summary['corners'])} alone")
             single = summary["least"] == summary["greatest"] and len(summary["corners"]) == 1
-            lines.append([parameter, ", ".join(words), "" if single else number(summary["least"]), number(summary["typical"]),
-                          "" if single else number(summary["greatest"]), summary["unit"], limit, state,
+            places = DECIMALS.get(name)
+            lines.append([parameter, ", ".join(words), "" if single or worst else number(summary["least"], places),
+                          "" if worst else number(summary["typical"], places),
+                          "" if single else number(summary["greatest"], places),
+                          summary["unit"], limit, state,
                           f"{kind}, run {commit}"])
     return table(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Specification", "Status", "Source"], lines)
+
+
+def flag_rows_present(values, commit):
+    present = {value["row"] for value in values}
+    missing = [row for row in FLAG_ROWS if row not in present]
+    if len(missing) == len(FLAG_ROWS):
+        raise DatasheetError(f"sign-off run {commit} has no brown-out flag figures (rows {', '.join(FLAG_ROWS)}); "
+                             "the datasheet needs a run made since the flag")
+    if missing:
+        raise DatasheetError(f"sign-off run {commit} has no value of the flag's rows {', '.join(missing)}")
+
+
+def flag_figure(values, row, corners):
+    """Least and greatest of a row over all its conditions, and its typical value at 27 C."""
+    summaries = summarise(values, row, corners)
+    typical = summaries
+    if len(summaries) > 1:
+        typical = [summary for summary in summaries
+                   if any(key == "temp" and si(value) == 27 for key, value in summary["conditions"])]
+        if len(typical) != 1:
+            raise DatasheetError(f"row {row} has {len(typical)} sets of conditions at 27 C")
+    return dict(least=min(summary["least"] for summary in summaries), typical=typical[0]["typical"],
+                greatest=max(summary["greatest"] for summary in summaries), unit=typical[0]["unit"],
+                netlists=set().union(*(summary["netlists"] for summary in summaries)))
+
+
+def flag_section(run, values, rows, corners, commit):
+    lines = []
+    for name, quantity in FLAG_FIGURES:
+        if name not in rows:
+            raise DatasheetError(f"the limits have no row {name}")
+        bench = rows[name]["figure"].split(".")[0]
+        figure = flag_figure(values, name, corners)
+        kind = source(bench, figure["netlists"], bench_kinds(run, bench))
+        places = DECIMALS.get(name)
+        lines.append([quantity, number(figure["least"], places), number(figure["typical"], places),
+                      number(figure["greatest"], places),
+                      figure["unit"], limit_text(rows[name]), f"{kind}, run {commit}"])
+    ra, rb, rh = DIVIDER["ra"], DIVIDER["rb"], DIVIDER["rh"]
+    fall, rise = 0.9 * (ra + rb + rh) / (rb + rh), 0.9 * (ra + rb) / rb
+    states = [
+        ("Normal operation", "1", "vdd is above the threshold, vreg regulates and code_valid is high"),
+        ("Start-up", "0 until vreg regulates on a valid code",
+         "the filter capacitor to vdd holds cell_ok at 0 through the supply ramp, and Mx holds it low while vreg comes up"),
+        ("Before the code is valid", "0", "code_valid low holds cell_ok at 0, and Mh stays on"),
+        ("Trim search", "0", "code_valid is the trim logic's done, which is low until the code is found"),
+        ("vdd below the falling threshold", "0 until vdd is above the rising threshold", "the comparator"),
+        ("Dropout, vdd below the regulator's range", "0", "Ibias collapses, and iok falls below the flag's 50 nA sink"),
+        ("Overload, load beyond the current limit", "0 within 20 us",
+         "the mirror gives all its current to the load, so Ibias collapses and iok falls below the sink"),
+    ]
+    return f"""
+## Brown-out flag
+
+The brown-out flag (tokar_bod) tells the chip whether it can rely on vreg. Its output cell_ok is at vreg level. It is 1 while vdd is above the falling threshold, the regulator regulates and code_valid is high. It falls to 0 as soon as any of the three fails, and rises again only once all three hold and vdd has come back above the rising threshold.
+
+A divider of rhigh units of 61 kohm runs from vdd, with Ra of {ra:g} units above the tap, Rb of {rb:g} units below it and Rh of {rh:g} units at the foot. A comparator with an hv nmos pair on vdd sets the tap against vreg. While cell_ok is 0, the switch Mh shorts Rh and lowers the tap, which gives the hysteresis. Both thresholds therefore follow vreg.
+
+```
+Vfall = vreg (Ra + Rb + Rh) / (Rb + Rh) = vreg {ra + rb + rh:g} / {rb + rh:g}
+Vrise = vreg (Ra + Rb) / Rb = vreg {ra + rb:g} / {rb:g}
+```
+
+At 0.900 V these give {fall:.3f} V and {rise:.3f} V, a hysteresis of {1000 * (rise - fall):.0f} mV. The regulator counts as regulating while a tenth of Ibias, from the small unit of the core's sense mirror into iok, exceeds the flag's 50 nA sink. The flag takes its bias from ibod, 0.25 uA from the bias cell. Three transistors in series, driven by the comparator, by iok and by code_valid, set the flag only while all three conditions hold. A filter of about 2 us behind them keeps a short disturbance of the supply or the load from cell_ok.
+
+{table(["State", "cell_ok", "Cause"], states)}
+The figures below come from sign-off run {commit}. Min and max cover every corner, temperature, mismatch sample and value of vreg that the row's bench runs, and typical is the mean at tt and 27 C. The rising threshold is the falling threshold plus the hysteresis. The electrical characteristics give each row at each temperature, and the plot of cell_ok against vdd under Plots shows both ramps.
+
+{table(["Quantity", "Min", "Typ", "Max", "Unit", "Specification", "Source"], lines)}"""
 
 
 def status_of(status, row):
@@ -553,9 +679,10 @@ def write(args):
     if "tt" not in corners:
         raise DatasheetError("the limits have no tt corner")
 
+    values = read_values(run / "spec" / "values.csv")
+    flag_rows_present(values, commit)
     model = model_figures(run, corners)
     spread = yield_result(args.yield_file)
-    values = read_values(run / "spec" / "values.csv")
     status = statuses(run / "spec" / "table.md")
     core_area, wiring, core_checks, core_verdict = core_result(args.core_run)
     vref, vref_ohm, settle = trim_conditions(clone)
@@ -580,6 +707,7 @@ def write(args):
     page.append(pins())
     page.append(operating(corner_list))
     page.append(electrical_section(electrical, corner_list, kinds))
+    page.append(flag_section(run, values, rows, corners, commit))
     page.append(procedure(vref, vref_ohm, settle))
     page.append(spread_section(values, corners, model, spread, commit))
     page.append(area_section(core_area, wiring, core_checks, core_verdict, ratio, devices, estimates, logic, args.core_run))
@@ -593,9 +721,9 @@ def intro(commit, kinds):
 
 TOKAR is a trimmed current-mode 0.9 V supply regulator on IHP SG13G2 for the microphone preamplifier of a hearing-aid chip. It runs from one zinc-air cell, needs no external component, limits its own load current and is trimmed once, at 27 C, by five bits.
 
-The regulator is the current-mode series regulator of van der Woerd, Serdijn, van Beynhem and Janse, "Low-Power Current-Mode 0.9-V Voltage Regulator" (Sections II and III). A follower of two npn13G2 holds vreg at Vbe plus Vrm across a low-ohmic reference, whose current is sensed, subtracted from a PTAT current Ilim and amplified 30 times by a current mirror that feeds vreg. The load current is therefore limited to about 30 Ilim. Vrm is a PTAT current through a polysilicon resistor string less a Vbe/R current taken out of its upper part, so the output is a blend of Vbe and PTAT with no first-order temperature coefficient. Five binary-weighted segments of the lower part of the string, which carries the PTAT current alone, trim the output in steps near 3.4 mV. A comparator on vreg and a successive-approximation logic find the code against a tester reference.
+The regulator is the current-mode series regulator of van der Woerd, Serdijn, van Beynhem and Janse, "Low-Power Current-Mode 0.9-V Voltage Regulator" (Sections II and III). A follower of two npn13G2 holds vreg at Vbe plus Vrm across a low-ohmic reference, whose current is sensed, subtracted from a PTAT current Ilim and amplified 30 times by a current mirror that feeds vreg. The load current is therefore limited to about 30 Ilim. Vrm is a PTAT current through a polysilicon resistor string less a Vbe/R current taken out of its upper part, so the output is a blend of Vbe and PTAT with no first-order temperature coefficient. Five binary-weighted segments of the lower part of the string, which carries the PTAT current alone, trim the output in steps near 3.4 mV. A comparator on vreg and a successive-approximation logic find the code against a tester reference. A brown-out flag tells the rest of the chip when the cell has run too low, when the regulator has lost regulation, or when its code is not yet valid.
 
-The IP contains the bias cell (tokar_ptat), the drawn regulation core (tokar_core), the trim comparator (tokar_comparator) and the trim logic (tokar_trim). Every figure in this datasheet comes from sign-off run {commit} unless it names another. In that run, {kinds_sentence(kinds)[0].lower() + kinds_sentence(kinds)[1:]}
+The IP contains the bias cell (tokar_ptat), the drawn regulation core (tokar_core), the trim comparator (tokar_comparator), the brown-out flag (tokar_bod) and the trim logic (tokar_trim). Every figure in this datasheet comes from sign-off run {commit} unless it names another. In that run, {kinds_sentence(kinds)[0].lower() + kinds_sentence(kinds)[1:]}
 """
 
 

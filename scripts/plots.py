@@ -31,6 +31,7 @@ from spice_run import NUMBER, SimulationError, defined_cells, simulate  # noqa: 
 TRIM_TEMP, TRIM_VDD, TRIM_LOAD = 27, 1.3, 50e-6
 MID_CODE = 16
 VREF_TEST = 0.9017
+FLAG_VREG = 0.9
 WORKERS = 2
 # the dc temperature sweep must land on the transient's state at both ends
 AGREE_V = 0.5e-3
@@ -52,8 +53,8 @@ class Run:
         self.corner = corner(limits(self.clone)[0], "tt")
         self.logic = self.clone / "build" / "cosim" / "tokar_trim.vvp"
 
-    def caption(self, conditions):
-        return f"Sign-off run {self.commit}, tt, {conditions}. {kinds_sentence(self.kinds)}"
+    def caption(self, conditions, kinds=None):
+        return f"Sign-off run {self.commit}, tt, {conditions}. {kinds_sentence(kinds or self.kinds)}"
 
     def bench_file(self, name):
         path = self.clone / "benches" / name
@@ -262,10 +263,66 @@ def noise(run, work, iload):
     return table(folder / "density.txt", 2), printed(log, "total")
 
 
+def flag_netlist(run):
+    """The cells of the run's threshold bench at tt, without mismatch."""
+    folders = [folder for folder in sorted((run.folder / "spec" / "bod_threshold").glob("tt*"))
+               if "sample" not in folder.name and (folder / "cells.spice").is_file()]
+    if not folders:
+        raise SimulationError(f"the run has no bod_threshold folder at tt with its cells.spice in {run.folder}/spec")
+    cells = folders[0] / "cells.spice"
+    if "tokar_bod" not in defined_cells(cells.read_text()):
+        raise SimulationError(f"{cells} defines no tokar_bod")
+    return cells
+
+
+def flag_deck(run, cells):
+    """The threshold bench on the run's cells, one pass at FLAG_VREG, its waveforms and ramp times written out."""
+    text = run.bench_file("bod_threshold.sp")
+    circuit, marker, control = text.partition("\n.control\n")
+    if not marker:
+        raise SimulationError("bod_threshold.sp has no control block")
+    circuit = "\n".join(line for line in circuit.splitlines()[1:] if not re.match(r"(?i)\s*\.include\b", line))
+    control = re.sub(r"(?im)^\s*\.end\s*$", "", control).rstrip()
+    passes = re.findall(r"(?m)^[ \t]*foreach vr .*$", control)
+    runs = re.findall(r"(?m)^([ \t]*)tran .*$", control)
+    if len(passes) != 1 or len(runs) != 1:
+        raise SimulationError("bod_threshold.sp no longer holds one vreg loop around one transient")
+    control = control.replace(passes[0], f"foreach vr {FLAG_VREG:g}")
+    indent = runs[0]
+    ramps = "".join(f"\n{indent}echo \"{name} = $&{time}\"" for name, time in
+                    (("fall_from", "t2"), ("fall_to", "t3"), ("rise_from", "t4"), ("rise_to", "t5")))
+    control = re.sub(r"(?m)^[ \t]*tran .*$", lambda m: f"{m[0]}\n{indent}wrdata flag.txt v(vdd) v(cellok){ramps}", control)
+    body = f'.include "{cells}"\n{circuit}'
+    return run.deck(f"flag thresholds, vreg {FLAG_VREG:g} V", TRIM_TEMP, run.corner["vdd"], body, ".control\n" + control)
+
+
+def ramp(waves, first, last):
+    """vdd and cell_ok from first to last."""
+    time_s, vdd, ok = waves
+    points = [(vdd[i], ok[i]) for i, moment in enumerate(time_s) if first <= moment <= last]
+    if len(points) < 2:
+        raise SimulationError(f"the ramp from {first:g} s holds {len(points)} points")
+    return [list(column) for column in zip(*points)]
+
+
+def flag_threshold(run, work):
+    """cell_ok against vdd on the falling and rising ramps, and the thresholds that the bench measures."""
+    folder = prepare(work / "flag")
+    cells = flag_netlist(run)
+    log = simulate(flag_deck(run, cells), folder, "flag")
+    if printed(log, "ok_before") < 0.45:
+        raise SimulationError("the flag is not set at 1.45 V before the ramps")
+    waves = table(folder / "flag.txt", 3)
+    return dict(falling=ramp(waves, printed(log, "fall_from"), printed(log, "fall_to")),
+                rising=ramp(waves, printed(log, "rise_from"), printed(log, "rise_to")),
+                fall_v=printed(log, "fall_v"), rise_v=printed(log, "rise_v"),
+                kinds=cell_kinds(cells.read_text()))
+
+
 # figures
 
-def finish(figure, run, conditions, path):
-    figure.text(0.01, 0.01, run.caption(conditions), fontsize=7.5, ha="left", va="bottom", wrap=True)
+def finish(figure, run, conditions, path, kinds=None):
+    figure.text(0.01, 0.01, run.caption(conditions, kinds), fontsize=7.5, ha="left", va="bottom", wrap=True)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(path, metadata={"Source": f"sign-off run {run.commit}", "Software": "scripts/plots.py"})
     plt.close(figure)
@@ -338,6 +395,21 @@ def plot_load(run, out, amps, volts, noload):
            out / "load.png")
 
 
+def plot_flag(run, out, flag):
+    figure, axes = plt.subplots(**FIGURE)
+    axes.plot(*flag["falling"], color="C0", label="vdd falling")
+    axes.plot(*flag["rising"], color="C1", linestyle="--", label="vdd rising")
+    for key, label, color in (("fall_v", "falling", "C0"), ("rise_v", "rising", "C1")):
+        axes.axvline(flag[key], color=color, linewidth=0.8, linestyle=":")
+        axes.plot([flag[key]], [0.45], "o", color=color, label=f"{label} threshold, {flag[key]:.4f} V")
+    axes.set(xlabel="vdd (V)", ylabel="cell_ok (V)", ylim=(-0.05, 1.25), title="Brown-out flag, cell_ok against vdd")
+    axes.grid(alpha=0.3)
+    axes.legend(loc="upper center", ncol=2)
+    finish(figure, run, f"{TRIM_TEMP} C, vreg held at {FLAG_VREG:.3f} V through 5 ohm, vdd ramped at 0.1 mV/us, "
+                        "thresholds where cell_ok crosses 0.45 V",
+           out / "brown_out.png", flag["kinds"])
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("run", nargs="?", default=ROOT / "build" / "signoff" / "tokar", type=Path)
@@ -363,6 +435,7 @@ def main():
             "middle": pool.submit(temperature, run, work, MID_CODE, "middle"),
             "rejection": [(iload, pool.submit(supply_rejection, run, work, iload)) for iload in (0.0, 100e-6)],
             "noise": [(iload, pool.submit(noise, run, work, iload)) for iload in (0.0, 100e-6)],
+            "flag": pool.submit(flag_threshold, run, work),
         }
     failures = []
     results = {}
@@ -382,6 +455,7 @@ def main():
     plot_rejection(run, out, results["rejection"])
     plot_noise(run, out, results["noise"])
     plot_load(run, out, *results["load"])
+    plot_flag(run, out, results["flag"])
     print(f"plots: run {run.commit}, trim code {code}, {time.monotonic() - started:.0f} s, in {out}")
 
 

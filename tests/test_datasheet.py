@@ -146,6 +146,17 @@ def test_device_area_counts_each_kind_once_per_instance():
     assert found["npn"] == 1
 
 
+def test_device_area_counts_rhigh_bodies():
+    cells = datasheet.subcircuits((CASES / "devices.spice").read_text())
+    assert datasheet.device_area(cells, "divider") == {"mim": 0.0, "other": pytest.approx(86), "npn": 0}
+
+
+def test_every_block_but_the_core_has_an_estimate():
+    _, devices, estimates = datasheet.areas(ROOT, 60000)
+    assert set(estimates) == set(datasheet.BLOCKS) - {"tokar_core"}
+    assert devices["tokar_bod"]["npn"] == 0 and devices["tokar_bod"]["mim"] > 0
+
+
 def test_device_area_refuses_what_it_cannot_size():
     cells = datasheet.subcircuits((CASES / "devices.spice").read_text())
     for name in ("odd", "plain", "nothing"):
@@ -174,3 +185,103 @@ def test_the_plot_names_its_run(tmp_path):
     path.write_bytes(b"GIF89a")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.png_source(path)
+
+
+def test_the_pin_table_matches_the_top_cell():
+    datasheet.check_pins(ROOT)
+
+
+def clone_with_top(tmp_path, ports):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "cells" / "tokar.spice").write_text(f".subckt tokar {ports}\n.ends\n")
+    (tmp_path / "rtl" / "tokar_trim.sv").write_text((ROOT / "rtl" / "tokar_trim.sv").read_text())
+    return tmp_path
+
+
+TOP_PORTS = "vdd vss vreg trim0 trim1 trim2 trim3 trim4 cmp_clk cmp_out vref_test code_valid cell_ok"
+
+
+def test_a_pin_missing_from_the_top_cell_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="cell_ok"):
+        datasheet.check_pins(clone_with_top(tmp_path, TOP_PORTS.replace(" cell_ok", "")))
+
+
+def test_a_port_missing_from_the_pin_table_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="lacks spare"):
+        datasheet.check_pins(clone_with_top(tmp_path, TOP_PORTS + " spare"))
+
+
+def test_a_sample_after_its_conditions_is_read():
+    where = datasheet.parse_where("tt temp=0 sample 3")
+    assert (where["corner"], where["sample"], where["conditions"]) == ("tt", 3, (("temp", "0"),))
+    where = datasheet.parse_where("slow sample 3 temp=70")
+    assert (where["corner"], where["sample"], where["conditions"]) == ("slow", 3, (("temp", "70"),))
+
+
+@pytest.mark.parametrize("where", ["tt temp=0 sample", "tt sample 1 sample 2", "tt temp=0 sample x"])
+def test_a_garbled_sample_fails(where):
+    with pytest.raises(datasheet.DatasheetError, match="sample"):
+        datasheet.parse_where(where)
+
+
+def flag_values():
+    return datasheet.read_values(CASES / "values_flag.csv")
+
+
+def test_samples_at_each_temperature_are_summarised_apart():
+    summaries = {s["conditions"]: s for s in datasheet.summarise(flag_values(), "bod_fall", CORNERS)}
+    cold, room = summaries[(("temp", "0"),)], summaries[(("temp", "27"),)]
+    assert (cold["least"], cold["typical"], cold["greatest"]) == (1.212, pytest.approx(1.226), 1.233)
+    assert (room["least"], room["typical"], room["greatest"]) == (1.215, pytest.approx(1.227), 1.234)
+    assert (room["samples"], room["per_run"], room["corners"]) == (2, 2, ["tt", "slow"])
+
+
+def test_several_values_a_run_give_their_mean_and_extremes():
+    rows = [value for value in flag_values() if value["row"] == "bod_response"]
+    for order in (rows, rows[::-1]):
+        (summary,) = datasheet.summarise(order, "bod_response", CORNERS)
+        assert (summary["least"], summary["typical"], summary["greatest"]) == (3.0, 4.0, 6.5)
+        assert (summary["samples"], summary["per_run"]) == (0, 2)
+
+
+def test_the_flag_figure_spans_every_temperature_with_the_typical_at_27_c():
+    rows = [value for value in flag_values() if value["row"] == "bod_fall"]
+    for order in (rows, rows[::-1]):
+        figure = datasheet.flag_figure(order, "bod_fall", CORNERS)
+        assert (figure["least"], figure["typical"], figure["greatest"]) == (1.212, pytest.approx(1.227), 1.234)
+
+
+def test_a_flag_figure_without_27_c_fails():
+    values = [value for value in flag_values() if value["row"] == "bod_fall" and value["where"]["conditions"] != (("temp", "27"),)]
+    values += [dict(value, where=dict(value["where"], conditions=(("temp", "70"),))) for value in values]
+    with pytest.raises(datasheet.DatasheetError, match="27 C"):
+        datasheet.flag_figure(values, "bod_fall", CORNERS)
+
+
+def test_a_run_from_before_the_flag_fails_plainly():
+    with pytest.raises(datasheet.DatasheetError, match="run 3857efb has no brown-out flag figures"):
+        datasheet.flag_rows_present(datasheet.read_values(CASES / "values.csv"), "3857efb")
+    with pytest.raises(datasheet.DatasheetError, match="bod_steady"):
+        datasheet.flag_rows_present([value for value in flag_values() if value["row"] != "bod_steady"], "b20b6a5")
+    datasheet.flag_rows_present(flag_values(), "b20b6a5")
+
+
+def test_the_flag_section_gives_the_run_its_figures_and_sources():
+    _, rows = datasheet.limits(ROOT)
+    text = datasheet.flag_section(CASES / "run", flag_values(), rows, CORNERS, "b20b6a5")
+    assert "sign-off run b20b6a5" in text
+    assert "| Falling threshold | 1.212 | 1.227 | 1.234 | V | 1.21 to 1.25 | schematic, run b20b6a5 |" in text
+    assert "| Response, fall or rise | 3.00 | 4.00 | 6.50 | us | at most 20 | extracted core, run b20b6a5 |" in text
+    assert "| Current from vdd | 1.30 | 1.70 | 1.80 | uA | at most 2.5 | schematic, run b20b6a5 |" in text
+    assert "1.230 V and 1.260 V, a hysteresis of 30 mV" in text
+
+
+def test_a_worst_over_unlike_cases_gives_its_greatest_alone(monkeypatch):
+    names = ("bod_response", "bod_failsafe")
+    monkeypatch.setattr(datasheet, "CHARACTERISTICS", tuple(row for row in datasheet.CHARACTERISTICS if row[0] in names))
+    _, rows = datasheet.limits(ROOT)
+    status = {rows[name]["about"]: "met" for name in names}
+    text = datasheet.characteristics(CASES / "run", flag_values(), rows, CORNERS, status, "b20b6a5")
+    assert "typical is the mean of the 2 tt values, at tt and slow alone | 3.00 | 4.00 | 6.50 | us | at most 20 | met |" in text
+    assert "10 us supply ramp, greatest of 2 values a run, at tt alone |  |  | 0.0200 | V | at most 0.1 | met |" in text

@@ -16,3 +16,7 @@ XQ1 a a vss vss npn13G2 Nx=2
 .subckt plain a vss
 C1 a vss 1p
 .ends
+.subckt divider a b vss
+XR1 a m vss rhigh w=1u l=43u
+XR2 m b vss rhigh w=1u l=43u
+.ends

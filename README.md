@@ -4,6 +4,8 @@ TOKAR is a trimmed current-mode 0.9 V supply regulator on IHP SG13G2 for the mic
 
 The circuit is the current-mode series regulator of van der Woerd, Serdijn, van Beynhem and Janse, "Low-Power Current-Mode 0.9-V Voltage Regulator" (Sections II and III). A follower of two npn13G2 (Q2, Q1) holds `vreg = Vbe(Q2) + Vrm` across a low-ohmic reference whose current `Ibias` flows in the shunt Q1. A quarter-size copy Q3 senses it, the sense mirror returns it to node S against the PTAT current `Ilim`, and the amplifying mirror M6:M7 feeds 30 (Ilim - Ibias) back into vreg, so the load current is limited to about 30 Ilim. Vrm is a PTAT current Ip through the whole of R1 less a Vbe/R current Ic taken out of its upper part Rtop, which gives a blend of Vbe and PTAT with no first-order temperature coefficient. Five binary-weighted segments of the lower part of R1, which carries Ip alone, trim the output in steps near 3.4 mV.
 
+The brown-out flag `tokar_bod` tells the rest of the chip whether it can rely on vreg. Its output `cell_ok` is 1 while vdd is above the falling threshold, the regulator regulates and `code_valid` is high, and it stays 0 after any of them fails until vdd is back above the rising threshold. A divider of rhigh units (Ra 11, Rb 27.5, Rh 2.5) sets the thresholds at `vreg (Ra + Rb + Rh) / (Rb + Rh)` falling and `vreg (Ra + Rb) / Rb` rising, 1.230 V and 1.260 V by design at 0.900 V, and a filter of about 2 us keeps short disturbances from cell_ok.
+
 ```
  vdd ─┬────────────────────┬──────────────────────────┐
       tokar_ptat           tokar_mirror               │
@@ -13,6 +15,7 @@ The circuit is the current-mode series regulator of van der Woerd, Serdijn, van 
       │                                  ▲ Ic (Vbe/R)           │    │
       │ ib1 ──────► tokar_vbe: Q2 (base b) ─ M8:M9 ─ Q1 shunt on vreg, Q3 sense ─► M4
       │                                   Cc from vreg to Q1's base
+      │ ibod ─────► tokar_bod: vdd divider against vreg, gated by iok (Ibias/10 from M4k) and code_valid ──► cell_ok
    vref_test ──► tokar_comparator (inp = vreg) ──► rtl/tokar_trim.sv ──► trim0..4
 ```
 
@@ -53,13 +56,14 @@ The noise stretch (8 uV) is missed at every corner. The trim logic's benches and
 
 | Block | File | Ports |
 |---|---|---|
-| PTAT source | `cells/tokar_ptat.spice` | vdd vss ilim ip ib1 ib2 |
+| PTAT source | `cells/tokar_ptat.spice` | vdd vss ilim ip ib1 ib2 ibod |
 | Vbe generator | `cells/tokar_vbe.spice` | vdd vreg vss b ib1 base sense |
 | Vrm network | `cells/tokar_vrm.spice` | vdd vreg vss b ib2 trim0..trim4 |
 | Mirrors | `cells/tokar_mirror.spice` | vdd vreg vss sense ilim iok |
 | Comparator | `cells/tokar_comparator.spice` | vreg vss inp inn clk out |
+| Brown-out flag | `cells/tokar_bod.spice` | vdd vss vreg ibod iok code_valid cell_ok |
 | Core (drawn) | `cells/tokar_core.spice`, `layout/tokar_core.py` | vdd vreg vss ilim ip ib1 base ib2 trim0..trim4 iok |
-| Top | `cells/tokar.spice` | vdd vss vreg trim0..trim4 cmp_clk cmp_out vref_test |
+| Top | `cells/tokar.spice` | vdd vss vreg trim0..trim4 cmp_clk cmp_out vref_test code_valid cell_ok |
 | Trim logic | `rtl/tokar_trim.sv` | clk rst_n start cmp_out trim[4:0] cmp_clk done |
 
 | Pin of `tokar` | Direction | Range |
@@ -71,8 +75,10 @@ The noise stretch (8 uV) is missed at every corner. The trim logic's benches and
 | cmp_clk | input | vreg-level strobe, compares while high |
 | cmp_out | output | 1 when vreg is above vref_test, held until the next strobe |
 | vref_test | input | 0.9017 V from the tester during trim |
+| code_valid | input | vreg-level logic, high once the code is valid: fuses loaded, or the trim logic's done at test |
+| cell_ok | output | vreg level, 1 while vdd is above the brown-out threshold, the regulator regulates and code_valid is high |
 
-The joint base of Q1 and Q3 is a pin of the core (`base`), which `tokar` joins to `ib1` and which the loop bench opens around the extracted core. The Vrm network sinks Ip at `b` itself, so it has no `ip` pin.
+The joint base of Q1 and Q3 is a pin of the core (`base`), which `tokar` joins to `ib1` and which the loop bench opens around the extracted core. The Vrm network sinks Ip at `b` itself, so it has no `ip` pin. The bias cell sinks the flag's 0.25 uA of bias at `ibod`, and the small unit M4k of the sense mirror gives the flag a tenth of Ibias at `iok`, which the core brings out.
 
 The one pole-splitting capacitor is Cc, 3.75 pF of MIM from vreg to the joint base of Q1 and Q3. The amplifying mirror has no Miller capacitor at S, because emitter resistors of 52 kohm on Q1 and Q3 and small M6 and M7 keep the pole at S above 10 MHz, and a capacitor there with a nulling resistor lost 13 to 20 deg at the slow corner and no load on the schematic core (Design failures, "Miller capacitor at the amplifying mirror, tried again"). The comparator has a two-stage preamplifier in front of its StrongARM latch, because a StrongARM alone with its inputs near the top of the 0.9 V rail had 3.5 mV of offset.
 
