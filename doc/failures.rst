@@ -428,3 +428,36 @@ It ran through at 5 ns and 1 ns steps, whose strobe dips agree within 2 uV, and
 the bench now runs it once more at 5 ns when the 20 ns run stalls, with both
 logs kept. These are ``signoff sim`` runs and hand runs of their decks at
 commit 10ff2ef (extracted core).
+
+cell_ok followed vreg up a fast supply ramp
+--------------------------------------------
+
+In the first cut of the brown-out flag, cell_ok came from two lv inverters on
+vreg. On the 10 us supply ramp at tt with code_valid low, vreg jumped from
+10 mV to 340 mV within 100 ns as the regulator started, and cell_ok rose with it
+to 67 mV. While vreg is below the lv thresholds neither inverter drives its
+output, and the last one's PMOS carried cell_ok up with its source. A 54 fF
+capacitor from okb to vreg, so that okb followed vreg, left 46 mV, now through
+the gate-drain capacitance of the last inverter. The fix is an hv NMOS (Mx) from
+cell_ok to vss whose gate is the filter node x. The node x sits at vdd whenever
+the flag is clear, including the whole supply ramp, because its filter capacitor
+returns to vdd. The same hand run of the fail-safe deck then gave 17 mV, and the
+fail-safe bench on the schematic gave at most 30 mV over the three corners and
+both ramps (``signoff sim``, commit 717e5a8).
+
+Flag benches stopped on the start-up sense npn
+----------------------------------------------
+
+The whole-circuit benches of the flag stopped on a NaN in the thermal node of
+Qs, the start-up sense npn of the Vbe/R source, which sits in deep saturation
+by design. The fail-safe bench stopped at every corner with a largest step of
+1 us, under gear and under the trapezoidal rule. Under gear with 200 ns it still
+stopped on the 1 ms ramp at slow, 4 us after the supply began to rise from
+1.2 V to 1.45 V. Integrated by the trapezoidal rule with a first step of 100 ns
+and a largest of 200 ns, all six runs finish. The steady bench stopped 2 to
+31 us after the trim comparator's strobes began, under gear and under the
+trapezoidal rule, at 200 ns and 50 ns. Strobes from time zero stopped it during
+start-up, so they now begin at the first hold, and the bench reruns a stalled
+run once at 50 ns, as the drift and kick benches do. The threshold bench, which
+holds only the bias cell and the flag, stopped at its first time point on a
+bias-cell npn at tt when its first step was 1 us; it now starts at 100 ns.

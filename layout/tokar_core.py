@@ -284,7 +284,8 @@ row1 = [
 dummy_q = lambda: npn("vss", "vss", "vss")
 row2 = [
     with_tap([mos("nmosHV", 20, 2, 2, "xvrm.ng", "xvrm.nc", "xvrm.ns"),
-              mos("nmosHV", 1, 2, 1, "xvrm.nsi", "xvrm.nsu", "vss")], "vss", "ptap1", "down", thick=True),
+              mos("nmosHV", 1, 2, 1, "xvrm.nsi", "xvrm.nsu", "vss"),
+              mos("nmosHV", 1, 2, 1, "vdd", "vreg", "xvrm.nsu")], "vss", "ptap1", "down", thick=True),
     with_tap([dummy_q(), npn("vreg", "base", "xvbe.e1a"), npn("vreg", "base", "xvbe.e1b"),
               npn("sense", "base", "xvbe.e3"), npn("vreg", "base", "xvbe.e1c"),
               npn("vreg", "base", "xvbe.e1d"), dummy_q()], "vss", "ptap1", "down", gap=0.8),
