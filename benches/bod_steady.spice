@@ -5,7 +5,9 @@
 * second holds the supply 5 mV inside each and steps the load while the comparator strobes
 vsup vdd0 0 pwl(0 0.05 10u {vdd} 100u {vdd} 110u 1.3 250u 1.3 255u 1.255 455u 1.215 460u 1.245 660u 1.285)
 rsup vdd0 vdd 20
-vclk clk 0 pulse(0 0 0 5n 5n 495n 1u)
+* strobes as the trim logic gives them, 1 us long every 17 us through its 1 kohm of drive
+vclk clks 0 pulse(0 0 0 1n 1n 1u 17u)
+rck clks clk 1k
 vcode codev 0 {code}
 vils ilset 0 pwl(0 0 1 0)
 .option reltol=1e-4 method=gear
@@ -32,9 +34,9 @@ else
   * 0 to 100 uA and back every 20 us in 100 ns, from 30 us into each hold
   let s1 = h1 + 30u
   let s2 = h5 + 30u
-  * strobes from the first hold on; through the start-up their 5 ns edges held the steps so
+  * strobes from the first hold on; through the start-up their edges held the steps so
   * short that the start-up sense npn lost its thermal node to nan
-  alter @vclk[pulse] = [ 0 0.9 $&h1 5n 5n 495n 1u ]
+  alter @vclk[pulse] = [ 0 0.9 $&h1 1n 1n 1u 17u ]
   let e = s1
   compose edges values 0 0 $&s1 0
   repeat 3

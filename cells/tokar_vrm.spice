@@ -25,7 +25,7 @@ XCn nc vss cap_cmim w=50u l=100u
 * settling do not fire the start-up again
 XMsl nsu ib2 vdd vdd sg13_hv_pmos w=0.5u l=40u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 XQs nsu nbc vss vss npn13G2 Nx=1
-* once vreg is up, holds nsu 0.2 to 0.4 V above vss so that qs leaves deep saturation,
+* once vreg is up, holds nsu 0.2 to 0.3 V above vss so that qs leaves deep saturation,
 * where its thermal node went to nan on short steps; idle during start-up
 XMq vdd vreg nsu vss sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 XMi nsi nsu vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u

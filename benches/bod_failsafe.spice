@@ -1,5 +1,3 @@
-TOKAR brown-out flag held low wherever the supply or the regulator fails
-.include tokar_cells.spice
 .include load_stage.spice
 .include trim_pins.spice
 .param code=16 tramp=10u
@@ -104,4 +102,3 @@ else
   end
 end
 .endc
-.end

@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+"""Run one of the brown-out flag's whole-circuit bench files on the run's netlist and print
+its figures; a run that stalls goes once more at a finer step.
+
+usage: flag_run.py BENCH_FILE STEP FINE_STEP FIGURE..."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+from settled import set_parameters  # noqa: E402
+from spice_run import SimulationError, bench_text, includes, simulate_finer  # noqa: E402
+
+# the npn13G2 units lose their thermal node to nan on the short steps of a strobe or a
+# supply edge at one step and not at another
+
+
+def deck(name, header, netlist, environment=None):
+    """The bench file on the run's netlist, its .param defaults replaced by the run's values."""
+    body = set_parameters(bench_text(name), os.environ if environment is None else environment)
+    return f"* {Path(name).stem}\n{header}{includes(netlist)}{body}.end\n"
+
+
+def figures(log, names):
+    """Every value printed under each name, in order; a missing, garbled or infinite one is an error."""
+    found = {name: [] for name in names}
+    for line in log.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match or match[1] not in found:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError as error:
+            raise SimulationError(f"{match[1]} is not a number: {line.strip()}") from error
+        if not math.isfinite(value):
+            raise SimulationError(f"{match[1]} is not finite: {line.strip()}")
+        found[match[1]].append(value)
+    missing = [name for name, values in found.items() if not values]
+    if missing:
+        reasons = [line.strip() for line in log.splitlines() if line.startswith("the flag")]
+        raise SimulationError(f"no {', '.join(missing)}" + (f": {reasons[0]}" if reasons else ""))
+    return found
+
+
+def main(argv):
+    if len(argv) < 4:
+        raise SimulationError("usage: flag_run.py BENCH_FILE STEP FINE_STEP FIGURE...")
+    name, step, fine, names = argv[0], argv[1], argv[2], argv[3:]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    log = simulate_finer(deck(name, header, netlist), folder, Path(name).stem, step, fine)
+    for figure, values in figures(log, names).items():
+        for value in values:
+            print(f"{figure} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (SimulationError, KeyError, OSError) as error:
+        print(f"flag_run: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,56 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import flag_run  # noqa: E402
+
+LOG = """fall_v              =  1.223984e+00
+rise_v              =  1.257915e+00
+fall_v = 1.2239840000e+00
+toggles = 2.0000000000e+00
+failsafe_v = 1.6e-02
+failsafe_v = 3.0e-02
+cvlow_v             =  1.638868e-02 at=  2.530264e-04
+"""
+
+
+def test_figures_keep_every_printed_value_in_order():
+    found = flag_run.figures(LOG, ["failsafe_v", "toggles"])
+    assert found == {"failsafe_v": [0.016, 0.03], "toggles": [2.0]}
+
+
+def test_figures_read_measure_lines_and_skip_those_with_more_fields():
+    found = flag_run.figures(LOG, ["fall_v", "rise_v"])
+    assert found["fall_v"] == [1.223984, 1.223984] and found["rise_v"] == [1.257915]
+    with pytest.raises(flag_run.SimulationError):
+        flag_run.figures(LOG, ["cvlow_v"])
+
+
+def test_a_missing_figure_fails_with_the_flag_message():
+    log = "fall_v = 1.22\nthe flag is not set 5 mV above its falling threshold\n"
+    with pytest.raises(flag_run.SimulationError, match="not set 5 mV above"):
+        flag_run.figures(log, ["fall_v", "toggles"])
+
+
+def test_a_garbled_or_nan_figure_fails():
+    with pytest.raises(flag_run.SimulationError):
+        flag_run.figures(LOG + "toggles = 2?\n", ["toggles"])
+    with pytest.raises(flag_run.SimulationError):
+        flag_run.figures(LOG + "toggles = nan\n", ["toggles"])
+
+
+def test_the_deck_takes_the_run_parameters_and_inlines_the_bench_files(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt tokar_core a b\n.ends\n")
+    text = flag_run.deck("bod_failsafe.spice", "* header\n", netlist, {"SIGNOFF_TRAMP": "1m"})
+    assert "tramp=1m" in text and "tramp=10u" not in text
+    assert ".include load_stage.spice" not in text and text.rstrip().endswith(".end")
+    steady = flag_run.deck("bod_steady.spice", "* header\n", netlist, {})
+    assert "XDUT vdd 0 vreg" in steady
+
+
+def test_a_short_command_line_fails():
+    with pytest.raises(flag_run.SimulationError):
+        flag_run.main(["bod_steady.spice", "200n"])
