@@ -18,8 +18,10 @@ rcv cvd cv 1k
 XDUT vdd 0 vreg t0 t1 t2 t3 t4 clk cmpout vref cv cellok tokar
 cok cellok 0 5f
 
-* the code_valid-low run's supply; the control block sets the second run's
-vsup vdd0 0 pwl(0 0 {tramp} {vdd} {tramp+100u} {vdd} {tramp+110u} 1.45 {tramp+210u} 1.45 {tramp+220u} 1.3)
+* the code_valid-low run's supply; the control block sets the second run's. The supply
+* moves between levels over 50 us, because a 10 us move from 1.2 V to 1.45 V at slow
+* stopped on a nan in the thermal node of a Q1 unit
+vsup vdd0 0 pwl(0 0 {tramp} {vdd} {tramp+100u} {vdd} {tramp+150u} 1.45 {tramp+250u} 1.45 {tramp+300u} 1.3)
 rsup vdd0 vdd 20
 vclk clk 0 0
 vcode codev 0 0
@@ -37,17 +39,17 @@ let tr = @vtr[dc]
 let trimmed = @vcd[dc]
 let supply = @vvd[dc]
 let t1 = tr + 100u
-let t2 = t1 + 10u
+let t2 = t1 + 50u
 let t3 = t2 + 100u
-let t4 = t3 + 10u
+let t4 = t3 + 50u
 
 * reset code and code_valid low: ramp to the corner's supply, then 1.45 V and 1.30 V
 let stop = t4 + 50u
 tran 100n $&stop 0 200n uic
 meas tran cvlow_v max v(cellok)
 
-* trimmed code and code_valid high: the same ramp, then an overload at 1.30 V, then
-* the slow fall from 1.45 V at 100 uA
+* trimmed code and code_valid high: the same ramp at no load, then 100 uA, an overload
+* at 1.30 V and the slow fall from 1.45 V
 alter vcode dc = $&trimmed
 alter vcvset dc = 1
 let o1 = t4 + 40u
@@ -55,25 +57,25 @@ let o2 = o1 + 10u
 let o3 = o2 + 60u
 let o4 = o3 + 10u
 let f0 = o4 + 80u
-let f1 = f0 + 10u
+let f1 = f0 + 50u
 let f2 = f1 + 30u
 let f3 = f2 + 1.45m
 alter @vsup[pwl] = [ 0 0 $&tr $&supply $&t1 $&supply $&t2 1.45 $&t3 1.45 $&t4 1.3 $&f0 1.3 $&f1 1.45 $&f2 1.45 $&f3 0 ]
-alter @vils[pwl] = [ 0 10.5u $&o1 10.5u $&o2 73.7u $&o3 73.7u $&o4 10.5u $&f3 10.5u ]
+alter @vils[pwl] = [ 0 0 $&t3 0 $&t4 10.5u $&o1 10.5u $&o2 73.7u $&o3 73.7u $&o4 10.5u $&f3 10.5u ]
 tran 100n $&f3 0 200n uic
 
 * the times again, in the new run's plot
 let tr = @vtr[dc]
 let t1 = tr + 100u
-let t2 = t1 + 10u
+let t2 = t1 + 50u
 let t3 = t2 + 100u
-let t4 = t3 + 10u
+let t4 = t3 + 50u
 let o1 = t4 + 40u
 let o2 = o1 + 10u
 let o3 = o2 + 60u
 let o4 = o3 + 10u
 let f0 = o4 + 80u
-let f1 = f0 + 10u
+let f1 = f0 + 50u
 let f2 = f1 + 30u
 let f3 = f2 + 1.45m
 let ramp = v(cellok)*(v(vdd) lt 1.23)*(time lt o1)

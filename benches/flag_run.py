@@ -12,16 +12,37 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 from settled import set_parameters  # noqa: E402
-from spice_run import SimulationError, bench_text, includes, simulate_finer  # noqa: E402
+from spice_run import SimulationError, bench_text, includes, simulate  # noqa: E402
 
 # the npn13G2 units lose their thermal node to nan on the short steps of a strobe or a
-# supply edge at one step and not at another
+# supply edge at one step and not at another; the fine run also drops the coarse run's
+# largest step, which the start-up at tt needs
 
 
 def deck(name, header, netlist, environment=None):
     """The bench file on the run's netlist, its .param defaults replaced by the run's values."""
     body = set_parameters(bench_text(name), os.environ if environment is None else environment)
     return f"* {Path(name).stem}\n{header}{includes(netlist)}{body}.end\n"
+
+
+def finer(text, coarse, fine):
+    """The deck with each transient at the fine step and no larger largest step."""
+    pattern = rf"(?im)^(\s*tran\s+){re.escape(coarse)}(\s+\S+)(?:\s+0\s+\S+)?(\s+uic)\s*$"
+    text, count = re.subn(pattern, lambda m: f"{m[1]}{fine}{m[2]}{m[3]}", text)
+    if not count:
+        raise SimulationError(f"the deck has no transient at {coarse} to run finer")
+    return text
+
+
+def run(text, folder, stem, coarse, fine):
+    """One run; if it stalls, once more at the fine step, both logs kept."""
+    try:
+        return simulate(text, folder, stem)
+    except SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"{stem} stalled ({stem}.log); run again at {fine}", file=sys.stderr)
+        return simulate(finer(text, coarse, fine), folder, f"{stem}_fine")
 
 
 def figures(log, names):
@@ -52,7 +73,7 @@ def main(argv):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    log = simulate_finer(deck(name, header, netlist), folder, Path(name).stem, step, fine)
+    log = run(deck(name, header, netlist), folder, Path(name).stem, step, fine)
     for figure, values in figures(log, names).items():
         for value in values:
             print(f"{figure} = {value:.6g}")

@@ -445,19 +445,37 @@ returns to vdd. The same hand run of the fail-safe deck then gave 17 mV, and the
 fail-safe bench on the schematic gave at most 30 mV over the three corners and
 both ramps (``signoff sim``, commit 717e5a8).
 
-Flag benches stopped on the start-up sense npn
-----------------------------------------------
+Flag benches stopped on an npn13G2 thermal node
+-----------------------------------------------
 
-The whole-circuit benches of the flag stopped on a NaN in the thermal node of
-Qs, the start-up sense npn of the Vbe/R source, which sits in deep saturation
-by design. The fail-safe bench stopped at every corner with a largest step of
-1 us, under gear and under the trapezoidal rule. Under gear with 200 ns it still
-stopped on the 1 ms ramp at slow, 4 us after the supply began to rise from
-1.2 V to 1.45 V. Integrated by the trapezoidal rule with a first step of 100 ns
-and a largest of 200 ns, all six runs finish. The steady bench stopped 2 to
-31 us after the trim comparator's strobes began, under gear and under the
-trapezoidal rule, at 200 ns and 50 ns. Strobes from time zero stopped it during
-start-up, so they now begin at the first hold, and the bench reruns a stalled
-run once at 50 ns, as the drift and kick benches do. The threshold bench, which
-holds only the bias cell and the flag, stopped at its first time point on a
-bias-cell npn at tt when its first step was 1 us; it now starts at 100 ns.
+The whole-circuit benches of the flag stopped on a NaN in the thermal node of an
+npn13G2, first always in Qs, the start-up sense of the Vbe/R source. The
+fail-safe bench stopped at every corner with a largest step of 1 us, under gear
+and under the trapezoidal rule, and under gear with 200 ns on the 1 ms ramp at
+slow, 4 us after the supply began to rise from 1.2 V to 1.45 V. The steady bench
+stopped 2 to 31 us after the trim comparator's strobes began, under both
+methods and at 200 ns and 50 ns. With the flag in, the start-up bench on the
+extracted core also stopped at slow on the 10 us ramp, at 10.06 us in Qs, where
+it had run through before.
+
+Qs sat in deep saturation by design, 9 mV from collector to emitter at fast,
+because it can sink some 50 nA against the 6 nA of its load Msl. Mq, an hv NMOS
+follower from vdd with its gate on vreg, now holds its collector 0.21, 0.26 and
+0.32 V above vss at slow, tt and fast once vreg is up (start-up bench, 150 us
+into the 10 us ramp, extracted core at commit 2b8d7d8), and is off while vreg is
+low, so the start-up is unchanged. The start-up bench then ran through at every
+corner, settling within 35.6 us, and the drawn core passed DRC and LVS with Mq
+at 49,474 um2.
+
+The stops did not end there. The steady and fail-safe benches next stopped in a
+unit of Q1 (x680 of the extracted core), in the steady bench 2 us after the
+first strobe and in the fail-safe bench on the 1 ms ramps at tt and slow. So
+the NaN belongs to the kit's self-heating model on short steps, not to one bias
+point. The threshold bench, which holds only the bias cell and the flag, had
+stopped at its first time point on a bias-cell npn at tt when its first step was
+1 us. It starts at 100 ns and takes steps of at most 500 ns, at which its 31 runs
+at tt (ten samples at each temperature and the nominal part) all finished. The fail-safe and steady benches are now run
+by one command that reruns a stalled run once at a finer step, as the drift and
+kick benches do, with both logs kept. The steady bench strobes the comparator
+as the trim logic does (1 us every 17 us through 1 kohm), because strobes every
+microsecond made its fine rerun outlast ten minutes.

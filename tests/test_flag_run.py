@@ -54,3 +54,14 @@ def test_the_deck_takes_the_run_parameters_and_inlines_the_bench_files(tmp_path)
 def test_a_short_command_line_fails():
     with pytest.raises(flag_run.SimulationError):
         flag_run.main(["bod_steady.spice", "200n"])
+
+
+def test_finer_drops_the_largest_step_and_keeps_other_transients():
+    text = "tran 100n $&stop 0 200n uic\n  tran 100n $&f3 uic\ntran 1u 5u\n"
+    out = flag_run.finer(text, "100n", "50n")
+    assert "tran 50n $&stop uic" in out and "tran 50n $&f3 uic" in out and "tran 1u 5u" in out
+
+
+def test_finer_needs_a_coarse_transient():
+    with pytest.raises(flag_run.SimulationError):
+        flag_run.finer("tran 200n 5u uic\n", "100n", "50n")
