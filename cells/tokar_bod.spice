@@ -57,32 +57,12 @@ XMpb ibod ibod vdd vdd sg13_hv_pmos w=5u l=4u ng=1 as=1.9p ad=1.9p ps=10.76u pd=
 XMpr nbias ibod vdd vdd sg13_hv_pmos w=5u l=4u ng=1 as=1.9p ad=1.9p ps=10.76u pd=10.76u
 XMnr nbias nbias vss vss sg13_hv_nmos w=5u l=4u ng=1 as=1.9p ad=1.9p ps=10.76u pd=10.76u
 
-* vreg to the comparator through 976 kohm and 1.9 pF; a strobe of the trim comparator
-* dips vreg by some 10 mV, which at the rising threshold less 5 mV set the flag at slow
-XRf1 vreg f1 vss rhigh w=1u l=43u
-XRf2 f1 f2 vss rhigh w=1u l=43u
-XRf3 f2 f3 vss rhigh w=1u l=43u
-XRf4 f3 f4 vss rhigh w=1u l=43u
-XRf5 f4 f5 vss rhigh w=1u l=43u
-XRf6 f5 f6 vss rhigh w=1u l=43u
-XRf7 f6 f7 vss rhigh w=1u l=43u
-XRf8 f7 f8 vss rhigh w=1u l=43u
-XRf9 f8 f9 vss rhigh w=1u l=43u
-XRf10 f9 f10 vss rhigh w=1u l=43u
-XRf11 f10 f11 vss rhigh w=1u l=43u
-XRf12 f11 f12 vss rhigh w=1u l=43u
-XRf13 f12 f13 vss rhigh w=1u l=43u
-XRf14 f13 f14 vss rhigh w=1u l=43u
-XRf15 f14 f15 vss rhigh w=1u l=43u
-XRf16 f15 vref vss rhigh w=1u l=43u
-XCr vref vss cap_cmim w=36u l=36u
-
 * comparator, hv nmos pair on vdd
 * 40 um2 a side, near 1.1 mV offset sigma; weak inversion leaves the pair
 * 0.15 V of vds at 1.21 V, ss, 0 C
 XMt tail nbias vss vss sg13_hv_nmos w=5u l=4u ng=1 as=1.9p ad=1.9p ps=10.76u pd=10.76u
 XM1 out1 tap tail vss sg13_hv_nmos w=20u l=2u ng=2 as=3.8p ad=3.8p ps=21.52u pd=21.52u
-XM2 mir vref tail vss sg13_hv_nmos w=20u l=2u ng=2 as=3.8p ad=3.8p ps=21.52u pd=21.52u
+XM2 mir vreg tail vss sg13_hv_nmos w=20u l=2u ng=2 as=3.8p ad=3.8p ps=21.52u pd=21.52u
 XM3 mir mir vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=3.8p ad=3.8p ps=21.52u pd=21.52u
 XM4 out1 mir vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=3.8p ad=3.8p ps=21.52u pd=21.52u
 

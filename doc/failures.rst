@@ -479,3 +479,28 @@ by one command that reruns a stalled run once at a finer step, as the drift and
 kick benches do, with both logs kept. The steady bench strobes the comparator
 as the trim logic does (1 us every 17 us through 1 kohm), because strobes every
 microsecond made its fine rerun outlast ten minutes.
+
+Flag toggled under strobes at slow
+----------------------------------
+
+The steady bench holds the supply 5 mV inside each threshold, found on slow
+ramps of the same run, while the load steps between 0 and 100 uA and the trim
+comparator strobes. At slow the flag set once in the hold 5 mV below the rising
+threshold (1.2673 V), 86 us into it, while the strobes ran. Each strobe dips vreg
+by some 10 mV, and the flag's comparator read the tap above vreg for long enough
+that its filter node fell through the level stage's threshold. Three attempts
+are recorded here, each a ``signoff sim`` run on the extracted core:
+
+1. Strobes every microsecond from an ideal source (commit bb0798a). The runs
+   stopped on NaN before the holds, so no figure.
+2. Strobes as the trim logic gives them, 1 us every 17 us through its 1 kohm of
+   drive (commit 7fe828c). One toggle at slow.
+3. vreg brought to the comparator through 976 kohm and 1.9 pF (commit 9353d09).
+   Still one toggle at slow. On the 10 us ramp at slow the lagging input let
+   cell_ok rise to 0.996 V below the rising threshold, so this was taken out.
+
+At tt and fast the same runs stop at the second strobe on a NaN in the thermal
+node of a Q1 unit, under gear and under the trapezoidal rule, at 200, 100 and
+50 ns, with 1 and 10 ns edges, with the strobes moved by 5 or 13 us and with
+Mq removed, so those corners give no figure. The row stays pending with these
+figures.
