@@ -214,3 +214,70 @@ sign-off configuration, one whole-circuit waveform and a whole CI run. Findings
        prints the highest vreg of each release.
      - ``limit`` row lv_max_limit, every corner. At tt the releases peak at
        1.133 V (10 us), 1.028 V (100 us) and 0.960 V (1 ms).
+
+Review of the brown-out flag plan
+---------------------------------
+
+The plan's brown-out flag, its centring and the drawing of the remaining blocks
+were reviewed before the flag was designed, from the specification, the plan,
+the earlier findings and the circuit as built. Each finding below names the run
+that covers it; figures are from the clean-clone CI run of commit 53fc4de (70 minutes, SIGNOFF FAIL: see the pending list)
+unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test and status
+   * - 22
+     - Once vreg stops regulating (slow fall below 1.1 V at ss, 0 C and
+       100 uA, or an overload), the tap lies above vreg and the flag reads
+       "ok" with the cell spent.
+     - serious
+     - cell_ok is gated by a tenth of Ibias from the small unit M4k of the
+       sense mirror against 50 nA from ibod, so it falls when the loop stops
+       regulating. The loop bench was rerun with the unit in the drawn core.
+     - ``bod_failsafe``, every corner and both ramps: highest cell_ok 20 us
+       into a 700 uA overload at 1.30 V and below 1.19 V on the slow fall from
+       1.45 V at 100 uA, at most 0.030 V in five of six runs; at tt on the 10 us ramp the run stalled and gave no figure (pending) over all four cases. Phase margins with the
+       unit: 53.6 to 54.5 deg at no load and 68.9 to 70.5 deg at 100 uA.
+   * - 23
+     - Before the code is loaded (code 0) vreg sits some 55 mV low and the flag
+       rises near 1.18 V, then falls when the code loads.
+     - serious
+     - The input ``code_valid`` holds cell_ok at 0 and Mh on while it is low;
+       in ``system`` it is the trim logic's done.
+     - ``bod_failsafe``: the ramp at code 0 with code_valid low, then 1.45 V
+       and 1.30 V, and the ramp at the trimmed code with code_valid high below
+       1.23 V, are two of the four cases above.
+   * - 24
+     - A load release or a strobe moves vreg by several mV for about a
+       microsecond, enough to drop the flag near its falling threshold.
+     - serious
+     - A filter of about 2 us (0.1 uA into 0.29 pF at node x) inside the
+       20 us response.
+     - ``bod_steady``: no figure in the CI run, every run stalled on a NaN in a Q1 unit's thermal node; a hand run at slow gave one toggle. The row is pending (Design failures, "Flag
+       toggled under strobes at slow"). ``bod_response``: 2.7 to 6.1 us, every corner.
+   * - 25
+     - An rppd divider of 2.5 Mohm does not fit the flag's area.
+     - serious
+     - The divider is rhigh, 1 um wide units of 61 kohm (44 units with the
+       hysteresis segment), which the kit's mismatch figures put near 0.07 %
+       in ratio.
+     - The flag is not drawn yet (the next item of the plan), so its drawn area
+       is open; its device area is in the datasheet. Over the 60 mismatch
+       samples of ``bod_threshold`` the falling threshold at a fixed vreg has a
+       sigma of 3.15 mV (0.26 %) at each corner and temperature in ``signoff sim`` runs at commit 7fe828c, divider and comparator together.
+   * - 26
+     - Threshold sweeps inside the drift runs would break their time limit.
+     - serious
+     - The thresholds come from ``bod_threshold``, the bias cell and the flag
+       alone, with vreg held at the drift bench's worst trimmed values
+       (0.897 V and 0.903 V), fast steps outside a ±25 mV window and
+       0.1 mV/us inside it.
+     - ``bod_threshold``, 10 samples at each corner at 0, 27 and 70 C: every
+       run finished, each run of the order of 25 s. Falling threshold 1.219 to 1.237 V at tt over 60 values, hysteresis 31.2 to 32.7 mV.
