@@ -279,5 +279,6 @@ unless the row says otherwise.
        alone, with vreg held at the drift bench's worst trimmed values
        (0.897 V and 0.903 V), fast steps outside a ±25 mV window and
        0.1 mV/us inside it.
-     - ``bod_threshold``, 10 samples at each corner at 0, 27 and 70 C: every
-       run finished, each run of the order of 25 s. Falling threshold 1.219 to 1.237 V at tt over 60 values, hysteresis 31.2 to 32.7 mV.
+     - ``bod_threshold``, 10 samples at 0, 27 and 70 C, which the CI run drew
+       at tt (``signoff sim`` at commit 7fe828c drew them at slow and fast too,
+       1.219 to 1.237 V): every run finished, each in about 25 s. Falling threshold 1.219 to 1.237 V at tt over 60 values, hysteresis 31.2 to 32.7 mV.
