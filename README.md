@@ -52,6 +52,23 @@ Every figure below comes from the clean-clone CI run of commit 3857efb (`.ci/run
 
 The noise stretch (8 uV) is missed at every corner. The trim logic's benches and flow are described in the Trim logic page, and the run's time and each bench's share in the Sign-off runs page.
 
+## Brown-out flag results
+
+The flag's figures come from the clean-clone CI run of commit 53fc4de (70 minutes on 8 cores), which ended SIGNOFF FAIL on the flag's fail-safe and steady rows and on its planted fault. Those three items stand in the pending list with their reasons. The core is extracted, and the bias cell, comparator and flag are schematics.
+
+| Row | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| bod_fall, 10 samples at 0, 27 and 70 C, vreg 0.897 and 0.903 V | 1.210 to 1.250 V | 1.219 to 1.237 V | | | schematic flag and bias cell |
+| bod_hysteresis, same runs | 20 to 40 mV | 31.2 to 32.7 mV | | | schematic flag and bias cell |
+| bod_current, at 1.45 V | 2.5 uA | 1.63 uA | 1.31 uA | 2.17 uA | schematic flag and bias cell |
+| bod_response, 1.30 V to 1.20 V and back | 20 us | 3.2 to 4.4 us | 4.0 to 6.1 us | 2.7 to 3.1 us | extracted core |
+| bod_failsafe | 0.1 V | no figure on the 10 us ramp, 0.021 V on the 1 ms ramp | 0.024 V | 0.030 V | extracted core |
+| bod_steady | 0 toggles | no figure | no figure | no figure | extracted core |
+| bod_model | 5 mV | 1.27 mV | 1.45 mV | 1.21 mV | model against schematic flag |
+| quiescent, with the flag | 60 uA | 41.9 uA | | | extracted core |
+
+The samples of the threshold bench are drawn at tt. A `signoff sim` run at commit 7fe828c drew them at slow and fast as well, and the falling threshold there was the same 1.219 to 1.237 V.
+
 ## Blocks and pins
 
 | Block | File | Ports |
