@@ -441,9 +441,9 @@ capacitor from okb to vreg, so that okb followed vreg, left 46 mV, now through
 the gate-drain capacitance of the last inverter. The fix is an hv NMOS (Mx) from
 cell_ok to vss whose gate is the filter node x. The node x sits at vdd whenever
 the flag is clear, including the whole supply ramp, because its filter capacitor
-returns to vdd. The same hand run of the fail-safe deck then gave 17 mV, and the
-fail-safe bench on the schematic gave at most 30 mV over the three corners and
-both ramps (``signoff sim``, commit 717e5a8).
+returns to vdd. The same hand run of the fail-safe deck then gave 17 mV, and in
+the clean-clone CI run of commit 53fc4de the fail-safe bench gave at most 30 mV
+in the five of its six runs that finished (extracted core).
 
 Flag benches stopped on an npn13G2 thermal node
 -----------------------------------------------
