@@ -3,7 +3,9 @@
 
 * the first run finds both thresholds on slow ramps with the comparator idle; the
 * second holds the supply 5 mV inside each and steps the load while the comparator strobes
-vsup vdd0 0 pwl(0 0.05 10u {vdd} 100u {vdd} 110u 1.3 250u 1.3 255u 1.255 455u 1.215 460u 1.245 660u 1.285)
+* the regulator settles within 36 us of the 10 us ramp at every corner, so 60 us at the corner's
+* supply precede the 1.30 V that each run starts from
+vsup vdd0 0 pwl(0 0.05 10u {vdd} 60u {vdd} 70u 1.3 100u 1.3 105u 1.255 305u 1.215 310u 1.245 510u 1.285)
 rsup vdd0 vdd 20
 * strobes as the trim logic gives them, 1 us long every 17 us through its 1 kohm of drive
 vclk clks 0 pulse(0 0 0 1n 1n 1u 17u)
@@ -14,22 +16,22 @@ vils ilset 0 pwl(0 0 1 0)
 .save v(vreg) v(vdd) v(cellok)
 
 .control
-tran 200n 660u uic
-meas tran ok_set find v(cellok) at=250u
-meas tran fall_v find v(vdd) when v(cellok)=0.45 fall=1 from=255u to=455u
-meas tran rise_v find v(vdd) when v(cellok)=0.45 rise=1 from=460u to=660u
+tran 200n 510u uic
+meas tran ok_set find v(cellok) at=100u
+meas tran fall_v find v(vdd) when v(cellok)=0.45 fall=1 from=105u to=305u
+meas tran rise_v find v(vdd) when v(cellok)=0.45 rise=1 from=310u to=510u
 if ok_set lt 0.45
   echo "the flag is not set at 1.30 V"
 else
   let above = fall_v + 5m
   let below = rise_v - 5m
-  let h1 = 260u
+  let h1 = 70u
   let h2 = h1 + 150u
   let h3 = h2 + 10u
   let h4 = h3 + 30u
   let h5 = h4 + 10u
   let h6 = h5 + 150u
-  alter @vsup[pwl] = [ 0 0.05 10u 1.3 250u 1.3 $&h1 $&above $&h2 $&above $&h3 1.15 $&h4 1.15 $&h5 $&below $&h6 $&below ]
+  alter @vsup[pwl] = [ 0 0.05 10u 1.3 60u 1.3 $&h1 $&above $&h2 $&above $&h3 1.15 $&h4 1.15 $&h5 $&below $&h6 $&below ]
 
   * 0 to 100 uA and back every 20 us in 100 ns, from 30 us into each hold
   let s1 = h1 + 30u
@@ -59,7 +61,7 @@ else
   tran 200n $&h6 uic
 
   * the times again, in the new run's plot
-  let h1 = 260u
+  let h1 = 70u
   let h2 = h1 + 150u
   let h5 = h2 + 50u
   let h6 = h5 + 150u

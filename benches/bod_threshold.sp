@@ -58,7 +58,8 @@ foreach vr 0.897 0.903
   let rhi = rise0 + 25e-3
   alter vvreg dc = $vr
   alter @vsupply[pwl] = [ 0 10m 10u 1.45 $&t1 1.45 $&t2 $&fhi $&t3 $&flo $&t4 $&rlo $&t5 $&rhi $&t6 1.45 ]
-  tran 100n $&t6 0 500n uic
+  * steps of at most 1 us, 0.1 mV of the slow ramp; at 0.5 us the thresholds moved by 3 uV
+  tran 100n $&t6 0 1u uic
   meas tran ok_before find v(cellok) at=$&t1
   meas tran flag_current avg i(vflag) from=80u to=$&t1
   meas tran fall_v find v(vdd) when v(cellok)=0.45 fall=1 from=$&t2 to=$&t3

@@ -13,8 +13,10 @@ TARGET = 0.900
 MID_CODE = 16
 TEMPERATURES = (0, 27, 70)
 POINTS = 4
-# a stalled hold reruns fine
-HOLD_STEP, FINE_STEP = "500n", "50n"
+# a stalled hold reruns at a second coarse step, which moves every time point (a hold at
+# 500 ns that stalled where the supply leaves dropout ran through at 400 ns in 1.8 min,
+# where its 50 ns rerun outlasted the bench's 15 minutes), and then fine
+HOLD_STEP, SECOND_STEP, FINE_STEP = "500n", "400n", "50n"
 HOLD_STOP = "108u"
 # default trtol beside xspice bridges
 XTRTOL = "set xtrtol=7"
@@ -106,7 +108,7 @@ def hold_deck(header, netlist, codes, check=False):
 
 def hold_run(deck, folder, stem):
     """One hold deck; on a stall, once more at the fine step."""
-    return simulate_finer(deck, folder, stem, HOLD_STEP, FINE_STEP, run=simulate)
+    return simulate_finer(deck, folder, stem, HOLD_STEP, FINE_STEP, run=simulate, second=SECOND_STEP)
 
 
 def main():

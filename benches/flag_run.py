@@ -14,9 +14,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 from settled import set_parameters  # noqa: E402
 from spice_run import SimulationError, bench_text, includes, simulate  # noqa: E402
 
-# the npn13G2 units lose their thermal node to nan on the short steps of a strobe or a
-# supply edge at one step and not at another; the fine run also drops the coarse run's
-# largest step, which the start-up at tt needs
+# a Newton iterate that wanders far on one step (the npn13G2 model gives nan there, and
+# ngspice retries each shorter step from that nan) stops a run at one step and method and
+# not at another; the second run changes the method, the third takes the fine step and
+# drops the coarse run's largest step, which the start-up at tt needs
 
 
 def deck(name, header, netlist, environment=None):
@@ -34,15 +35,29 @@ def finer(text, coarse, fine):
     return text
 
 
+def other_method(text):
+    """The deck under the other integration method (gear and the trapezoidal rule)."""
+    swapped, count = re.subn(r"(?im)\bmethod\s*=\s*(gear|trap)\b",
+                             lambda m: "method=trap" if m[1].lower() == "gear" else "method=gear", text)
+    if not count:
+        raise SimulationError("the deck names no integration method to change")
+    return swapped
+
+
 def run(text, folder, stem, coarse, fine):
-    """One run; if it stalls, once more at the fine step, both logs kept."""
-    try:
-        return simulate(text, folder, stem)
-    except SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        print(f"{stem} stalled ({stem}.log); run again at {fine}", file=sys.stderr)
-        return simulate(finer(text, coarse, fine), folder, f"{stem}_fine")
+    """One run; if it stalls, once more under the other method, then once more at the fine
+    step; every log kept."""
+    attempts = [(stem, text, ""), (f"{stem}_method", other_method(text), "under the other method"),
+                (f"{stem}_fine", finer(text, coarse, fine), f"at {fine}")]
+    for index, (name, deck_text, how) in enumerate(attempts):
+        if how:
+            print(f"{attempts[index - 1][0]} stalled ({attempts[index - 1][0]}.log); run again {how}", file=sys.stderr)
+        try:
+            return simulate(deck_text, folder, name)
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower() or index == len(attempts) - 1:
+                raise
+    raise SimulationError(f"{stem}: no run finished")
 
 
 def figures(log, names):

@@ -504,3 +504,61 @@ node of a Q1 unit, under gear and under the trapezoidal rule, at 200, 100 and
 50 ns, with 1 and 10 ns edges, with the strobes moved by 5 or 13 us and with
 Mq removed, so those corners give no figure. The row stays pending with these
 figures.
+
+Why the runs stop: one solve turns every node to NaN
+----------------------------------------------------
+
+Hand runs of the steady bench's hold deck at tt (extracted core, commit
+a24ae16) found how these stops come about. After the stop the whole solution
+and the whole factored matrix hold NaN, so the device that ngspice names (x680,
+or a bias-cell npn) says nothing about where it began. In single-device runs
+only the npn13G2 model gave NaN: with its base driven to 2.46 V its
+self-heating rose by 531 K and its thermal node went NaN, and with ``selft=0``
+it gave NaN at a collector voltage near -78 V. The PSP MOS and the r3_cmc
+resistors stayed finite at several hundred volts. So a Newton iterate that
+wanders that far on one long step, here a step of some 30 ns across the
+comparator's internal strobe edges, lets the npn model return NaN, and ngspice
+retries each shorter step from that NaN solution, so every retry fails down to
+1e-19 s. Its place moves with the step sequence: the same hold deck stopped at
+260.19 us under the trapezoidal rule at 200 and 50 ns, with KLU, with pivrel 0.1,
+pivtol 1e-25, rshunt 1e12 and cshunt 1 fF, and at 32 us with breakpoints every
+5 ns through each strobe, while under gear at 200 ns it ran to its end (610 us)
+in 10.1 minutes, and with ``selft=0`` it stopped at a later strobe.
+
+Fix, for the benches: a stalled run goes again with the step sequence changed.
+The fail-safe and steady benches rerun a stalled deck under the other method,
+then at a finer step. The drift bench reruns a stalled hold at 400 ns before
+50 ns: five holds at tt that stopped at 500 ns where the supply leaves dropout
+(1.2 V to 1.45 V at 100 uA, 85 us into the hold) ran through at 400 ns in 105 to
+119 s each, where their 50 ns reruns had outlasted the bench's 15 minutes.
+Every log is kept. The cause lies in the simulator and the kit's model, so no
+change to the circuit is made for it.
+
+Flag cleared by the ringing after a load release
+------------------------------------------------
+
+In a hand run of the steady hold at tt (5 mV above the falling threshold,
+extracted core, commit a24ae16), the release of 100 uA in 100 ns at 1.233 V
+made vreg ring from +57 mV to -63 mV over some 1.2 us. The flag's comparator
+turned round for 0.6 us, and the filter node x rose from 0.03 V to 0.22 V. The
+node x swings from 0 V to vdd and the level stage trips near 0.45 V, so the
+way up from 0 V, which clears the flag, is the short one: 0.45 V x 0.29 pF /
+0.1 uA is 1.3 us, below the 2 us that the plan gives the filter. A run of the
+same bench with the npn self-heating off set the flag's toggles at 3.
+
+Fix: Cf from 14 um to 20 um a side (0.29 pF to 0.6 pF), so that the way up
+takes 2.7 us and the way down from vdd some 4.7 us. ``signoff sim`` of the
+response bench at tt then gave 4.7 us for the fall and 7.1 us for the rise
+(limit 20 us), and of the threshold bench at tt a falling threshold of 1.2189 to
+1.2371 V and a hysteresis of 31.5 to 33.2 mV over its 60 values.
+
+The planted hysteresis slip stopped its bench
+---------------------------------------------
+
+With Mh driven by cell_ok, the flag oscillates between its swapped thresholds,
+and the threshold bench's run of that patch at tt stopped on a bias-cell npn at
+1 us steps, under gear and under the trapezoidal rule, so the row gave no value
+and the fault counted as not caught. At 50 ns the same deck ran through in 6
+minutes and gave hysteresis of -18.7 and -18.5 mV at vreg of 0.897 and 0.903 V.
+Fix: the fault's row takes its figure from a short bench of its own, the
+threshold bench's circuit and ramps at vreg of 0.900 V and 50 ns steps.

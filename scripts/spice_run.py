@@ -32,18 +32,23 @@ def simulate(deck, folder, stem):
     return log
 
 
-def simulate_finer(deck, folder, stem, coarse, fine, run=simulate):
-    """One deck; if it stalls on timestep too small, once more at the fine step, both logs kept."""
-    try:
-        return run(deck, folder, stem)
-    except SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        finer = deck.replace(f"tran {coarse} ", f"tran {fine} ")
-        if finer == deck:
-            raise SimulationError(f"{stem}: stalled, and has no tran at {coarse} to run finer") from error
-        print(f"{stem} stalled ({stem}.log); run again at {fine}", file=sys.stderr)
-        return run(finer, folder, f"{stem}_fine")
+def simulate_finer(deck, folder, stem, coarse, fine, run=simulate, second=None):
+    """One deck; if it stalls on timestep too small, once more at the second step where one
+    is given (a coarse step that moves every time point, and so the place where a Newton
+    iterate may wander), then at the fine step; every log kept."""
+    attempts = [(stem, coarse)] + ([(f"{stem}_second", second)] if second else []) + [(f"{stem}_fine", fine)]
+    for index, (name, step) in enumerate(attempts):
+        text = deck if step == coarse else deck.replace(f"tran {coarse} ", f"tran {step} ")
+        if text == deck and step != coarse:
+            raise SimulationError(f"{stem}: stalled, and has no tran at {coarse} to run at {step}")
+        if index:
+            print(f"{attempts[index - 1][0]} stalled ({attempts[index - 1][0]}.log); run again at {step}", file=sys.stderr)
+        try:
+            return run(text, folder, name)
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower() or index == len(attempts) - 1:
+                raise
+    raise SimulationError(f"{stem}: no run finished")
 
 
 def defined_cells(text):

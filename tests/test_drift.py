@@ -138,20 +138,35 @@ def test_bench_file_must_exist():
         drift.bench_text("nothing.spice")
 
 
-def test_a_stalled_hold_runs_once_more_at_the_fine_step(monkeypatch, tmp_path):
+def test_a_stalled_hold_runs_again_at_the_second_step_then_fine(monkeypatch, tmp_path):
     runs = []
 
     def fake(deck, folder, stem):
         runs.append((stem, deck))
-        if len(runs) == 1:
-            raise drift.SimulationError("hold0: doAnalyses: TRAN:  Timestep too small; time = 1.6e-05")
+        if len(runs) < 3:
+            raise drift.SimulationError(f"{stem}: doAnalyses: TRAN:  Timestep too small; time = 1.6e-05")
         return "hold_vreg = 0.9"
 
     monkeypatch.setattr(drift, "simulate", fake)
     deck = drift.hold_deck(HEADER, NETLIST, [12, 16])
     assert drift.hold_run(deck, tmp_path, "hold0") == "hold_vreg = 0.9"
-    assert [stem for stem, _ in runs] == ["hold0", "hold0_fine"]
-    assert runs[1][1].count(f"tran {drift.FINE_STEP} {drift.HOLD_STOP}") == 2
+    assert [stem for stem, _ in runs] == ["hold0", "hold0_second", "hold0_fine"]
+    assert runs[1][1].count(f"tran {drift.SECOND_STEP} {drift.HOLD_STOP}") == 2
+    assert runs[2][1].count(f"tran {drift.FINE_STEP} {drift.HOLD_STOP}") == 2
+
+
+def test_a_hold_that_runs_at_the_second_step_stops_there(monkeypatch, tmp_path):
+    runs = []
+
+    def fake(deck, folder, stem):
+        runs.append(stem)
+        if len(runs) == 1:
+            raise drift.SimulationError(f"{stem}: doAnalyses: TRAN:  Timestep too small")
+        return "hold_vreg = 0.9"
+
+    monkeypatch.setattr(drift, "simulate", fake)
+    drift.hold_run(drift.hold_deck(HEADER, NETLIST, [12, 16]), tmp_path, "hold0")
+    assert runs == ["hold0", "hold0_second"]
 
 
 def test_a_hold_that_fails_otherwise_fails(monkeypatch, tmp_path):

@@ -65,3 +65,35 @@ def test_finer_drops_the_largest_step_and_keeps_other_transients():
 def test_finer_needs_a_coarse_transient():
     with pytest.raises(flag_run.SimulationError):
         flag_run.finer("tran 200n 5u uic\n", "100n", "50n")
+
+
+def test_other_method_swaps_gear_and_the_trapezoidal_rule():
+    assert "method=trap" in flag_run.other_method(".option reltol=1e-4 method=gear\n")
+    assert "method=gear" in flag_run.other_method(".option method=TRAP reltol=1e-4\n")
+    with pytest.raises(flag_run.SimulationError):
+        flag_run.other_method(".option reltol=1e-4\n")
+
+
+def test_a_stalled_run_goes_again_under_the_other_method_then_finer(tmp_path, monkeypatch):
+    decks = []
+
+    def stalls_twice(text, folder, stem):
+        decks.append((stem, text))
+        if len(decks) < 3:
+            raise flag_run.SimulationError(f"{stem}: doAnalyses: TRAN:  Timestep too small")
+        return "toggles = 0\n"
+
+    monkeypatch.setattr(flag_run, "simulate", stalls_twice)
+    text = ".option method=gear\ntran 200n 5u uic\n"
+    assert flag_run.run(text, tmp_path, "bod_steady", "200n", "100n") == "toggles = 0\n"
+    assert [stem for stem, _ in decks] == ["bod_steady", "bod_steady_method", "bod_steady_fine"]
+    assert "method=trap" in decks[1][1] and "tran 100n 5u uic" in decks[2][1]
+
+
+def test_a_run_that_fails_otherwise_is_not_run_again(tmp_path, monkeypatch):
+    def breaks(text, folder, stem):
+        raise flag_run.SimulationError(f"{stem}: ngspice exit 1")
+
+    monkeypatch.setattr(flag_run, "simulate", breaks)
+    with pytest.raises(flag_run.SimulationError, match="exit 1"):
+        flag_run.run(".option method=gear\ntran 200n 5u uic\n", tmp_path, "bod_steady", "200n", "100n")

@@ -95,7 +95,7 @@ The samples of the threshold bench are drawn at tt. A `signoff sim` run at commi
 | code_valid | input | vreg-level logic, high once the code is valid: fuses loaded, or the trim logic's done at test |
 | cell_ok | output | vreg level, 1 while vdd is above the brown-out threshold, the regulator regulates and code_valid is high |
 
-The joint base of Q1 and Q3 is a pin of the core (`base`), which `tokar` joins to `ib1` and which the loop bench opens around the extracted core. The Vrm network sinks Ip at `b` itself, so it has no `ip` pin. The bias cell sinks the flag's 0.25 uA of bias at `ibod`, and the small unit M4k of the sense mirror gives the flag a tenth of Ibias at `iok`, which the core brings out.
+The joint base of Q1 and Q3 is a pin of the core (`base`), which `tokar` joins to `ib1` and which the loop bench opens around the extracted core. The Vrm network sinks Ip at `b` itself, so it has no `ip` pin. The bias cell sinks the flag's 0.25 uA of bias at `ibod`, and the small unit M4k of the sense mirror gives the flag a tenth of Ibias at `iok`, which the core brings out. In the Vrm network the start-up sense Qs, a Vbe/R detector that can sink far more than its 6 nA load, is kept out of deep saturation by Mq, an hv NMOS follower from vdd with its gate on vreg, which holds its collector 0.21 to 0.32 V above vss once vreg is up and is off while vreg is low (Design failures, "Flag benches stopped on an npn13G2 thermal node").
 
 The one pole-splitting capacitor is Cc, 3.75 pF of MIM from vreg to the joint base of Q1 and Q3. The amplifying mirror has no Miller capacitor at S, because emitter resistors of 52 kohm on Q1 and Q3 and small M6 and M7 keep the pole at S above 10 MHz, and a capacitor there with a nulling resistor lost 13 to 20 deg at the slow corner and no load on the schematic core (Design failures, "Miller capacitor at the amplifying mirror, tried again"). The comparator has a two-stage preamplifier in front of its StrongARM latch, because a StrongARM alone with its inputs near the top of the 0.9 V rail had 3.5 mV of offset.
 
