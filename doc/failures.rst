@@ -562,3 +562,17 @@ and the fault counted as not caught. At 50 ns the same deck ran through in 6
 minutes and gave hysteresis of -18.7 and -18.5 mV at vreg of 0.897 and 0.903 V.
 Fix: the fault's row takes its figure from a short bench of its own, the
 threshold bench's circuit and ramps at vreg of 0.900 V and 50 ns steps.
+
+Steady bench at fast stops on the second strobe
+-----------------------------------------------
+
+With the 0.6 pF filter, ``signoff sim`` runs of the steady bench at commit
+2c16622 gave 0 toggles at tt (first run under gear, 9.8 minutes) and at slow,
+where the smaller filter had let the flag set once. At fast the hold run
+stopped at 87.000 us, the rising edge of the second strobe, on every one of its
+three runs: under gear at 200 ns, under the trapezoidal rule at 200 ns, and
+under gear at 100 ns. The stop falls on the clock edge itself at every step and
+method, where the other stops of this kind moved with the step sequence, so the
+rerun ladder cannot pass it, and fast gives no figure. The row stays pending at
+fast with this record; the earlier attempts at tt and fast, before the ladder,
+are in "Flag toggled under strobes at slow".
