@@ -73,17 +73,14 @@ XM6 above nbias vss vss sg13_hv_nmos w=2.5u l=4u ng=1 as=0.95p ad=0.95p ps=5.76u
 * regulation sense, ibias/10 from the core against 50 nA
 XMk iok nbias vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 
-* gate and filter: x falls only while all three hold, at 0.1 uA into cf, and
-* rises at 0.1 uA when one fails; the level stage trips near 0.45 V, so the
-* short way is up from 0 V: 0.45 V x 0.6 pF / 0.1 uA is 2.7 us, above the
-* ringing of vreg after a load step (0.6 us of the comparator turned round)
+* gate and filter: x falls only while all three hold, at 0.1 uA into cf
 * cf to vdd holds x high through a supply ramp
 XMf x ibod vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XMs1 x above s1 vss sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XMs2 s1 iok s2 vss sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XMs3 s2 nbias s3 vss sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 XMs4 s3 code_valid vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-XCf x vdd cap_cmim w=20u l=20u
+XCf x vdd cap_cmim w=14u l=14u
 
 * to vreg level
 XMlp ok x vreg vreg sg13_hv_pmos w=4u l=0.5u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u

@@ -258,10 +258,12 @@ unless the row says otherwise.
      - A load release or a strobe moves vreg by several mV for about a
        microsecond, enough to drop the flag near its falling threshold.
      - serious
-     - A filter at node x, 0.1 uA into 0.6 pF: 2.7 us up from 0 V to the
-       level stage's 0.45 V, which clears the flag, and some 4.7 us down from
-       vdd, which sets it, inside the 20 us response (Design failures, "Flag
-       cleared by the ringing after a load release").
+     - A filter at node x, 0.1 uA into 0.29 pF: 1.3 us up from 0 V to the
+       level stage's 0.45 V, which clears the flag, and some 2.3 us down from
+       vdd, which sets it, inside the 20 us response. A 0.6 pF filter gave 0
+       toggles at tt and slow but stopped four locked benches at fast, and was
+       taken out (Design failures, "Flag cleared by the ringing after a load
+       release").
      - ``bod_steady``: no figure in the CI run, every run stalled on a NaN in a Q1 unit's thermal node; a hand run at slow gave one toggle. The row is pending (Design failures, "Flag
        toggled under strobes at slow"). ``bod_response``: 2.7 to 6.1 us, every corner.
    * - 25

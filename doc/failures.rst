@@ -546,7 +546,7 @@ way up from 0 V, which clears the flag, is the short one: 0.45 V x 0.29 pF /
 0.1 uA is 1.3 us, below the 2 us that the plan gives the filter. A run of the
 same bench with the npn self-heating off set the flag's toggles at 3.
 
-Fix: Cf from 14 um to 20 um a side (0.29 pF to 0.6 pF), so that the way up
+Tried: Cf from 14 um to 20 um a side (0.29 pF to 0.6 pF), so that the way up
 takes 2.7 us and the way down from vdd some 4.7 us. ``signoff sim`` of the
 response bench at tt then gave 4.7 us for the fall and 7.1 us for the rise
 (limit 20 us), and of the threshold bench at tt a falling threshold of 1.2189 to
@@ -576,3 +576,25 @@ method, where the other stops of this kind moved with the step sequence, so the
 rerun ladder cannot pass it, and fast gives no figure. The row stays pending at
 fast with this record; the earlier attempts at tt and fast, before the ladder,
 are in "Flag toggled under strobes at slow".
+
+Clean-clone CI run of 04b210d: locked rows without a figure at fast
+-------------------------------------------------------------------
+
+The clean-clone CI run of commit 04b210d (0.6 pF filter, the rerun ladders)
+gave no figure for four locked rows at fast. The start-up transient of the
+load deck and the settle of the loop, noise and vrm_loop benches stopped at
+13.80 us, all at the same time, on the npn NaN of "Why the runs stop: one solve
+turns every node to NaN". Under the trapezoidal rule a copy of the loop
+bench's settle deck stopped at 9.86 us. Five of the 30 drift runs were still
+going through the rerun ladder when the bench's 15 minutes ran out (the
+reruns of a hold at 400 ns and 50 ns, the second coarse step among them). In
+the run of 53fc4de, with the 0.29 pF filter, these runs had finished, so the
+larger filter moved the step sequence of the start-up at fast onto a stop.
+The flag's own rows in that run are in the README, and the issue stays open.
+
+Fix taken out again: a copy of the loop bench's settle deck at fast from that
+run, with Cf back at 14 um, ran through under gear where the 20 um one had
+stopped at 13.80 us. Since the locked rows come first, Cf is 14 um again
+(commit after 04b210d, not yet through CI), and the flag's ringing problem
+stands open: the steady row is pending at every corner, with the 0.6 pF runs
+above as its attempt.
