@@ -5,8 +5,8 @@ TOKAR brown-out flag thresholds of the nominal part at tt, the short check of it
 * the threshold bench's circuit and ramps at one vreg, 0.900 V (the trimmed target) through
 * the regulator's 5 ohm of output resistance; steps of at most 50 ns, because a flag whose
 * hysteresis has turned round oscillates between its thresholds, and at 1 us steps such a
-* run stopped on a bias-cell npn (Design failures, "Flag benches stopped on an npn13G2
-* thermal node") where at 50 ns it ran through
+* run stopped on a bias-cell npn where at 50 ns it ran through (Design failures, "The
+* planted hysteresis slip stopped its bench")
 vvreg vreg0 0 0.9
 rvreg vreg0 vreg 5
 

@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 from settled import set_parameters  # noqa: E402
-from spice_run import SimulationError, bench_text, includes, simulate  # noqa: E402
+from spice_run import SimulationError, bench_text, includes, simulate, simulate_ladder  # noqa: E402
 
 # a Newton iterate that wanders far on one step (the npn13G2 model gives nan there, and
 # ngspice retries each shorter step from that nan) stops a run at one step and method and
@@ -47,17 +47,10 @@ def other_method(text):
 def run(text, folder, stem, coarse, fine):
     """One run; if it stalls, once more under the other method, then once more at the fine
     step; every log kept."""
-    attempts = [(stem, text, ""), (f"{stem}_method", other_method(text), "under the other method"),
-                (f"{stem}_fine", finer(text, coarse, fine), f"at {fine}")]
-    for index, (name, deck_text, how) in enumerate(attempts):
-        if how:
-            print(f"{attempts[index - 1][0]} stalled ({attempts[index - 1][0]}.log); run again {how}", file=sys.stderr)
-        try:
-            return simulate(deck_text, folder, name)
-        except SimulationError as error:
-            if "timestep too small" not in str(error).lower() or index == len(attempts) - 1:
-                raise
-    raise SimulationError(f"{stem}: no run finished")
+    return simulate_ladder([(stem, lambda: text, ""),
+                            (f"{stem}_method", lambda: other_method(text), "under the other method"),
+                            (f"{stem}_fine", lambda: finer(text, coarse, fine), f"at {fine}")],
+                           folder, run=simulate)
 
 
 def figures(log, names):

@@ -265,7 +265,9 @@ unless the row says otherwise.
        taken out (Design failures, "Flag cleared by the ringing after a load
        release").
      - ``bod_steady``: no figure in the CI run, every run stalled on a NaN in a Q1 unit's thermal node; a hand run at slow gave one toggle. The row is pending (Design failures, "Flag
-       toggled under strobes at slow"). ``bod_response``: 2.7 to 6.1 us, every corner.
+       toggled under strobes at slow"). ``bod_response``: 2.7 to 6.1 us, every corner. In the clean-clone CI run of
+       04b210d, with the 0.6 pF filter, ``bod_steady`` gave 0 toggles at tt
+       and slow and no figure at fast, and ``bod_response`` at most 10.2 us.
    * - 25
      - An rppd divider of 2.5 Mohm does not fit the flag's area.
      - serious

@@ -561,7 +561,9 @@ and the threshold bench's run of that patch at tt stopped on a bias-cell npn at
 and the fault counted as not caught. At 50 ns the same deck ran through in 6
 minutes and gave hysteresis of -18.7 and -18.5 mV at vreg of 0.897 and 0.903 V.
 Fix: the fault's row takes its figure from a short bench of its own, the
-threshold bench's circuit and ramps at vreg of 0.900 V and 50 ns steps.
+threshold bench's circuit and ramps at vreg of 0.900 V and 50 ns steps. In
+the clean-clone CI run of 04b210d (0.6 pF filter) that bench caught the
+fault; with the 0.29 pF filter it has not been through CI.
 
 Steady bench at fast stops on the second strobe
 -----------------------------------------------

@@ -32,23 +32,38 @@ def simulate(deck, folder, stem):
     return log
 
 
-def simulate_finer(deck, folder, stem, coarse, fine, run=simulate, second=None):
-    """One deck; if it stalls on timestep too small, once more at the second step where one
-    is given (a coarse step that moves every time point, and so the place where a Newton
-    iterate may wander), then at the fine step; every log kept."""
-    attempts = [(stem, coarse)] + ([(f"{stem}_second", second)] if second else []) + [(f"{stem}_fine", fine)]
-    for index, (name, step) in enumerate(attempts):
-        text = deck if step == coarse else deck.replace(f"tran {coarse} ", f"tran {step} ")
-        if text == deck and step != coarse:
-            raise SimulationError(f"{stem}: stalled, and has no tran at {coarse} to run at {step}")
+def simulate_ladder(attempts, folder, run=simulate):
+    """Each attempt (name, deck maker, how) in turn while the last one stalled on timestep too
+    small; a deck is made only when its attempt comes, and every log is kept."""
+    for index, (name, make, how) in enumerate(attempts):
         if index:
-            print(f"{attempts[index - 1][0]} stalled ({attempts[index - 1][0]}.log); run again at {step}", file=sys.stderr)
+            previous = attempts[index - 1][0]
+            print(f"{previous} stalled ({previous}.log); run again {how}", file=sys.stderr)
         try:
-            return run(text, folder, name)
+            return run(make(), folder, name)
         except SimulationError as error:
             if "timestep too small" not in str(error).lower() or index == len(attempts) - 1:
                 raise
-    raise SimulationError(f"{stem}: no run finished")
+    raise SimulationError("no attempt to run")
+
+
+def simulate_finer(deck, folder, stem, coarse, fine, run=simulate, second=None):
+    """One deck; if it stalls, once more at the second step where one is given (a coarse step
+    that moves every time point, and so the place where a Newton iterate may wander), then at
+    the fine step."""
+    def at(step):
+        def make():
+            text = deck.replace(f"tran {coarse} ", f"tran {step} ")
+            if text == deck:
+                raise SimulationError(f"{stem}: stalled, and has no tran at {coarse} to run at {step}")
+            return text
+        return make
+
+    attempts = [(stem, lambda: deck, "")]
+    if second:
+        attempts.append((f"{stem}_second", at(second), f"at {second}"))
+    attempts.append((f"{stem}_fine", at(fine), f"at {fine}"))
+    return simulate_ladder(attempts, folder, run)
 
 
 def defined_cells(text):
