@@ -16,8 +16,11 @@ from spice_run import SimulationError, bench_text, includes, simulate, simulate_
 
 # a Newton iterate that wanders far on one step (the npn13G2 model gives nan there, and
 # ngspice retries each shorter step from that nan) stops a run at one step and method and
-# not at another; the second run changes the method, the third takes the fine step and
+# not at another; the second run changes the method, the third takes three quarters of
+# the largest step, which moves every time point, and the fourth takes the fine step and
 # drops the coarse run's largest step, which the start-up at tt needs
+SECOND_STEP = 0.75
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
 def deck(name, header, netlist, environment=None):
@@ -35,6 +38,29 @@ def finer(text, coarse, fine):
     return text
 
 
+def seconds(value):
+    """A transient's time argument in seconds: a number with an optional f, p, n, u or m."""
+    match = re.fullmatch(r"(\d+(?:\.\d*)?(?:e[-+]?\d+)?)([fpnum]?)s?", value.lower())
+    if not match:
+        raise SimulationError(f"{value} is not a time")
+    return float(match[1]) * SCALE[match[2]]
+
+
+def smaller_step(text, factor=SECOND_STEP):
+    """The deck with each transient's largest step (its own, or its step where it gives none)
+    cut by factor."""
+    pattern = r"(?im)^(\s*tran\s+)(\S+)(\s+\S+)(?:\s+0\s+(\S+))?(\s+uic)\s*$"
+
+    def cut(match):
+        largest = seconds(match[4] or match[2]) * factor
+        return f"{match[1]}{match[2]}{match[3]} 0 {largest * 1e9:.4g}n{match[5]}"
+
+    text, count = re.subn(pattern, cut, text)
+    if not count:
+        raise SimulationError("the deck has no transient whose largest step can be cut")
+    return text
+
+
 def other_method(text):
     """The deck under the other integration method (gear and the trapezoidal rule)."""
     swapped, count = re.subn(r"(?im)\bmethod\s*=\s*(gear|trap)\b",
@@ -45,10 +71,11 @@ def other_method(text):
 
 
 def run(text, folder, stem, coarse, fine):
-    """One run; if it stalls, once more under the other method, then once more at the fine
-    step; every log kept."""
+    """One run; if it stalls, once more under the other method, then at three quarters of
+    the largest step, then at the fine step; every log kept."""
     return simulate_ladder([(stem, lambda: text, ""),
                             (f"{stem}_method", lambda: other_method(text), "under the other method"),
+                            (f"{stem}_second", lambda: smaller_step(text), "at three quarters of the largest step"),
                             (f"{stem}_fine", lambda: finer(text, coarse, fine), f"at {fine}")],
                            folder, run=simulate)
 

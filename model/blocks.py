@@ -198,7 +198,7 @@ def fit(runs, zout, sline, load=tokar.TRIM_LOAD):
 
 # brown-out flag
 
-FLAG_BENCH = "bod_threshold.sp"
+FLAG_BENCH = "bod_threshold.spice"
 FLAG_VDD, FLAG_VREG = 1.35, 0.9
 FLAG_SUPPLY = f"vsupply supply 0 pwl(0 10m 10u {FLAG_VDD})"
 # set from the supply ramp, then cleared from code_valid at 60 us
@@ -213,9 +213,8 @@ OFFSET_MEASURES = ("fall_tap", "fall_vreg", "rise_tap", "rise_vreg")
 
 
 def flag_bench():
-    """The threshold bench without its title and cell includes, as its circuit and its control."""
-    lines = bench_text(FLAG_BENCH).splitlines()[1:]
-    body = "\n".join(line for line in lines if not re.match(r"(?i)\s*\.include\s", line)) + "\n"
+    """The threshold bench, as its circuit and its control."""
+    body = bench_text(FLAG_BENCH)
     control = re.search(r"(?im)^\.option\b", body)
     if not control:
         raise SimulationError(f"{FLAG_BENCH} has no .option line before its control")
@@ -242,7 +241,7 @@ def flag_vregs():
 def threshold_deck(header, netlist):
     """The threshold bench as it stands, on this run's header and netlist."""
     circuit, control = flag_bench()
-    return f"* flag thresholds\n{header}{includes(netlist)}{circuit}{control}"
+    return f"* flag thresholds\n{header}{includes(netlist)}{circuit}{control}.end\n"
 
 
 def ratio_deck(header, netlist):

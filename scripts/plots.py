@@ -277,16 +277,15 @@ def flag_netlist(run):
 
 def flag_deck(run, cells):
     """The threshold bench on the run's cells, one pass at FLAG_VREG, its waveforms and ramp times written out."""
-    text = run.bench_file("bod_threshold.sp")
+    text = run.bench_file("bod_threshold.spice")
     circuit, marker, control = text.partition("\n.control\n")
     if not marker:
-        raise SimulationError("bod_threshold.sp has no control block")
-    circuit = "\n".join(line for line in circuit.splitlines()[1:] if not re.match(r"(?i)\s*\.include\b", line))
+        raise SimulationError("bod_threshold.spice has no control block")
     control = re.sub(r"(?im)^\s*\.end\s*$", "", control).rstrip()
     passes = re.findall(r"(?m)^[ \t]*foreach vr .*$", control)
     runs = re.findall(r"(?m)^([ \t]*)tran .*$", control)
     if len(passes) != 1 or len(runs) != 1:
-        raise SimulationError("bod_threshold.sp no longer holds one vreg loop around one transient")
+        raise SimulationError("bod_threshold.spice no longer holds one vreg loop around one transient")
     control = control.replace(passes[0], f"foreach vr {FLAG_VREG:g}")
     indent = runs[0]
     ramps = "".join(f"\n{indent}echo \"{name} = $&{time}\"" for name, time in

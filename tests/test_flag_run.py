@@ -74,20 +74,36 @@ def test_other_method_swaps_gear_and_the_trapezoidal_rule():
         flag_run.other_method(".option reltol=1e-4\n")
 
 
-def test_a_stalled_run_goes_again_under_the_other_method_then_finer(tmp_path, monkeypatch):
+def test_a_stalled_run_goes_again_under_the_other_method_then_smaller_then_finer(tmp_path, monkeypatch):
     decks = []
 
-    def stalls_twice(text, folder, stem):
+    def stalls_thrice(text, folder, stem):
         decks.append((stem, text))
-        if len(decks) < 3:
+        if len(decks) < 4:
             raise flag_run.SimulationError(f"{stem}: doAnalyses: TRAN:  Timestep too small")
         return "toggles = 0\n"
 
-    monkeypatch.setattr(flag_run, "simulate", stalls_twice)
+    monkeypatch.setattr(flag_run, "simulate", stalls_thrice)
     text = ".option method=gear\ntran 200n 5u uic\n"
     assert flag_run.run(text, tmp_path, "bod_steady", "200n", "100n") == "toggles = 0\n"
-    assert [stem for stem, _ in decks] == ["bod_steady", "bod_steady_method", "bod_steady_fine"]
-    assert "method=trap" in decks[1][1] and "tran 100n 5u uic" in decks[2][1]
+    assert [stem for stem, _ in decks] == ["bod_steady", "bod_steady_method", "bod_steady_second", "bod_steady_fine"]
+    assert "method=trap" in decks[1][1]
+    assert "method=gear" in decks[2][1] and "tran 200n 5u 0 150n uic" in decks[2][1]
+    assert "tran 100n 5u uic" in decks[3][1]
+
+
+def test_smaller_step_cuts_the_given_or_implied_largest_step():
+    text = "tran 100n $&stop 0 200n uic\n  tran 200n $&h6 uic\n  tran 100n $&t6 0 1u uic\ntran 1u 5u\n"
+    out = flag_run.smaller_step(text)
+    assert "tran 100n $&stop 0 150n uic" in out and "tran 200n $&h6 0 150n uic" in out
+    assert "tran 100n $&t6 0 750n uic" in out and "tran 1u 5u\n" in out
+
+
+def test_smaller_step_needs_a_transient_and_a_readable_time():
+    with pytest.raises(flag_run.SimulationError):
+        flag_run.smaller_step(".option method=gear\n")
+    with pytest.raises(flag_run.SimulationError):
+        flag_run.smaller_step("tran 100n 5u 0 2x uic\n")
 
 
 def test_a_run_that_fails_otherwise_is_not_run_again(tmp_path, monkeypatch):

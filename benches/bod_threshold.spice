@@ -1,7 +1,3 @@
-TOKAR brown-out flag thresholds on the bias cell and the flag
-.include ../cells/tokar_ptat.spice
-.include ../cells/tokar_bod.spice
-
 * vreg is held at the worst trimmed values of the drift bench (2.78 mV from 0.900 V in
 * the clean-clone run of 3857efb), rounded out to 0.897 V and 0.903 V, through the
 * regulator's 5 ohm of output resistance; the flag runs at each in turn
@@ -48,4 +44,3 @@ foreach vr 0.897 0.903
   end
 end
 .endc
-.end
