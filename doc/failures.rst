@@ -597,6 +597,73 @@ The flag's own rows in that run are in the README, and the issue stays open.
 Fix taken out again: a copy of the loop bench's settle deck at fast from that
 run, with Cf back at 14 um, ran through under gear where the 20 um one had
 stopped at 13.80 us. Since the locked rows come first, Cf is 14 um again
-(commit after 04b210d, not yet through CI), and the flag's ringing problem
-stands open: the steady row is pending at every corner, with the 0.6 pF runs
-above as its attempt.
+(commit 1027f65), and the flag's ringing problem stands open: the steady row
+is pending at every corner, with the 0.6 pF runs above as its attempt. In the
+clean-clone CI run of 41aa355, with Cf at 14 um, the load, loop, noise and
+vrm_loop benches gave their figures at fast again.
+
+Clean-clone CI run of 41aa355: runs past their time-outs
+--------------------------------------------------------
+
+The clean-clone CI run of commit 41aa355 (0.29 pF filter, the rerun ladders)
+took 90.4 minutes and met every locked row that gave a figure, but four rows
+lacked some:
+
+- accuracy: five of the 30 drift runs (tt samples 1, 3, 7 and 10, slow
+  sample 1) were still in the reruns of stalled holds when the bench's 15
+  minutes ran out. Their trim runs alone had taken 5.5 to 6.2 minutes beside
+  seven other runs.
+- bod_fall and bod_hysteresis: the threshold bench at tt, 0 C, sample 6 stopped
+  on the npn nan at 9.26 us, on its first supply ramp. The bench was a plain
+  deck, with no rerun.
+- bod_failsafe: at tt on the 10 us ramp the deck stopped at 29.8 us under the
+  trapezoidal rule and under gear, and its 50 ns rerun (2.4 ms of transient)
+  outlasted the bench's 15 minutes.
+
+Fix: the drift bench has 30 minutes, and the fail-safe bench 25. The threshold
+bench runs through ``benches/flag_run.py`` and so has its reruns, and that
+ladder gains a run at three quarters of the largest step before the fine one.
+Hand runs of the stalled fail-safe deck at 150 ns ran through under either
+method in some 10 minutes beside 10 other runs, with a highest cell_ok of
+0.018 V where it must read 0.
+
+CI run over its 40 minutes
+--------------------------
+
+The clean-clone CI run of commit 41aa355 took 90.4 minutes on 8 cores (with
+the hand runs below beside it for part of that time), against the 40 minutes
+that CI is held to. Its benches summed 605.2 minutes, and the drift bench's 30
+runs 368.8 of them. Hand runs of the drift decks of the CI run of 04b210d at
+tt, sample 1 (0.6 pF filter), one ngspice each with at most two others
+running, show where the time goes:
+
+- The trim run (160 us, the 1 MHz clock, the co-simulated logic) took 233 s:
+  9,455 accepted and 1,722 rejected time points, 32,675 Newton iterations on
+  6,486 equations, 174 s of it in loading the devices. Each of its six holds
+  (108 us, one code) took some 46 s, so one drift run is about 8.5 minutes of
+  one core, and the 30 runs some 250 core-minutes before any other bench.
+- The flag adds little: with ``tokar_bod`` replaced by three resistors the
+  trim run took 214 s, and ``signoff sim`` of drift at tt without mismatch,
+  run side by side at commit 3857efb (no flag) and at commit 41aa355, took
+  5.95 and 6.67 minutes to the end of the trim run.
+- So the time lies in the circuit that was there before the flag. Among its
+  devices are the 400 fingers of the trim switches in the extracted core
+  ("Extracted core ran at half the speed") and the 288 npn13G2 units of the
+  bias cell's rows, each with its thermal node.
+
+Tried, on the same decks:
+
+1. The trim clock from an XSPICE digital oscillator (``d_osc``) in place of
+   the 1 MHz pulse source and its bridge: 168 s and 5,695 points, with the same
+   code and trim_vreg, but the Icarus shim printed "time reversal" five times,
+   so the logic may have seen a step back in time; not taken.
+2. chgtol 1e-14 in place of 1e-16 in a hold: 665 points in place of 1,488,
+   but the run stopped on the npn NaN at 85.06 us (where the supply leaves
+   dropout); not taken.
+3. itl4 of 40 in a hold: the same 6,733 iterations, since the rejected points
+   are rejected on truncation error, not on Newton.
+
+Not fixed. A run within 40 minutes needs fewer devices in the extracted core,
+such as the trim switches drawn in fewer, longer fingers, which broke LU.a or
+stopped the trim sweep when last tried; that is layout work, and every locked
+row would have to be run again on it.

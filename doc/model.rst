@@ -72,7 +72,7 @@ the tap over vdd of the bias cell and the flag at 1.35 V, at 0, 27 and 70 C, set
 and then cleared from code_valid. Vos is the tap less vreg where the flag falls
 and where it rises as vreg moves through the tap at 0.05 mV/us, at 27 C; the
 flag's delay puts equal and opposite shares on the two, and the model takes
-their mean. The bench then runs ``benches/bod_threshold.sp`` at 0, 27 and 70 C,
+their mean. The bench then runs ``benches/bod_threshold.spice`` at 0, 27 and 70 C,
 prints each threshold beside the model's, and prints ``bod_model_mv``, the
 largest difference over both thresholds, the three temperatures and both of
 the bench's vreg values.

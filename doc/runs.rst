@@ -28,11 +28,14 @@ transients at 0, 27 and 70 C, each stepping through 1.2 and 1.45 V and 0 and
 100 uA. A hold that stalls is run once more at a 400 ns step, which moves
 every time point, and then at a 50 ns step, and every log is kept (Design
 failures, "Shunt npn stalled at the larger step" and "Why the runs stop: one
-solve turns every node to NaN"). The fail-safe and steady benches of the flag
-run through ``benches/flag_run.py``, which reruns a stalled deck under the
-other integration method and then at a finer step. ngspice cuts its trtol from 7 to 1 for the whole circuit once an XSPICE
-device is in it, here the bridges of the co-simulated logic, so the trim runs of
-drift and system set ``xtrtol=7`` to keep the default of every other bench.
+solve turns every node to NaN"). The threshold, fail-safe and steady benches
+of the flag run through ``benches/flag_run.py``, which reruns a stalled deck
+under the other integration method, then at three quarters of its largest
+step, and then at a finer step (Design failures, "Clean-clone CI run of
+41aa355: runs past their time-outs"). ngspice cuts its trtol from 7 to 1 for
+the whole circuit once an XSPICE device is in it, here the bridges of the
+co-simulated logic, so the trim runs of drift and system set ``xtrtol=7`` to
+keep the default of every other bench.
 
 Run time
 --------
