@@ -560,7 +560,7 @@ def table(header, rows):
     return "\n".join(lines) + "\n"
 
 
-def characteristics(run, values, rows, corners, status, commit):
+def characteristics(run, values, rows, corners, status, commit, open_rows=()):
     lines = []
     for name, stretch_rows, parameter, conditions in CHARACTERISTICS:
         if name not in rows:
@@ -569,6 +569,10 @@ def characteristics(run, values, rows, corners, status, commit):
         bench = row["figure"].split(".")[0]
         limit = ", ".join([limit_text(row)] + [limit_text(rows[other]) for other in stretch_rows])
         state = ", ".join(status_of(status, rows[key]) for key in (name, *stretch_rows))
+        if name in open_rows:
+            lines.append([parameter, conditions, "", "", "", row.get("unit", ""), limit, f"{state}, pending",
+                          f"some runs gave no figure, run {commit}"])
+            continue
         for summary in summarise(values, name, corners):
             kind = source(bench, summary["netlists"], {} if bench == "model" else bench_kinds(run, bench))
             words = [text for text in (conditions, condition_text(summary["conditions"])) if text]
@@ -594,12 +598,26 @@ def characteristics(run, values, rows, corners, status, commit):
     return table(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Specification", "Status", "Source"], lines)
 
 
-def flag_rows_present(values, commit):
+def pending_rows(clone):
+    """The spec rows that the clone's pending list holds open."""
+    path = Path(clone) / "signoff" / "pending"
+    if not path.is_file():
+        raise DatasheetError(f"no pending list at {path}")
+    return {match[1] for match in re.finditer(r"(?m)^\S+:spec:(\w+)\s", path.read_text())}
+
+
+def unmeasured(rows, status, pending):
+    """The pending rows that the run's table gives as not measured."""
+    return {name for name in pending if name in rows and status_of(status, rows[name]) == "not measured"}
+
+
+def flag_rows_present(values, commit, open_rows=()):
     present = {value["row"] for value in values}
     missing = [row for row in FLAG_ROWS if row not in present]
     if len(missing) == len(FLAG_ROWS):
         raise DatasheetError(f"sign-off run {commit} has no brown-out flag figures (rows {', '.join(FLAG_ROWS)}); "
                              "the datasheet needs a run made since the flag")
+    missing = [row for row in missing if row not in open_rows]
     if missing:
         raise DatasheetError(f"sign-off run {commit} has no value of the flag's rows {', '.join(missing)}")
 
@@ -680,14 +698,15 @@ def write(args):
         raise DatasheetError("the limits have no tt corner")
 
     values = read_values(run / "spec" / "values.csv")
-    flag_rows_present(values, commit)
+    status = statuses(run / "spec" / "table.md")
+    open_rows = unmeasured(rows, status, pending_rows(clone))
+    flag_rows_present(values, commit, open_rows)
     model = model_figures(run, corners)
     spread = yield_result(args.yield_file)
-    status = statuses(run / "spec" / "table.md")
     core_area, wiring, core_checks, core_verdict = core_result(args.core_run)
     vref, vref_ohm, settle = trim_conditions(clone)
     check_pins(clone)
-    electrical = characteristics(run, values, rows, corners, status, commit)
+    electrical = characteristics(run, values, rows, corners, status, commit, open_rows)
     ratio, devices, estimates = areas(clone, core_area)
     logic = logic_area(clone)
     kinds = cell_kinds(typical_folder(run).joinpath("cells.spice").read_text())

@@ -285,3 +285,16 @@ def test_a_worst_over_unlike_cases_gives_its_greatest_alone(monkeypatch):
     text = datasheet.characteristics(CASES / "run", flag_values(), rows, CORNERS, status, "b20b6a5")
     assert "typical is the mean of the 2 tt values, at tt and slow alone | 3.00 | 4.00 | 6.50 | us | at most 20 | met |" in text
     assert "10 us supply ramp, greatest of 2 values a run, at tt alone |  |  | 0.0200 | V | at most 0.1 | met |" in text
+
+
+def test_a_pending_row_that_the_run_left_unmeasured_may_lack_values(tmp_path):
+    without = [value for value in flag_values() if value["row"] != "bod_steady"]
+    datasheet.flag_rows_present(without, "b20b6a5", {"bod_steady"})
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text("# open items\ntokar:spec:bod_steady  unmet: toggles\ntokar:faults:x  why\n")
+    assert datasheet.pending_rows(tmp_path) == {"bod_steady"}
+    rows = {"bod_steady": {"name": "bod_steady", "about": "steady"}, "bod_fall": {"name": "bod_fall"}}
+    status = {"steady": "not measured", "bod_fall": "met"}
+    assert datasheet.unmeasured(rows, status, {"bod_steady", "bod_fall"}) == {"bod_steady"}
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.pending_rows(tmp_path / "nowhere")
