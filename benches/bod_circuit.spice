@@ -1,5 +1,3 @@
-* the threshold benches' circuit: the bias cell loaded as in the core, the sense mirror's
-* small unit, and the flag on its own supply; the deck holds vreg at vreg0 and ramps vsupply
 * bias cell, loaded as in the core
 vsupply supply 0 pwl(0 10m 10u 1.45)
 rsupply supply vdd 20

@@ -2,9 +2,8 @@ TOKAR brown-out flag thresholds of the nominal part at tt, the short check of it
 .include ../cells/tokar_ptat.spice
 .include ../cells/tokar_bod.spice
 
-* vreg at 0.900 V, the trimmed target, through the regulator's 5 ohm
-* 50 ns steps: at 1 us the flag with swapped hysteresis stopped on an npn
-* (Design failures, "The planted hysteresis slip stopped its bench")
+* vreg at its 0.900 V target
+* 50 ns: the slip stalled at 1 us
 vvreg vreg0 0 0.9
 rvreg vreg0 vreg 5
 

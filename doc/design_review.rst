@@ -221,8 +221,8 @@ Review of the brown-out flag plan
 The plan's brown-out flag, its centring and the drawing of the remaining blocks
 were reviewed before the flag was designed, from the specification, the plan,
 the earlier findings and the circuit as built. Each finding below names the run
-that covers it; figures are from the clean-clone CI run of commit 53fc4de (70 minutes, SIGNOFF FAIL: see the pending list)
-unless the row says otherwise.
+that covers it; figures are from the clean-clone CI run of commit 791eb38 (79.5 minutes, SIGNOFF OPEN: the steady row is
+pending) unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -243,8 +243,9 @@ unless the row says otherwise.
        regulating. The loop bench was rerun with the unit in the drawn core.
      - ``bod_failsafe``, every corner and both ramps: highest cell_ok 20 us
        into a 700 uA overload at 1.30 V and below 1.19 V on the slow fall from
-       1.45 V at 100 uA, at most 0.030 V in five of six runs; at tt on the 10 us ramp the run stalled and gave no figure (pending) over all four cases. Phase margins with the
-       unit: 53.6 to 54.5 deg at no load and 68.9 to 70.5 deg at 100 uA.
+       1.45 V at 100 uA, at most 0.030 V over all four cases in all six runs
+       (extracted core). Phase margins with the unit: 53.6 to 54.5 deg at no
+       load and 68.9 to 70.5 deg at 100 uA.
    * - 23
      - Before the code is loaded (code 0) vreg sits some 55 mV low and the flag
        rises near 1.18 V, then falls when the code loads.
@@ -264,8 +265,10 @@ unless the row says otherwise.
        toggles at tt and slow but stopped four locked benches at fast, and was
        taken out (Design failures, "Flag cleared by the ringing after a load
        release").
-     - ``bod_steady``: no figure in the CI run, every run stalled on a NaN in a Q1 unit's thermal node; a hand run at slow gave one toggle. The row is pending (Design failures, "Flag
-       toggled under strobes at slow"). ``bod_response``: 2.7 to 6.1 us, every corner. In the clean-clone CI run of
+     - ``bod_steady``: 1 toggle at slow and 3 at tt, and no figure at fast,
+       where every run stopped on the npn NaN at the second strobe. The row is
+       pending (Design failures, "Flag toggled under strobes at slow").
+       ``bod_response``: 2.7 to 6.1 us, every corner. In the clean-clone CI run of
        04b210d, with the 0.6 pF filter, ``bod_steady`` gave 0 toggles at tt
        and slow and no figure at fast, and ``bod_response`` at most 10.2 us.
    * - 25
@@ -287,4 +290,7 @@ unless the row says otherwise.
        0.1 mV/us inside it.
      - ``bod_threshold``, 10 samples at 0, 27 and 70 C, which the CI run drew
        at tt (``signoff sim`` at commit 7fe828c drew them at slow and fast too,
-       1.219 to 1.237 V): every run finished, each in about 25 s. Falling threshold 1.219 to 1.237 V at tt over 60 values, hysteresis 31.2 to 32.7 mV.
+       1.219 to 1.237 V): every run gave its figures, one of them (0 C, sample
+       6) after its rerun under the other method. Falling threshold 1.219 to
+       1.237 V at tt over 60 values, hysteresis 31.2 to 32.7 mV (schematic
+       flag and bias cell).

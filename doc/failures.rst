@@ -625,7 +625,11 @@ bench runs through ``benches/flag_run.py`` and so has its reruns, and that
 ladder gains a run at three quarters of the largest step before the fine one.
 Hand runs of the stalled fail-safe deck at 150 ns ran through under either
 method in some 10 minutes beside 10 other runs, with a highest cell_ok of
-0.018 V where it must read 0.
+0.018 V where it must read 0. In the clean-clone CI run of 791eb38
+every drift run and every threshold sample gave its figure, the fail-safe run
+at tt on the 10 us ramp ran through at 150 ns (0.018 V), and the steady bench
+at tt ran through at 150 ns with 3 toggles, while at fast that run stopped at
+87.000 us as the others had.
 
 CI run over its 40 minutes
 --------------------------
@@ -633,7 +637,9 @@ CI run over its 40 minutes
 The clean-clone CI run of commit 41aa355 took 90.4 minutes on 8 cores (with
 the hand runs below beside it for part of that time), against the 40 minutes
 that CI is held to. Its benches summed 605.2 minutes, and the drift bench's 30
-runs 368.8 of them. Hand runs of the drift decks of the CI run of 04b210d at
+runs 368.8 of them. The clean-clone CI run of commit 791eb38, with nothing beside
+it, took 79.5 minutes, with 545.0 minutes of benches and 328.8 of them in drift.
+Hand runs of the drift decks of the CI run of 04b210d at
 tt, sample 1 (0.6 pF filter), one ngspice each with at most two others
 running, show where the time goes:
 

@@ -40,11 +40,12 @@ keep the default of every other bench.
 Run time
 --------
 
-The clean-clone CI run of commit 3857efb took 33.2 minutes (1,992 s from the
+The clean-clone CI run of commit 791eb38 took 79.5 minutes (4,768 s from the
 first apt step to the printed pending list) on 8 cores, with nothing else
-running. The rows of ``tokar`` took 1,856 s and its planted faults 71 s, and the
-rest went to the venv, the logic, the layout and ``tokar_core``. The drift bench
-takes 65 % of the bench time.
+running, against the 40 minutes that CI is held to (Design failures, "CI run
+over its 40 minutes"). The rows of ``tokar`` took 4,460 s and its planted faults
+229 s, and the rest went to the venv, the logic, the layout and ``tokar_core``.
+The drift bench takes 60 % of the bench time.
 
 The time of each bench comes from the run folders of that run
 (``python3 scripts/bench_times.py``), since the sign-off report holds no time
@@ -59,68 +60,88 @@ per bench.
      - Longest run
    * - drift
      - 30
-     - 155.5 min
-     - 6.3 min
+     - 328.8 min
+     - 16.1 min
+   * - bod_failsafe
+     - 6
+     - 36.0 min
+     - 7.6 min
+   * - bod_steady
+     - 3
+     - 34.8 min
+     - 15.5 min
    * - startup
      - 6
-     - 15.6 min
-     - 4.6 min
+     - 23.0 min
+     - 6.9 min
    * - limit
      - 3
-     - 13.9 min
-     - 4.7 min
-   * - comparator
-     - 33
-     - 13.1 min
-     - 0.4 min
+     - 19.3 min
+     - 6.6 min
    * - system
      - 3
-     - 11.3 min
-     - 3.9 min
-   * - kick
+     - 17.5 min
+     - 6.1 min
+   * - comparator
+     - 33
+     - 17.4 min
+     - 0.7 min
+   * - model
      - 3
-     - 8.0 min
-     - 2.8 min
+     - 12.5 min
+     - 4.3 min
    * - sweep
      - 3
-     - 7.7 min
-     - 2.6 min
-   * - model
+     - 11.4 min
+     - 3.8 min
+   * - bod_threshold
+     - 33
+     - 11.3 min
+     - 0.6 min
+   * - kick
+     - 3
+     - 10.5 min
+     - 3.6 min
+   * - loop
+     - 6
+     - 3.8 min
+     - 0.7 min
+   * - noise
+     - 6
+     - 3.8 min
+     - 0.7 min
+   * - vrm_loop
+     - 6
+     - 3.7 min
+     - 0.7 min
+   * - bod
      - 3
      - 3.7 min
      - 1.3 min
-   * - loop
-     - 6
-     - 2.6 min
-     - 0.5 min
-   * - vrm_loop
-     - 6
-     - 2.6 min
-     - 0.5 min
-   * - noise
-     - 6
-     - 2.3 min
-     - 0.4 min
-   * - ptat
-     - 6
-     - 1.4 min
-     - 0.4 min
-   * - psrr
-     - 3
-     - 1.2 min
-     - 0.4 min
    * - load
      - 3
-     - 1.1 min
-     - 0.4 min
+     - 1.7 min
+     - 0.6 min
+   * - ptat
+     - 6
+     - 1.7 min
+     - 0.5 min
+   * - psrr
+     - 3
+     - 1.6 min
+     - 0.6 min
+   * - bod_typ
+     - 1
+     - 1.2 min
+     - 1.2 min
    * - sar_flow
      - 1
-     - 0.8 min
-     - 0.8 min
+     - 0.9 min
+     - 0.9 min
    * - iq
      - 1
-     - 0.3 min
-     - 0.3 min
+     - 0.6 min
+     - 0.6 min
    * - sar_bench
      - 1
      - 0.0 min
@@ -130,8 +151,8 @@ per bench.
      - 0.0 min
      - 0.0 min
    * - all
-     - 118
-     - 241.0 min
+     - 164
+     - 545.0 min
      -
 
 History
@@ -172,3 +193,23 @@ History
      - 33.2 min
      - 241.0 min
      - centred output, sweep and start-up by the trapezoidal rule
+   * - 53fc4de
+     - 70 min
+     -
+     - the brown-out flag and its benches
+   * - 04b210d
+     - 85.0 min
+     - 610.3 min
+     - flag filter of 0.6 pF, rerun ladders; drift runs past their 15 minutes
+   * - ca3c02a
+     - 77.2 min
+     -
+     - flag filter back to 0.29 pF (the project's CI run, which prints part of its output)
+   * - 41aa355
+     - 90.4 min
+     - 605.2 min
+     - the same circuits, with hand runs beside it for part of the time
+   * - 791eb38
+     - 79.5 min
+     - 545.0 min
+     - threshold bench through the ladder, a third rerun, longer time-outs

@@ -21,31 +21,31 @@ The brown-out flag `tokar_bod` tells the rest of the chip whether it can rely on
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 3857efb (`.ci/run`, 2026-12-23, 33.2 minutes on 8 cores), which ended SIGNOFF PASS for `tokar` and for `tokar_core`. "Extracted core" means the whole circuit with the regulation core as its drawn and extracted netlist (capacitance only) and the bias cell and comparator as schematics, which signoff prints as "met on the schematic". Rows with mismatch give the range over 10 samples a corner, and the 30 samples trim to a mean code of 15.6.
+Every figure below comes from the clean-clone CI run of commit 791eb38 (`.ci/run`, 2026-12-24, 79.5 minutes on 8 cores, over the 40 minutes that CI is held to: Design failures, "CI run over its 40 minutes"), which ended SIGNOFF OPEN for `tokar`, whose one failing row, bod_steady, stands in the pending list, and SIGNOFF PASS for `tokar_core`. "Extracted core" means the whole circuit with the regulation core as its drawn and extracted netlist (capacitance only) and the bias cell, comparator and flag as schematics, which signoff prints as "met on the schematic". Rows with mismatch give the range over 10 samples a corner, and the 30 samples trim to a mean code of 15.8.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| function (system: start-up, self-trim, load steps) | 15 mV | 0.54 mV | 0.47 mV | 2.50 mV | extracted core |
-| accuracy (drift: trim at 27 C, hold over 0 to 70 C, supply and load) | 15 mV | 0.77 to 2.50 mV | 0.91 to 2.78 mV | 0.32 to 2.49 mV | extracted core |
-| untrimmed, code 16 (stretch) | 40 mV | 0.77 to 8.71 mV | 2.35 to 12.86 mV | 0.83 to 10.02 mV | extracted core |
-| trim code found (no row) | | 14 to 18 | 13 to 17 | 14 to 19 | extracted core |
+| function (system: start-up, self-trim, load steps) | 15 mV | 0.57 mV | 0.45 mV | 2.53 mV | extracted core |
+| accuracy (drift: trim at 27 C, hold over 0 to 70 C, supply and load) | 15 mV | 0.79 to 2.76 mV | 1.01 to 2.89 mV | 1.01 to 3.45 mV | extracted core |
+| untrimmed, code 16 (stretch) | 40 mV | 0.79 to 9.79 mV | 3.07 to 12.92 mV | 1.20 to 11.21 mV | extracted core |
+| trim code found (no row) | | 14 to 19 | 13 to 18 | 14 to 19 | extracted core |
 | load_regulation | 10 mV | 0.50 mV | 0.72 mV | 0.37 mV | extracted core |
 | current_limit, current_limit_short | 150 to 600 uA | 280, 277 uA | 217, 218 uA | 367, 362 uA | extracted core |
-| psrr, 1.2 V and 100 uA | 40 dB | 53.5 dB | 52.4 dB | 54.8 dB | extracted core |
+| psrr, 1.2 V and 100 uA | 40 dB | 53.5 dB | 52.3 dB | 54.8 dB | extracted core |
 | noise, 0 and 100 uA | 20 uV | 14.7, 14.8 uV | 14.5, 14.7 uV | 15.0, 15.1 uV | extracted core |
-| quiescent | 60 uA | 40.2 uA | | | extracted core |
-| phase_margin, 0 and 100 uA | 45 deg | 54.0, 70.2 deg | 54.6, 70.8 deg | 53.7, 69.2 deg | extracted core |
+| quiescent, with the flag | 60 uA | 41.9 uA | | | extracted core |
+| phase_margin, 0 and 100 uA | 45 deg | 53.8, 70.0 deg | 54.5, 70.5 deg | 53.6, 68.9 deg | extracted core |
 | startup, 10 us ramp (1 ms ramp settles with the supply) | 100 us | 21.6 us | 35.6 us | 12.4 us | extracted core |
 | no_oscillation | 1 mV | under 2 nV | under 2 nV | under 2 nV | extracted core |
 | comparator_offset, 30 samples | 1 mV sigma | 0.50 mV | | | schematic |
 | trim_span | 100 mV | 105.2 mV | 104.2 mV | 106.3 mV | extracted core |
 | trim_step_min, trim_step_max | 2.4, 4.0 mV | 3.39, 3.43 mV | 3.35, 3.44 mV | 3.43, 3.43 mV | extracted core |
-| model_agreement | 3 mV | 0.44 mV | 0.71 mV | 0.49 mV | model against extracted core |
+| model_agreement | 3 mV | 0.48 mV | 0.76 mV | 0.53 mV | model against extracted core |
 | lv_max_system, lv_max_startup, lv_max_limit (own) | 1.2 V | 0.98, 1.03, 1.11 V | 0.99, 1.04, 1.10 V | 0.96, 1.03, 1.11 V | extracted core |
 | ptat_ip, ptat_ilim, ptat_ib1, ptat_ib2 (own) | 4-9, 6-15, 0.25-0.65, 0.6-1.6 uA | 6.00, 9.73, 0.398, 0.973 uA | 4.96, 7.73, 0.329, 0.785 uA | 7.63, 12.67, 0.501, 1.255 uA | schematic |
 | vrm_startup_ic (own) | 1.0 to 2.5 uA | 1.81 uA | 1.79 uA | 1.75 uA | extracted core |
-| vrm_phase_margin (own) | 45 deg | 75.7 deg | 78.0 deg | 72.9 deg | extracted core |
-| strobe_shift (own, kick bench) | 2 mV | 0.88 mV | 0.71 mV | 1.24 mV | extracted core, logic as kit cells |
+| vrm_phase_margin (own) | 45 deg | 75.5 deg | 77.9 deg | 72.7 deg | extracted core |
+| strobe_shift (own, kick bench) | 2 mV | 0.88 mV | 0.71 mV | 1.245 mV | extracted core, logic as kit cells |
 | logic_bench, logic_reset, logic_routed | 0 | 0, 0, 0 | | | RTL, routed logic |
 | logic_slack_slow, logic_slack_fast (hold) | 0 ns | 0.747, 0.244 ns | | | routed logic |
 | core_vreg (`tokar_core` alone, code 16, 50 uA) | 0.85 to 0.95 V | 0.900 V | 0.906 V | 0.895 V | extracted core |
@@ -54,18 +54,18 @@ The noise stretch (8 uV) is missed at every corner. The trim logic's benches and
 
 ## Brown-out flag results
 
-The flag's figures come from the clean-clone CI run of commit 53fc4de (70 minutes on 8 cores), which ended SIGNOFF FAIL on the flag's fail-safe and steady rows and on its planted fault. Those three items stand in the pending list with their reasons. The core is extracted, and the bias cell, comparator and flag are schematics.
+The flag's figures come from the same run. Its steady row is pending: it gave 1 toggle at slow and 3 at tt, and at fast every run of its rerun ladder stopped on the npn13G2 NaN of Design failures, "Why the runs stop: one solve turns every node to NaN". The core is extracted, and the bias cell, comparator and flag are schematics.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
 | bod_fall, 10 samples at 0, 27 and 70 C, vreg 0.897 and 0.903 V | 1.210 to 1.250 V | 1.219 to 1.237 V | | | schematic flag and bias cell |
 | bod_hysteresis, same runs | 20 to 40 mV | 31.2 to 32.7 mV | | | schematic flag and bias cell |
+| bod_hysteresis_typ, nominal part at vreg 0.900 V | 20 to 40 mV | 32.2 mV | | | schematic flag and bias cell |
 | bod_current, at 1.45 V | 2.5 uA | 1.63 uA | 1.31 uA | 2.17 uA | schematic flag and bias cell |
 | bod_response, 1.30 V to 1.20 V and back | 20 us | 3.2 to 4.4 us | 4.0 to 6.1 us | 2.7 to 3.1 us | extracted core |
-| bod_failsafe | 0.1 V | no figure on the 10 us ramp, 0.021 V on the 1 ms ramp | 0.024 V | 0.030 V | extracted core |
-| bod_steady | 0 toggles | no figure | no figure | no figure | extracted core |
+| bod_failsafe, 10 us and 1 ms ramps | 0.1 V | 0.021 V | 0.024 V | 0.030 V | extracted core |
+| bod_steady | 0 toggles | 3 | 1 | no figure | extracted core |
 | bod_model | 5 mV | 1.27 mV | 1.45 mV | 1.21 mV | model against schematic flag |
-| quiescent, with the flag | 60 uA | 41.9 uA | | | extracted core |
 
 The samples of the threshold bench are drawn at tt. A `signoff sim` run at commit 7fe828c drew them at slow and fast as well, and the falling threshold there was the same 1.219 to 1.237 V.
 
@@ -105,7 +105,7 @@ The one pole-splitting capacitor is Cc, 3.75 pF of MIM from vreg to the joint ba
 
 `layout/tokar_core.py` places the kit's PCells with `klayout.db` and draws every wire itself. The npn13G2 is the kit's fixed cell, since the PCell fails the kit's rule deck. Seven rows hold the mirrors (M8:M9, M4:M5 and M6:M7 in common centroid), the interdigitated Vbe/R mirror Md, Mc1, Mo, the npn13G2 row with Q3 in the middle of Q1's four units, the emitter resistors and trim units, R2 (62 units of 20.38 um) with Rtop's nine equal units spread through it, the ten 400 um trim switches and the pin buffers. Every array has end dummies.
 
-The MIM capacitors Cc, Cb (the bypass across R1) and Cn lie over the rows. Every pin, and every inner net that a bench probes, is labelled on metal4 in the top cell. `signoff/tokar_core.toml` runs the kit's DRC, LVS, the capacitive extraction and the row core_vreg, and plants a layout fault (one M5 unit wired to the wrong net) that LVS catches. In the CI run of commit 3857efb the drawn core covers 49,069 um2 with 2,552 fF of extracted wiring.
+The MIM capacitors Cc, Cb (the bypass across R1) and Cn lie over the rows. Every pin, and every inner net that a bench probes, is labelled on metal4 in the top cell. `signoff/tokar_core.toml` runs the kit's DRC, LVS, the capacitive extraction and the row core_vreg, and plants a layout fault (one M5 unit wired to the wrong net) that LVS catches. In the CI run of commit 791eb38 the drawn core covers 49,474 um2 with 2,579 fF of extracted wiring.
 
 ## Trim procedure
 
