@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Run one of the brown-out flag's whole-circuit bench files on the run's netlist and print
-its figures; a run that stalls goes once more at a finer step.
+"""Run one of the brown-out flag's bench files on the run's netlist and print its figures;
+a run that stalls goes again with its step sequence changed.
 
 usage: flag_run.py BENCH_FILE STEP FINE_STEP FIGURE..."""
 
