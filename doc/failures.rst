@@ -563,7 +563,8 @@ minutes and gave hysteresis of -18.7 and -18.5 mV at vreg of 0.897 and 0.903 V.
 Fix: the fault's row takes its figure from a short bench of its own, the
 threshold bench's circuit and ramps at vreg of 0.900 V and 50 ns steps. In
 the clean-clone CI run of 04b210d (0.6 pF filter) that bench caught the
-fault; with the 0.29 pF filter it has not been through CI.
+fault, and with the 0.29 pF filter it caught it in the project's CI run of
+ca3c02a and in the clean-clone CI runs of 41aa355 and 791eb38.
 
 Steady bench at fast stops on the second strobe
 -----------------------------------------------
