@@ -19,7 +19,7 @@ $(VENV)/done: requirements.txt
 	touch $@
 
 # whole circuit at the typical corner
-sim: logic
+sim: logic layout
 	$(SIGNOFF) sim signoff/tokar.toml system --corner tt
 
 pytest: logic $(VENV)/done

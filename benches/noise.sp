@@ -8,7 +8,8 @@ rsup vdd0 vdd 20
 vclk clk 0 0
 vcode codev 0 {code}
 vils ilset 0 {iload/9.5}
-.option reltol=1e-4
+* klu breaks .noise
+.option reltol=1e-4 sparse
 
 .control
 noise v(vreg) vsup dec 20 100 8k

@@ -90,7 +90,8 @@ def block_deck(header, netlist, nodes=None):
 def noise_deck(header, netlist, nodesets):
     """Noise of ip and ib1 over the band, from the settled state of the block run."""
     band = f"dec 10 {tokar.BAND[0]:g} {tokar.BAND[1]:g}"
-    control = [".option rshunt=1e14", f".include {nodesets}", ".control",
+    # klu breaks .noise
+    control = [".option rshunt=1e14 sparse", f".include {nodesets}", ".control",
                f"noise v(nip) vsup {band}", "setplot noise2", "let ip_noise = onoise_total^2", "print ip_noise",
                f"noise v(nib1) vsup {band}", "setplot noise4", "let ib1_noise = onoise_total^2", "print ib1_noise",
                ".endc", ".end", ""]

@@ -106,8 +106,8 @@ LOGIC_PINS = (
 )
 
 PLOTS = (
-    ("temperature.png", "Output against temperature from 0 to 70 C at 1.3 V and 50 uA, with the code held that the trim "
-                        "finds at 27 C and with the untrimmed code 16."),
+    ("temperature.png", "Output against temperature from 0 to 70 C at 1.3 V and 50 uA, on the code that the trim finds "
+                        "at 27 C. Where the trim finds a code other than the untrimmed code 16, code 16 is drawn too."),
     ("trim_codes.png", "Output at each static trim code at 27 C, 1.3 V and 50 uA."),
     ("supply_rejection.png", "Supply rejection and output impedance against frequency at 1.2 V, with no load and with 100 uA."),
     ("noise.png", "Output noise density from .noise over 100 Hz to 8 kHz, with the integrated noise."),
