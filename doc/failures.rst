@@ -674,3 +674,29 @@ Not fixed. A run within 40 minutes needs fewer devices in the extracted core,
 such as the trim switches drawn in fewer, longer fingers, which broke LU.a or
 stopped the trim sweep when last tried; that is layout work, and every locked
 row would have to be run again on it.
+
+Trim switches in 33 um fingers left the model's range
+-----------------------------------------------------
+
+Each 400 um trim switch was drawn in 12 fingers of 33.33 um, with a well tie
+and a substrate tie at both ends of every finger (commit bd7d81d on a work
+branch). It passed DRC with LU.a, LVS, extraction and core_vreg, cut the
+extracted core from 681 devices to 401 and its area to 48,180 um2, and ran the
+load bench at tt 1.20 times faster. But the kit's lv MOS model is stated for
+fingers of 0.15 um to 10 um, and beyond about 15 um it raises the resistance
+per width steeply. Single-switch runs at a source of 0.643 V and 0.5 mV across
+it gave 89.5 ohm on at tt, 321 ohm at ss and 42.6 ohm at ff, against 18.0,
+28.9 and 12.4 ohm for 40 fingers of 10 um, and the schematic with ng=12 gave
+the same. With the drawn switches the output at code 16 rose by 2 mV, the
+largest trim step at tt grew from 3.43 mV to 3.81 mV (the carry 15 to 16), and
+the trim sweep at slow stopped on the supply ramp at 8.767 us on the npn NaN in
+Qc, which sat at zero bias (4.0 mV on its base). That stop moved with the step
+sequence (the same deck ran through at 50 ns and 200 ns under the trapezoidal
+rule and at 100 ns under gear), and at its last accepted point every node lay
+between 0 V and vdd. The earlier 16 um fingers were outside the model's range
+too.
+
+Fix: the switches stay in 40 fingers of 10 um, the widest finger the model
+covers, so the extracted core keeps its 400 switch devices. Fewer fingers at
+the same on-resistance need fingers longer than the model holds, and narrower
+switches would break the plan's budget of Rlsb/20 (28 ohm) at ss and 0 C.
