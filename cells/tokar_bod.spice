@@ -73,24 +73,32 @@ XM6 above nbias vss vss sg13_hv_nmos w=2.5u l=4u ng=1 as=0.95p ad=0.95p ps=5.76u
 * regulation sense, ibias/10 from the core against 50 nA
 XMk iok nbias vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 
-* gate and filter: x falls only while all three hold, at 0.1 uA into cf
-* cf to vdd holds x high through a supply ramp
-XMf x ibod vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+* gate and filter: x falls only while all three hold, and rises otherwise, at some 25 nA
+* either way into cf; cf to vdd holds x high through a supply ramp
+* from the comparator's turn to cell_ok, x up 8.5 us and down 9.1 us at tt, 11.2 and
+* 12.6 us at slow, 6.5 and 6.3 us at fast, so an event under 4 us does not get through
+* a tenth of Mpb; long, for 2 % of current mismatch
+XMf x ibod vdd vdd sg13_hv_pmos w=2u l=14u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XMs1 x above s1 vss sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XMs2 s1 iok s2 vss sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-XMs3 s2 nbias s3 vss sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+* twice the current of Mf, so x falls as fast as it rises
+XMs3 s2 nbias s3 vss sg13_hv_nmos w=2.4u l=10u ng=1 as=0.91p ad=0.91p ps=5.56u pd=5.56u
 XMs4 s3 code_valid vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 XCf x vdd cap_cmim w=14u l=14u
 
+* trip at half of vdd
+* pmos six times the nmos, within 3 % of vdd/2 at every corner; l=4u keeps the
+* crossover current under 0.4 uA while x passes
+XMvp y x vdd vdd sg13_hv_pmos w=6u l=4u ng=1 as=2.28p ad=2.28p ps=12.76u pd=12.76u
+XMvn y x vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+
 * to vreg level
-XMlp ok x vreg vreg sg13_hv_pmos w=4u l=0.5u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-XMln ok x vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-XMi1p okb ok vreg vreg sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMi1n okb ok vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMlp okb y vreg vreg sg13_hv_pmos w=4u l=0.5u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+XMln okb y vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 XMi2p cell_ok okb vreg vreg sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMi2n cell_ok okb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* holds cell_ok low from the vdd side while vreg comes up, when the lv inverters
-* have too little gate drive; without it cell_ok followed vreg to 67 mV
+* holds cell_ok low from the vdd side while vreg comes up, when the lv inverter
+* has too little gate drive; without it cell_ok followed vreg to 67 mV
 XMx cell_ok x vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 
 .ends
