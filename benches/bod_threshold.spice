@@ -6,11 +6,12 @@ rvreg vreg0 vreg 5
 
 .include bod_circuit.spice
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .save v(vdd) v(cellok) i(vflag)
 
 .control
-let slope = 0.1e-3/1e-6
+* 0.05 mV/us, so that the filter's 13 us at slow reads a threshold 0.65 mV late
+let slope = 0.05e-3/1e-6
 let names = 0
 foreach vr 0.897 0.903
   * nominal thresholds of the 11 and 30 unit divider, and a window 25 mV either side
@@ -28,9 +29,19 @@ foreach vr 0.897 0.903
   let rlo = rise0 - 25e-3
   let rhi = rise0 + 25e-3
   alter vvreg dc = $vr
-  alter @vsupply[pwl] = [ 0 10m 10u 1.45 $&t1 1.45 $&t2 $&fhi $&t3 $&flo $&t4 $&rlo $&t5 $&rhi $&t6 1.45 ]
-  * steps of at most 1 us, 0.1 mV of the slow ramp; at 0.5 us the thresholds moved by 3 uV
-  tran 100n $&t6 0 1u uic
+  * a breakpoint every microsecond while the bias cell starts, which holds its steps near
+  * 1 us there; at 4 and 10 us steps its npn13G2 units turned to nan at 16 us
+  compose start values 0 10m 10u 1.45
+  let k = 11
+  repeat 30
+    let moment = k*1u
+    compose start values $&start $&moment 1.45
+    let k = k + 1
+  end
+  compose start values $&start $&t1 1.45 $&t2 $&fhi $&t3 $&flo $&t4 $&rlo $&t5 $&rhi $&t6 1.45
+  alter @vsupply[pwl] = start
+  * steps of at most 2 us, 0.1 mV of the slow ramp; at 10 us a run stopped where the flag rose
+  tran 100n $&t6 0 2u uic
   meas tran ok_before find v(cellok) at=$&t1
   meas tran flag_current avg i(vflag) from=80u to=$&t1
   meas tran fall_v find v(vdd) when v(cellok)=0.45 fall=1 from=$&t2 to=$&t3

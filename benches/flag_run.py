@@ -2,6 +2,11 @@
 """Run one of the brown-out flag's bench files on the run's netlist and print its figures;
 a run that stalls goes again with its step sequence changed.
 
+A bench file with two control blocks settles its circuit in the first, which ends in
+wrnodev settled.ic, and runs its figures in the second from that state: every node held at
+its settled voltage (.ic) for the operating point, the bipolars that are off there flagged
+off, and the shunts of settled.py.
+
 usage: flag_run.py BENCH_FILE STEP FINE_STEP FIGURE..."""
 
 import math
@@ -11,7 +16,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-from settled import set_parameters  # noqa: E402
+from settled import SHUNT, node_voltages, off_flags, set_parameters  # noqa: E402
 from spice_run import SimulationError, bench_text, includes, simulate, simulate_ladder  # noqa: E402
 
 # a Newton iterate that wanders far on one step (the npn13G2 model gives nan there, and
@@ -21,6 +26,8 @@ from spice_run import SimulationError, bench_text, includes, simulate, simulate_
 # drops the coarse run's largest step, which the start-up at tt needs
 SECOND_STEP = 0.75
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+CONTROL = re.compile(r"(?ims)^\.control\s*$.*?^\.endc\s*$")
+SETTLED = "settled.ic"
 
 
 def deck(name, header, netlist, environment=None):
@@ -29,10 +36,34 @@ def deck(name, header, netlist, environment=None):
     return f"* {Path(name).stem}\n{header}{includes(netlist)}{body}.end\n"
 
 
+def stages(text):
+    """The deck as it runs: itself alone, or its settling deck and its figure deck, each with
+    one of its two control blocks."""
+    blocks = CONTROL.findall(text)
+    if len(blocks) == 1:
+        return [text]
+    if len(blocks) != 2:
+        raise SimulationError(f"the deck has {len(blocks)} control blocks, not one or two")
+    settle, figure = blocks
+    if f"wrnodev {SETTLED}" not in settle:
+        raise SimulationError(f"the first control block does not end in wrnodev {SETTLED}")
+    return [text.replace(figure, ""), text.replace(settle, "")]
+
+
+def from_settled(text, voltages):
+    """The figure deck holding every settled node (.ic) for its operating point, with the
+    bipolars that are off flagged off."""
+    flags = off_flags(text, voltages)
+    levels = "".join(f".ic v({node})={volts:.9g}\n" for node, volts in voltages if "#" not in node)
+    block = CONTROL.search(text)
+    control = re.sub(r"(?im)^\.control\s*$", lambda m: m[0] + "\n" + flags.rstrip("\n"), block[0], count=1)
+    return text[:block.start()] + levels + SHUNT + control + text[block.end():]
+
+
 def finer(text, coarse, fine):
     """The deck with each transient at the fine step and no larger largest step."""
-    pattern = rf"(?im)^(\s*tran\s+){re.escape(coarse)}(\s+\S+)(?:\s+0\s+\S+)?(\s+uic)\s*$"
-    text, count = re.subn(pattern, lambda m: f"{m[1]}{fine}{m[2]}{m[3]}", text)
+    pattern = rf"(?im)^(\s*tran\s+){re.escape(coarse)}(\s+\S+)(?:\s+0\s+\S+)?(\s+uic)?[ \t]*$"
+    text, count = re.subn(pattern, lambda m: f"{m[1]}{fine}{m[2]}{m[3] or ''}", text)
     if not count:
         raise SimulationError(f"the deck has no transient at {coarse} to run finer")
     return text
@@ -49,11 +80,11 @@ def seconds(value):
 def smaller_step(text, factor=SECOND_STEP):
     """The deck with each transient's largest step (its own, or its step where it gives none)
     cut by factor."""
-    pattern = r"(?im)^(\s*tran\s+)(\S+)(\s+\S+)(?:\s+0\s+(\S+))?(\s+uic)\s*$"
+    pattern = r"(?im)^(\s*tran\s+)(\S+)(\s+\S+)(?:\s+0\s+(\S+))?(\s+uic)?[ \t]*$"
 
     def cut(match):
         largest = seconds(match[4] or match[2]) * factor
-        return f"{match[1]}{match[2]}{match[3]} 0 {largest * 1e9:.4g}n{match[5]}"
+        return f"{match[1]}{match[2]}{match[3]} 0 {largest * 1e9:.4g}n{match[5] or ''}"
 
     text, count = re.subn(pattern, cut, text)
     if not count:
@@ -108,7 +139,19 @@ def main(argv):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    log = run(deck(name, header, netlist), folder, Path(name).stem, step, fine)
+    stem = Path(name).stem
+    parts = stages(deck(name, header, netlist))
+    if len(parts) == 1:
+        log = run(parts[0], folder, stem, step, fine)
+    else:
+        settle, figure = parts
+        (folder / SETTLED).unlink(missing_ok=True)
+        log = run(settle, folder, f"{stem}_settle", step, fine)
+        if not (folder / SETTLED).is_file():
+            reasons = [line.strip() for line in log.splitlines() if line.startswith("the flag")]
+            raise SimulationError(f"the settling run wrote no {SETTLED}" + (f": {reasons[0]}" if reasons else ""))
+        voltages = node_voltages((folder / SETTLED).read_text(), supply="vdd")
+        log += run(from_settled(figure, voltages), folder, stem, step, fine)
     for figure, values in figures(log, names).items():
         for value in values:
             print(f"{figure} = {value:.6g}")

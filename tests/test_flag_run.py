@@ -96,7 +96,7 @@ def test_smaller_step_cuts_the_given_or_implied_largest_step():
     text = "tran 100n $&stop 0 200n uic\n  tran 200n $&h6 uic\n  tran 100n $&t6 0 1u uic\ntran 1u 5u\n"
     out = flag_run.smaller_step(text)
     assert "tran 100n $&stop 0 150n uic" in out and "tran 200n $&h6 0 150n uic" in out
-    assert "tran 100n $&t6 0 750n uic" in out and "tran 1u 5u\n" in out
+    assert "tran 100n $&t6 0 750n uic" in out and "tran 1u 5u 0 750n\n" in out
 
 
 def test_smaller_step_needs_a_transient_and_a_readable_time():
@@ -113,3 +113,42 @@ def test_a_run_that_fails_otherwise_is_not_run_again(tmp_path, monkeypatch):
     monkeypatch.setattr(flag_run, "simulate", breaks)
     with pytest.raises(flag_run.SimulationError, match="exit 1"):
         flag_run.run(".option method=gear\ntran 200n 5u uic\n", tmp_path, "bod_steady", "200n", "100n")
+
+
+SETTLING = """* bench
+vsup vdd0 0 1.3
+q1 c b e vss npn13G2
+.control
+tran 200n 60u uic
+wrnodev settled.ic
+.endc
+.control
+tran 200n 100u
+print toggles
+.endc
+.end
+"""
+
+
+def test_a_deck_with_two_control_blocks_settles_first():
+    settle, figure = flag_run.stages(SETTLING)
+    assert "wrnodev settled.ic" in settle and "print toggles" not in settle
+    assert "print toggles" in figure and "wrnodev" not in figure
+    assert flag_run.stages(".control\ntran 1u 5u uic\n.endc\n") == [".control\ntran 1u 5u uic\n.endc\n"]
+
+
+def test_the_settling_block_must_write_the_node_voltages():
+    with pytest.raises(flag_run.SimulationError, match="wrnodev"):
+        flag_run.stages(SETTLING.replace("wrnodev settled.ic", "print x"))
+
+
+def test_the_figure_deck_holds_the_settled_nodes_but_not_the_inner_ones():
+    _, figure = flag_run.stages(SETTLING)
+    text = flag_run.from_settled(figure, [("vdd", 1.3), ("xdut.x", 0.25), ("q.x1#dt", 0.0)])
+    assert ".ic v(vdd)=1.3\n" in text and ".ic v(xdut.x)=0.25\n" in text and "#dt" not in text
+    assert "rshunt" in text and text.index(".ic v(vdd)") < text.index(".control")
+
+
+def test_finer_and_smaller_step_take_transients_from_a_settled_state():
+    assert "tran 100n 100u\n" in flag_run.finer("tran 200n 100u\n", "200n", "100n")
+    assert "tran 200n 100u 0 150n\n" in flag_run.smaller_step("tran 200n 100u\n")
