@@ -66,6 +66,74 @@ def simulate_finer(deck, folder, stem, coarse, fine, run=simulate, second=None):
     return simulate_ladder(attempts, folder, run)
 
 
+def segment_file(piece, index):
+    """The node voltages that a piece of a segmented run writes at the end of segment index."""
+    return f"{piece}_end{index}.ic"
+
+
+def segment_ends(log):
+    """Each segment_end that a piece printed, in its own time."""
+    found = []
+    for line in log.splitlines():
+        match = re.match(r"\s*segment_end\s*=\s*(\S+)", line)
+        if match:
+            if not re.fullmatch(NUMBER, match[1]):
+                raise SimulationError(f"segment_end is not a number: {line.strip()}")
+            found.append(float(match[1]))
+    return found
+
+
+def simulate_segments(make, ends, folder, stem, ways, limit, origins=None, run=simulate, tolerance=20e-9):
+    """One analog transient in segments, segment k ending at ends[k] from the run's start.
+
+    make(first, last, start, way, piece) gives the deck of a piece that runs segments first to
+    last, prints segment_end (its own time) after each one and writes segment_file(piece, k);
+    start is None for a piece that powers up from zero, else (time, node voltage file) of the
+    end of the segment before, or of the segment that origins gives for first (a branch, which
+    starts a piece of its own). A segment that stalls runs again alone from its start with each
+    (name, how) of ways in turn, and the run goes on from its end; at most limit reruns, each
+    printed to stderr, every log kept. Returns (piece, start time, first segment, segment ends)
+    for each piece that ran."""
+    origins = origins or {}
+    finished, pieces, first, tries, reruns, piece = {}, [], 0, [], 0, stem
+    while first < len(ends):
+        last = first if tries else min([index - 1 for index in origins if index > first] + [len(ends) - 1])
+        start = finished[origins.get(first, first - 1)] if first else None
+        offset = start[0] if start else 0.0
+        stall = None
+        try:
+            log = run(make(first, last, start, tries[0][0] if tries else None, piece), folder, piece)
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            stall = str(error)
+            log = (folder / f"{piece}.log").read_text()
+        done = [offset + time for time in segment_ends(log)]
+        if len(done) > last - first + 1:
+            raise SimulationError(f"{piece}: {len(done)} segment ends printed for {last - first + 1} segments")
+        for index, time in enumerate(done, start=first):
+            if abs(time - ends[index]) > tolerance:
+                raise SimulationError(f"{piece}: segment {index} ended at {time:.6g} s, not at {ends[index]:.6g} s")
+            finished[index] = (time, folder / segment_file(piece, index))
+        pieces.append((piece, offset, first, done))
+
+        if stall is None:
+            if len(done) < last - first + 1:
+                raise SimulationError(f"{piece}: ended in segment {first + len(done)} without a stall")
+            first, tries, piece = last + 1, [], f"{stem}_from{last + 1}"
+            continue
+
+        stalled = first + len(done)
+        tries = tries[1:] if tries and stalled == first else list(ways)
+        if not tries or reruns == limit:
+            raise SimulationError(f"{piece}: segment {stalled} stalled after {reruns} reruns: {stall}")
+        reruns += 1
+        print(f"{piece} stalled in segment {stalled} ({piece}.log: {stall}); segment {stalled} again alone {tries[0][1]}",
+              file=sys.stderr)
+        first, piece = stalled, f"{stem}_segment{stalled}_{tries[0][0]}"
+    return pieces
+
+
 def defined_cells(text):
     return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
 
