@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 from settled import node_voltages, off_flags  # noqa: E402
-from spice_run import NUMBER, ROOT, SimulationError, bench_text, includes, segment_file, simulate, simulate_segments  # noqa: E402
+from spice_run import NUMBER, ROOT, SimulationError, bench_text, includes, segment_file, simulate, simulate_finer, simulate_segments  # noqa: E402
 
 TARGET = 0.900
 MID_CODE = 16
@@ -39,6 +39,8 @@ HOLD_STEP = "500n"
 RERUNS = (("second", "at 400n"), ("trap", "under the trapezoidal rule"), ("fine", "at 100n"))
 RERUN_STEPS = {"second": "400n", "trap": HOLD_STEP, "fine": "100n"}
 RERUN_LIMIT = 4
+# the model bench's hold: a stall runs again at 400 ns, then at 50 ns
+HOLD_STOP, SECOND_STEP, FINE_STEP = "108u", "400n", "50n"
 # default trtol beside xspice bridges
 XTRTOL = "set xtrtol=7"
 
@@ -247,7 +249,7 @@ def start_up_us(times, volts):
     return max(0.0, (crossing - SUPPLY_RAMP) * 1e6)
 
 
-def hold_run(circuit_text, code, folder, stem, run=simulate):
+def hold_codes(circuit_text, code, folder, stem, run=simulate):
     """One power-up at the deck's temperature, then both codes from it; returns vreg over the
     trimmed code's segments and over the mid code's."""
     segments = hold_segments(code)
@@ -258,6 +260,44 @@ def hold_run(circuit_text, code, folder, stem, run=simulate):
     pieces = simulate_segments(make, [segment[0] for segment in segments], folder, stem, RERUNS, RERUN_LIMIT,
                                origins={BRANCH: 0}, run=run)
     return waveform(pieces, folder, range(BRANCH)), waveform(pieces, folder, range(BRANCH, len(segments)))
+
+
+def circuit(header, netlist, code):
+    """The hold's circuit: the trim run's regulator and load, in the same order, on a fixed code."""
+    hookup = bench_text("hookup.spice")
+    return (f"{header}{includes(netlist)}.param iload=0 code={code}\n{hookup}\n"
+            f"rsup vdd0 vdd 20\nvclk clk 0 0\nvcode codev 0 {code}\n")
+
+
+# the model bench's hold, one code a transient from power-up: the trim conditions (1.3 V, 50 uA), then 1.2 V at no
+# load and at 100 uA, then 1.45 V at 100 uA and at no load; the load's reference is iload/9.5
+HOLD_SUPPLY = "vsup vdd0 0 pwl(0 0.05 20u 1.3 60u 1.3 62u 1.2 84u 1.2 86u 1.45)"
+HOLD_LOAD = "vils ilset 0 pwl(0 5.263u 60u 5.263u 62u 0 72u 0 74u 10.5u 96u 10.5u 98u 0)"
+CHECK_WINDOW = (55e-6, 60e-6)
+HOLD_WINDOWS = ((68e-6, 72e-6), (80e-6, 84e-6), (92e-6, 96e-6), (104e-6, 108e-6))
+
+
+def hold_deck(header, netlist, codes, check=False):
+    """For each code, a transient from a supply ramp through the hold conditions.
+
+    A transient reaches the state that the chip powers up into at every corner and in
+    every sample; dc sweeps from nodesets fell into gmin stepping and wrong states
+    when the load changed. With check, the first code's run also prints its output at
+    the trim conditions."""
+    control = []
+    for index, code in enumerate(codes):
+        control += [f"alter vcode dc = {code}", f"tran {HOLD_STEP} {HOLD_STOP} uic", f"let hold_code = {code}", "print hold_code"]
+        if check and index == 0:
+            control.append(f"meas tran check_vreg avg v(vreg) from={CHECK_WINDOW[0]:g} to={CHECK_WINDOW[1]:g}")
+        control += [f"meas tran hold_vreg avg v(vreg) from={first:g} to={last:g}" for first, last in HOLD_WINDOWS]
+    control = "\n".join([".save v(vreg)", ".control", *control, ".endc"])
+    return (f"* drift hold\n{circuit(header, netlist, codes[0])}{HOLD_SUPPLY}\n{HOLD_LOAD}\n"
+            f".option reltol=1e-4 method=gear\n{control}\n.end\n")
+
+
+def hold_run(deck, folder, stem):
+    """One hold deck; on a stall, once more at the fine step."""
+    return simulate_finer(deck, folder, stem, HOLD_STEP, FINE_STEP, run=simulate, second=SECOND_STEP)
 
 
 def main():
@@ -282,7 +322,7 @@ def main():
     trimmed, untrimmed, start_up = [], [], []
     for temperature in TEMPERATURES:
         circuit_text = hold_circuit(corner_header(header, temperature, 1.3), netlist)
-        (times, volts), (mid_times, mid_volts) = hold_run(circuit_text, code, folder, f"hold{temperature}")
+        (times, volts), (mid_times, mid_volts) = hold_codes(circuit_text, code, folder, f"hold{temperature}")
         start_up.append(start_up_us(times, volts))
         if temperature == 27:
             same_state(trim_vreg, [average(times, volts, *SETTLED_WINDOW)])

@@ -317,3 +317,69 @@ def test_a_segment_end_off_its_time_fails(tmp_path):
 def test_segment_ends_refuse_a_garbled_number():
     with pytest.raises(drift.SimulationError):
         spice_run.segment_ends("segment_end = 1.2e-4x\n")
+
+
+def test_hold_deck_runs_both_codes_through_the_four_conditions():
+    deck = drift.hold_deck(".lib x y\n.temp 0\n.param vdd=1.3\n", NETLIST, [12, 16])
+    assert deck.count(f"tran 500n {drift.HOLD_STOP}") == 2
+    assert deck.index("alter vcode dc = 12") < deck.index("alter vcode dc = 16")
+    assert deck.count("meas tran hold_vreg") == 2 * drift.POINTS
+    assert drift.HOLD_SUPPLY in deck and drift.HOLD_LOAD in deck
+    assert deck.index("XDUT ") < deck.index("XLOAD ")
+    assert "check_vreg" not in deck
+
+
+def test_hold_deck_checks_the_trim_conditions_only_when_asked():
+    header = ".lib x y\n.temp 27\n.param vdd=1.3\n"
+    assert "check_vreg" not in drift.hold_deck(header, NETLIST, [12, 16])
+    deck = drift.hold_deck(header, NETLIST, [12, 16], check=True)
+    assert deck.count("meas tran check_vreg") == 1
+    assert deck.index("meas tran check_vreg") < deck.index("alter vcode dc = 16")
+
+
+def test_a_stalled_hold_runs_again_at_the_second_step_then_fine(monkeypatch, tmp_path):
+    runs = []
+
+    def fake(deck, folder, stem):
+        runs.append((stem, deck))
+        if len(runs) < 3:
+            raise drift.SimulationError(f"{stem}: doAnalyses: TRAN:  Timestep too small; time = 1.6e-05")
+        return "hold_vreg = 0.9"
+
+    monkeypatch.setattr(drift, "simulate", fake)
+    deck = drift.hold_deck(HEADER, NETLIST, [12, 16])
+    assert drift.hold_run(deck, tmp_path, "hold0") == "hold_vreg = 0.9"
+    assert [stem for stem, _ in runs] == ["hold0", "hold0_second", "hold0_fine"]
+    assert runs[1][1].count(f"tran {drift.SECOND_STEP} {drift.HOLD_STOP}") == 2
+    assert runs[2][1].count(f"tran {drift.FINE_STEP} {drift.HOLD_STOP}") == 2
+
+
+def test_a_hold_that_runs_at_the_second_step_stops_there(monkeypatch, tmp_path):
+    runs = []
+
+    def fake(deck, folder, stem):
+        runs.append(stem)
+        if len(runs) == 1:
+            raise drift.SimulationError(f"{stem}: doAnalyses: TRAN:  Timestep too small")
+        return "hold_vreg = 0.9"
+
+    monkeypatch.setattr(drift, "simulate", fake)
+    drift.hold_run(drift.hold_deck(HEADER, NETLIST, [12, 16]), tmp_path, "hold0")
+    assert runs == ["hold0", "hold0_second"]
+
+
+def test_a_hold_that_fails_otherwise_fails(monkeypatch, tmp_path):
+    def fake(deck, folder, stem):
+        raise drift.SimulationError("hold0: no such vector vreg")
+
+    monkeypatch.setattr(drift, "simulate", fake)
+    with pytest.raises(drift.SimulationError):
+        drift.hold_run(drift.hold_deck(HEADER, NETLIST, [12, 16]), tmp_path, "hold0")
+
+
+def test_a_stall_without_the_coarse_step_fails(monkeypatch, tmp_path):
+    def fake(deck, folder, stem):
+        raise drift.SimulationError("hold0: doAnalyses: TRAN:  Timestep too small")
+
+    with pytest.raises(drift.SimulationError, match="no tran at 500n"):
+        drift.simulate_finer("tran 100n 10u uic\n", tmp_path, "hold0", "500n", "50n", run=fake)
