@@ -251,15 +251,23 @@ def start_up_us(times, volts):
 
 def hold_codes(circuit_text, code, folder, stem, run=simulate):
     """One power-up at the deck's temperature, then both codes from it; returns vreg over the
-    trimmed code's segments and over the mid code's."""
+    power-up and vreg in the trimmed and in the mid code's read windows."""
     segments = hold_segments(code)
+    trimmed_reads, untrimmed_reads = hold_windows(segments)
+    # a part trimmed to the mid code has run the mid code's conditions already
+    count = BRANCH if code == MID_CODE else len(segments)
 
     def make(first, last, start, way, piece):
         return hold_piece(circuit_text, segments, first, last, start, way, piece)
 
-    pieces = simulate_segments(make, [segment[0] for segment in segments], folder, stem, RERUNS, RERUN_LIMIT,
+    pieces = simulate_segments(make, [segment[0] for segment in segments[:count]], folder, stem, RERUNS, RERUN_LIMIT,
                                origins={BRANCH: 0}, run=run)
-    return waveform(pieces, folder, range(BRANCH)), waveform(pieces, folder, range(BRANCH, len(segments)))
+    times, volts = waveform(pieces, folder, range(BRANCH))
+    trimmed = [average(times, volts, *window) for window in trimmed_reads]
+    if code == MID_CODE:
+        return (times, volts), trimmed, trimmed
+    mid_times, mid_volts = waveform(pieces, folder, range(BRANCH, len(segments)))
+    return (times, volts), trimmed, [average(mid_times, mid_volts, *window) for window in untrimmed_reads]
 
 
 def circuit(header, netlist, code):
@@ -322,13 +330,12 @@ def main():
     trimmed, untrimmed, start_up = [], [], []
     for temperature in TEMPERATURES:
         circuit_text = hold_circuit(corner_header(header, temperature, 1.3), netlist)
-        (times, volts), (mid_times, mid_volts) = hold_codes(circuit_text, code, folder, f"hold{temperature}")
+        (times, volts), trimmed_volts, untrimmed_volts = hold_codes(circuit_text, code, folder, f"hold{temperature}")
         start_up.append(start_up_us(times, volts))
         if temperature == 27:
             same_state(trim_vreg, [average(times, volts, *SETTLED_WINDOW)])
-        trimmed_reads, untrimmed_reads = hold_windows(hold_segments(code))
-        trimmed += [average(times, volts, *window) for window in trimmed_reads]
-        untrimmed += [average(mid_times, mid_volts, *window) for window in untrimmed_reads]
+        trimmed += trimmed_volts
+        untrimmed += untrimmed_volts
 
     print(f"code = {code}")
     print(f"error_mv = {worst_error_mv(trimmed):.4f}")
@@ -336,6 +343,7 @@ def main():
     for temperature, time in zip(TEMPERATURES, start_up):
         print(f"* power-up at {temperature} C")
         print(f"startup_us = {time:.3f}")
+
 
 if __name__ == "__main__":
     try:

@@ -383,3 +383,29 @@ def test_a_stall_without_the_coarse_step_fails(monkeypatch, tmp_path):
 
     with pytest.raises(drift.SimulationError, match="no tran at 500n"):
         drift.simulate_finer("tran 100n 10u uic\n", tmp_path, "hold0", "500n", "50n", run=fake)
+
+
+def flat_runs(runs, code):
+    """A stand-in for ngspice whose pieces finish every segment with vreg at 0.9 V after 30 us."""
+    def fake(deck, folder, stem):
+        first, last = [int(word) for word in re.findall(r"^\* segments (\d+) to (\d+)$", deck, re.M)[0]]
+        runs.append((stem, first, last))
+        offset = float(re.search(r"^\* from (\S+)$", deck, re.M)[1])
+        ends = [segment[0] - offset for segment in drift.hold_segments(code)][first:last + 1]
+        points = [index * 0.5e-6 for index in range(int(ends[-1] / 0.5e-6) + 1)]
+        (folder / f"{stem}.dat").write_text("".join(f" {t:.9e} {0.9 * min(1.0, (t + offset) / 30e-6):.9e}\n" for t in points))
+        return "".join(f"segment_end = {end:.10e}\n" for end in ends)
+    return fake
+
+
+def test_a_part_trimmed_to_the_mid_code_runs_no_branch(monkeypatch, tmp_path):
+    runs = []
+
+    def piece(circuit_text, segments, first, last, start, way, name):
+        return f"* segments {first} to {last}\n* from {start[0] if start else 0.0}\n"
+
+    monkeypatch.setattr(drift, "hold_piece", piece)
+    (times, volts), trimmed, untrimmed = drift.hold_codes("", 16, tmp_path, "hold0", run=flat_runs(runs, 16))
+    assert runs == [("hold0", 0, drift.BRANCH - 1)]
+    assert trimmed == untrimmed == pytest.approx([0.9] * drift.POINTS)
+    assert drift.start_up_us(times, volts) == pytest.approx(9.7, abs=1e-6)
