@@ -167,8 +167,9 @@ def hold_piece(circuit_text, segments, first, last, start, way, piece):
                           if "#" not in node and not CODE_NODES.fullmatch(node))
         flags, uic = off_flags(circuit_text, voltages).splitlines(), ""
     method = "trap" if way == "trap" else "gear"
-    # KLU refuses .ic on some node of this circuit (no diagonal entry), so restarts use Sparse
-    solver = "" if start else " klu"
+    # KLU refuses .ic on some node of this circuit (no diagonal entry), so restarts use Sparse,
+    # named, since the header asks for KLU
+    solver = " sparse" if start else " klu"
 
     control = [".save v(vreg)", ".control", "set wr_singlescale", *flags]
     if first < last:

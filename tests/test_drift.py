@@ -129,7 +129,7 @@ def test_the_mid_code_starts_from_the_power_up_with_its_own_pins(tmp_path):
     deck = drift.hold_piece("* circuit\n", segments, drift.BRANCH, len(segments) - 1, (124.991e-6, voltages), None, "hold0_from5")
     held = [line for line in deck.splitlines() if line.startswith(".ic")]
     assert held == [".ic v(vreg)=0.9", ".ic v(xdut.t3n)=0.5"]
-    assert " uic" not in deck and "method=gear\n" in deck and "vcode codev 0 16\n" in deck
+    assert " uic" not in deck and "method=gear sparse\n" in deck and "vcode codev 0 16\n" in deck
     assert "tran 500n 6.0009e-05\n" in deck
     assert "pwl(0 1.3 " in deck
 
@@ -138,7 +138,7 @@ def test_a_rerun_under_the_trapezoidal_rule_runs_its_segment_alone(tmp_path):
     voltages = tmp_path / "hold0_end1.ic"
     voltages.write_text(".ic v(vreg) = 0.9\n")
     deck = drift.hold_piece("* circuit\n", drift.hold_segments(12), 2, 2, (136.99e-6, voltages), "trap", "hold0_segment2_trap")
-    assert "method=trap\n" in deck and "stop when" not in deck and "tran 500n 1.201e-05\n" in deck
+    assert "method=trap sparse\n" in deck and "stop when" not in deck and "tran 500n 1.201e-05\n" in deck
 
 
 def test_waveform_takes_each_segment_from_the_piece_that_finished_it(tmp_path):
