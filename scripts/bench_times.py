@@ -15,7 +15,7 @@ import sys
 from pathlib import Path
 
 # flag_run.py and drift.py ladders, segment reruns
-RERUN = re.compile(r"_(?:method|second|fine|rerun\d*)$")
+RERUN = re.compile(r"_(?:method|second|trap|fine|rerun\d*)$")
 
 
 def run_seconds(folder):

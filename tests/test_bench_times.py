@@ -41,6 +41,13 @@ def test_segment_and_hold_reruns_count(tmp_path):
     assert bench_times.rerun_seconds(folder) == 30 + 10
 
 
+def test_drift_segment_reruns_count_and_continuations_do_not(tmp_path):
+    folder = run_folder(tmp_path, "drift", "slow_1", {
+        "hold0.sp": 0, "hold0.log": 40, "hold0_segment2_second.sp": 40, "hold0_segment2_second.log": 55,
+        "hold0_segment2_trap.sp": 55, "hold0_segment2_trap.log": 75, "hold0_from3.sp": 75, "hold0_from3.log": 120})
+    assert bench_times.rerun_seconds(folder) == 15 + 20
+
+
 def test_rerun_log_without_deck_fails(tmp_path):
     folder = run_folder(tmp_path, "bod", "tt", {"bod_fine.log": 10, "bod.sp": 0, "bod.log": 5})
     with pytest.raises(SystemExit):
