@@ -25,7 +25,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice_run import NUMBER, SimulationError, bench_text, core_is_flat, includes, probe_names, simulate  # noqa: E402
+from spice_run import NUMBER, SimulationError, bench_text, core_is_flat, includes, probe_names, simulate, simulate_ladder  # noqa: E402
 
 RAMP = "vsup vdd0 0 pwl(0 0.05 10u {vdd})"
 # kit bipolars, one vbic each
@@ -165,6 +165,18 @@ def figures(log):
     return lines
 
 
+def settle(start, folder, run=simulate):
+    """The start-up run to the settled state. One that stalls on the npn13G2's NaN goes again
+    with its time points moved: the loop bench's settle at tt stopped at 38.5 us as the flag
+    set, with every node inside the rails, and ran through at 375 ns under gear and under the
+    trapezoidal rule."""
+    simulate_ladder([("settle", lambda: f"{start}{SETTLE}.end\n", ""),
+                     ("settle_second", lambda: f"{start}{SETTLE.replace('tran 500n', 'tran 375n')}.end\n",
+                      "at three quarters of the step"),
+                     ("settle_method", lambda: f"{start}{SETTLE.replace('method=gear', 'method=trap')}.end\n",
+                      "under the trapezoidal rule")], folder, run=run)
+
+
 def main():
     deck = Path(sys.argv[1]) if len(sys.argv) == 2 else None
     if deck is None or not deck.is_file():
@@ -176,7 +188,7 @@ def main():
 
     ramped = re.sub(r"(?im)^vsup\s.*$", RAMP, circuit)
     (folder / "settled.ic").unlink(missing_ok=True)
-    simulate(f"* {deck.stem}, start-up to the settled state\n{header}{ramped}\n{SETTLE}.end\n", folder, "settle")
+    settle(f"* {deck.stem}, start-up to the settled state\n{header}{ramped}\n", folder)
     settled = folder / "settled.ic"
     if not settled.is_file():
         raise SimulationError("the start-up run wrote no node voltages")

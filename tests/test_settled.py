@@ -135,3 +135,19 @@ def test_off_flags_refuse_a_missing_include(tmp_path):
     circuit = f'.include "{tmp_path / "gone.spice"}"\nxcore vdd 0 b e core\n'
     with pytest.raises(settled.SimulationError):
         settled.off_flags(circuit, [("vdd", 1.2)])
+
+
+def test_a_stalled_settle_runs_again_with_its_time_points_moved(tmp_path):
+    decks = []
+
+    def fake(deck, folder, stem):
+        decks.append((stem, deck))
+        if stem != "settle_method":
+            raise settled.SimulationError(f"{stem}: doAnalyses: TRAN:  Timestep too small; time = 3.85e-05")
+        return "ok"
+
+    settled.settle("* circuit\n", tmp_path, run=fake)
+    assert [stem for stem, _ in decks] == ["settle", "settle_second", "settle_method"]
+    assert "tran 500n 150u uic" in decks[0][1] and "method=gear" in decks[0][1]
+    assert "tran 375n 150u uic" in decks[1][1] and "method=gear" in decks[1][1]
+    assert "tran 500n 150u uic" in decks[2][1] and "method=trap" in decks[2][1]
