@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 from drift import corner_header, hold_deck, hold_run, values  # noqa: E402
-from spice_run import SimulationError, simulate  # noqa: E402
+from flag_run import run as flag_ladder  # noqa: E402
+from spice_run import SimulationError  # noqa: E402
 
 from model import blocks, bod, tokar  # noqa: E402
 
@@ -70,7 +71,9 @@ def flag(header, netlist, folder):
     thresholds = {}
     for t in blocks.TEMPERATURES:
         deck = blocks.threshold_deck(corner_header(header, t, blocks.FLAG_VDD), netlist)
-        thresholds[t] = blocks.read_thresholds(simulate(deck, folder, f"flag_thresholds{t:g}"), vregs)
+        # the threshold bench's own ladder: at tt and 0 C its run stopped on the npn13G2's NaN
+        # as the flag rose on the slow ramp
+        thresholds[t] = blocks.read_thresholds(flag_ladder(deck, folder, f"flag_thresholds{t:g}", "100n", "50n"), vregs)
     return parameters, offsets, thresholds
 
 
