@@ -178,7 +178,9 @@ def cell_kinds(text):
     kinds = {}
     for match in re.finditer(r"(?m)^\*\s+(\w+)(,\s*extracted\b.*)?\s*$", text):
         if match[1].lower() in defined:
-            kinds[match[1]] = "extracted" if match[2] else "schematic"
+            # a netlist extracted by the project is written under both its source line and its name
+            extracted = match[2] or kinds.get(match[1]) == "extracted"
+            kinds[match[1]] = "extracted" if extracted else "schematic"
     if not kinds:
         raise DatasheetError("the run's cells.spice names no cell")
     return kinds
@@ -673,7 +675,7 @@ Vfall = vreg (Ra + Rb + Rh) / (Rb + Rh) = vreg {ra + rb + rh:g} / {rb + rh:g}
 Vrise = vreg (Ra + Rb) / Rb = vreg {ra + rb:g} / {rb:g}
 ```
 
-At 0.900 V these give {fall:.3f} V and {rise:.3f} V, a hysteresis of {1000 * (rise - fall):.0f} mV. The regulator counts as regulating while a tenth of Ibias, from the small unit of the core's sense mirror into iok, exceeds the flag's 50 nA sink. The flag takes its bias from ibod, 0.25 uA from the bias cell. Three transistors in series, driven by the comparator, by iok and by code_valid, set the flag only while all three conditions hold. A filter of about 2 us behind them keeps a short disturbance of the supply or the load from cell_ok.
+At 0.900 V these give {fall:.3f} V and {rise:.3f} V, a hysteresis of {1000 * (rise - fall):.0f} mV. The regulator counts as regulating while a tenth of Ibias, from the small unit of the core's sense mirror into iok, exceeds the flag's 50 nA sink. The flag takes its bias from ibod, 0.25 uA from the bias cell. Three transistors in series, driven by the comparator, by iok and by code_valid, set the flag only while all three conditions hold. Behind them a filter node swings between 0 V and vdd at some 25 nA either way into 0.29 pF, and an inverter that trips near half of vdd drives the stage to vreg level, so a turn of the comparator shorter than 4 us, from the ringing of a load step or the dip of a strobe, does not reach cell_ok.
 
 {table(["State", "cell_ok", "Cause"], states)}
 The figures below come from sign-off run {commit}. Min and max cover every corner, temperature, mismatch sample and value of vreg that the row's bench runs, and typical is the mean at tt and 27 C. The rising threshold is the falling threshold plus the hysteresis. The electrical characteristics give each row at each temperature, and the plot of cell_ok against vdd under Plots shows both ramps.

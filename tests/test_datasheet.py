@@ -94,6 +94,12 @@ def test_cells_are_named_extracted_or_schematic():
         datasheet.bench_kinds(CASES / "run", "psrr")
 
 
+def test_a_netlist_extracted_by_the_project_stays_extracted():
+    text = ("* The cells of bench load\n* tokar_core, extracted by the project\n* tokar_core\n"
+            ".subckt tokar_core a b\n.ends\n* tokar_ptat\n.subckt tokar_ptat a b\n.ends\n")
+    assert datasheet.cell_kinds(text) == {"tokar_core": "extracted", "tokar_ptat": "schematic"}
+
+
 def test_the_source_names_the_netlist_kind():
     mixed = {"tokar_core": "extracted", "tokar_ptat": "schematic"}
     assert datasheet.source("load", {"schematic"}, mixed) == "extracted core"
