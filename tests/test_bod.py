@@ -195,7 +195,10 @@ def test_threshold_deck_is_the_bench_on_the_run_netlist():
 def test_ratio_deck_holds_vdd_and_drives_code_valid():
     deck = blocks.ratio_deck(HEADER, NETLIST)
     assert "vvreg vreg0 0 0.9\n" in deck and "rcv vreg cv" not in deck
-    assert "vcv cvs 0 pwl(0 0.9 60u 0.9 61u 0)" in deck
+    assert "vcv cvs 0 pwl(0 0.9 80u 0.9 81u 0)" in deck
+    # each tap is read 30 us after its change, past the filter's longest delay
+    assert blocks.RATIO_WINDOWS["clear"][0] >= 81e-6 + 30e-6
+    assert "tran 100n 0.000121 0 1u uic" in deck
     assert "vsupply supply 0 pwl(0 10m 10u 1.35)" in deck
     assert deck.count("XBOD vflag 0 vreg ibod iok cv cellok tokar_bod") == 1
 
