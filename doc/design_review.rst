@@ -294,3 +294,78 @@ pending) unless the row says otherwise.
        6) after its rerun under the other method. Falling threshold 1.219 to
        1.237 V at tt over 60 values, hysteresis 31.2 to 32.7 mV (schematic
        flag and bias cell).
+
+Review of the bench-cost, filter and drawing plan
+-------------------------------------------------
+
+The plan's bench-cost, filter and drawing parts were reviewed from the
+project's records before this work. Each finding below names the run that
+covers it; figures are from the clean-clone CI run of commit 2cd55ab (50.8 minutes, SIGNOFF FAIL on a drift sample out of reruns and the flag's model at slow, both mended since; Design failures, "Clean-clone CI run of 2cd55ab: a drift sample out of reruns, and the flag's model") unless the
+row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test and status
+   * - 27
+     - A filter of about 2 us, from ibod's PTAT current, is shorter at fast
+       than the events that the flag had let through (1.3 us at tt, some
+       2.8 us at slow).
+     - serious
+     - The filter node moves at some 25 nA either way (Mf a tenth of Mpb,
+       2u/14u; Ms3 twice Mf), into the same 0.29 pF, and an hv inverter
+       sized to trip near vdd/2 drives the stage to vreg level (Design
+       failures, "Flag filter shorter than the events it had to hide").
+     - Row bod_filter, new: the threshold bench turns the comparator round
+       for 4 us or a little more in each direction, 25 mV beyond each
+       threshold, 10 samples at each corner and temperature; cell_ok moved by 0.42 mV at most over the 360 values, every one met.
+       ``bod_steady``: 0 toggles at tt and slow; at fast every run stops at 265.000 us on a strobe edge, and the row is pending with its 'tool:' evidence (finding 28). ``bod_response`` 10.2 to 10.6 us at tt, 12.9 to 14.5 us at slow and 7.6 to 8.1 us at fast (limit 20 us); the
+       fail-safe's overload case and the rest of that row at most 0.031 V over all cases and corners; the threshold ramps run at
+       0.05 mV/us against the filter's lag of some 13 us at slow.
+   * - 28
+     - A 'tool:' rule would turn met rows open and excuse the circuit's own
+       stops; the steady bench at fast stops at 87.000 us under every method
+       and step.
+     - serious
+     - Each stop is read from its last accepted time point
+       (``scripts/last_point.py``), a stop fixed in time is taken as a
+       circuit event first, and 'tool:' stands only where a copy with
+       ``selft=0`` or another step runs through.
+     - The 87.000 us stop (commit 29398f9, fast): every node between 0 V and
+       vdd and quiet to a microvolt at the strobe's edge, and the copy with
+       ``selft=0`` stopped at the same edge, so it is not shown numerical.
+       The steady bench as it now stands stops at fast at 265.000 us, a
+       strobe edge, under gear at every step, with every node inside the
+       rails, and its ``selft=0`` copy runs through with 0 toggles: its
+       pending row starts with 'tool:'. The settling runs' stop at 29.68 us
+       at tt passes under the other method (Design failures, "Steady bench at
+       fast stops on a strobe edge", "Settling runs stopped where the Vbe/R
+       source wakes"). In that CI run every locked row gave its figure and was met at every corner except accuracy at fast, where sample 4 ran out of reruns (mended in commit 570a241); the loop bench's settle, which had stopped at tt in the run of d25f370, now has its own reruns.
+   * - 29
+     - 270 bench-minutes on a 2-core machine are 135 minutes, over CI's 120
+       before the build; reruns, faults and block configurations were outside
+       the budget.
+     - serious
+     - At most 200 bench-minutes with reruns and faults, aiming at 160;
+       ``scripts/bench_times.py`` reports each bench's rerun share.
+     - Not met. The clean-clone CI run of 2cd55ab took 50.8 minutes on 8 cores and 338.0 bench-minutes, 8 % of them reruns, against 79.5 minutes and 545.0 in the run of 791eb38 (Sign-off runs). Three levers are recorded, each with what it saved where it was measured alone: KLU for transients (the load bench 1.21 times faster at tt, in a side-by-side run at 4f2c2d2); the drift holds powering up once at each temperature and the flag's figures from a settled state (no run measured them alone; the drift bench's sum fell from 328.8 to 204.9 minutes and the flag's steady and fail-safe benches from 70.8 to 27.2 minutes between the two CI runs, together with the other levers); and the core's fingers merged in the simulated netlist (a drift run without mismatch 1.5, 1.8 and 1.4 times faster at tt, fast and slow, the load bench 1.8 times, in ``signoff sim`` runs at 9cc360a). The drift bench is still 205 of the 338 minutes, and three of its slow samples crawl (Design failures, "Drift holds at slow and 0 C crawled for three samples").
+   * - 30
+     - Drawing the whole IP as one leaf would undo findings 15 and 16.
+     - serious
+     - The four drawn blocks stay the leaves that the rows simulate.
+     - Not run yet: the bias cell, the comparator and the flag are not drawn
+       (the next item of the plan). The loop bench still opens ``base``
+       between the core and the bias cell, on the extracted core: 53.6 to 54.2 deg at no load and 68.8 to 70.3 deg at 100 uA over the three corners.
+   * - 31
+     - Settled starts would remove the only whole-circuit power-ups over
+       mismatch at slow and cold and at fast and hot.
+     - serious
+     - Each drift hold deck powers up from zero at its own temperature and
+       runs both codes from that power-up; each sample's time to regulation
+       is printed.
+     - Row drift_startup, new: 13.1 to 24.6 us at tt, 19.9 to 34.4 us at slow and 7.5 to 16.5 us at fast over 87 power-ups (sample 4 at fast gave none in that run), against 100 us.

@@ -700,3 +700,195 @@ Fix: the switches stay in 40 fingers of 10 um, the widest finger the model
 covers, so the extracted core keeps its 400 switch devices. Fewer fingers at
 the same on-resistance need fingers longer than the model holds, and narrower
 switches would break the plan's budget of Rlsb/20 (28 ohm) at ss and 0 C.
+
+Flag filter shorter than the events it had to hide
+--------------------------------------------------
+
+The first cut's filter charged 0.29 pF with 0.1 uA from ibod, which is PTAT
+over Rp and so 0.83 times as large at slow and 1.27 times at fast. Its node x
+swings from 0 V to vdd and the level stage tripped near 0.45 V, so the way up,
+which clears the flag, took 1.3 us at tt and less at fast: the ringing of vreg
+after a 100 uA release (0.6 us of a turned comparator) cleared the flag three
+times at tt, and a strobe's dip set it once at slow through some 2.8 us
+(design review finding 27). A larger capacitor, 0.6 pF, had moved a stop onto
+four locked benches at fast ("Clean-clone CI run of 04b210d").
+
+Fix (commit 306d4e6 on a work branch, in main since d25f370): the filter's
+length comes from smaller currents. Mf, a tenth of Mpb at 2u/14u, charges x at
+some 25 nA, and Ms3 of 2.4u/10u, twice Mf's current, discharges it as fast; an
+hv inverter whose pmos is six times its nmos (6u/4u against 1u/4u), sized to
+trip near vdd/2, drives the stage to vreg level, so x must travel about half
+of vdd either way. In ``signoff sim`` runs at commit 028d8aa the response
+bench gave 10.2 and 10.6 us at tt, 12.9 and 14.5 us at slow and 7.6 and 8.1 us
+at fast (limit 20 us), and at commit f953b7f the threshold bench's new pulses,
+which turn the comparator round for 4.07 to 4.43 us at fast, 3.98 to 4.51 us
+at slow and 4.20 to 4.29 us at tt, moved cell_ok by 0.19 mV at most.
+
+Drift restarts refused their node voltages under KLU
+----------------------------------------------------
+
+The drift holds run in segments, and the mid code's branch and every rerun of
+a stalled segment start from the node voltages that the segment before wrote
+(wrnodev), held by .ic for the operating point. With KLU, which the header's
+options ask for since commit ea35aff, ngspice printed "The needed element
+doesn't exist in the matrix, but KLU mode cannot create a new element", then
+"doAnalyses: out of memory", and the piece ended without a point, so drift at
+slow and at fast failed at commit 028d8aa. At tt the trimmed code is the mid
+code, which runs no branch, so tt had passed. The bench had left out the word
+klu on its restarts, but the header's option stood. Fix (commit 8858d61): a
+restart names Sparse (``.option sparse``, which the later option makes stand),
+and a test checks it on the branch deck and the rerun deck.
+
+Steady bench at fast stops on a strobe edge
+-------------------------------------------
+
+Design review finding 28 asks each stop to be shown from its last accepted
+time point. ``scripts/last_point.py`` runs a copy of a stopped deck with every
+node saved, writes what was accepted after each transient, and prints the
+time, every node outside 0 V to vdd, the terminals of the device that ngspice
+names, and the nodes that moved most over the last three steps.
+
+- The old steady bench at fast (0.29 pF filter, commit 29398f9, holds from a
+  power-up) stops at 87.000 us, the rising edge of the second strobe, at every
+  step and method. At the last accepted point, exactly 87.000 us, every node
+  lies between 0 V and vdd (1.2304 V), vreg is 0.8986 V, the Q1 unit that
+  ngspice names (x680) has 0.757 V across it and a rise of 0.026 K, and no
+  node moved by more than a microvolt over the last three steps: the circuit
+  sits still when the clock edge comes. With ``selft=0`` on every npn13G2 the
+  same deck stopped at the same edge, in a bias-cell npn, so that stop is not
+  shown numerical. In that copy's last point the comparator's preamplifier
+  tails sit at 0.86 V and 0.84 V between strobes, held only by their off tail
+  switches and the subthreshold current of the pair, which the enable edge then
+  turns on.
+- The steady bench as it now stands (filter of some 25 nA, figures from a
+  settled state, the core's fingers merged, commit 9cc360a) gives 0 toggles
+  at tt (5.0 minutes, no rerun) and at slow (5.6 minutes). At fast its holds
+  stop at 265.000 us, the rising edge of the 16th strobe in the hold 5 mV below
+  the rising threshold, under gear at 200 ns and at 150 ns and at 100 ns, and
+  the run under the trapezoidal rule stopped at 440.3 us on the falling ramp,
+  about 1 mV above the falling threshold. At the last accepted point (265.000 us) every node
+  lies between 0 V and vdd (1.2524 V), vreg is 0.8986 V, x680 has a rise of
+  0.026 K, and the largest moves over the last three steps are the flag's x
+  (1.2511 V to 1.2517 V, held at vdd) and its comparator's first stage. A copy
+  of the same deck with ``selft=0`` on every npn13G2 ran through to the end of
+  the holds with 0 toggles, a falling threshold of 1.2274 V and a rising one of
+  1.2585 V.
+
+So the stop of the bench as it stands is shown numerical by the plan's test,
+and the row stands pending at fast with a reason that starts with 'tool:',
+that evidence and the stand-in's figure of 0 toggles. No circuit was changed
+for it. The cause of the earlier stop, which ``selft=0`` did not remove, is
+not found; the preamplifier tails that float between strobes are a candidate
+with a design reason of their own (the charge they return at each enable edge),
+and a mend would change the comparator, whose kick and offset rows would be
+run again.
+
+Settling runs stopped where the Vbe/R source wakes
+--------------------------------------------------
+
+The settling run of the steady bench at tt (power-up, 110 us under gear)
+stopped at 29.68 us on a NaN named in x680, and its rerun under the
+trapezoidal rule ran through; a 500 ns largest step on the start-up bench had
+stopped at 29.64 us at tt. At the last accepted point (29.681 us) every node
+lies between 0 V and vdd, vreg falls through 0.940 V towards 0.900 V after its
+start-up overshoot, and the node that moves most is the Vbe/R source's base
+line nbc, which rises from 0.08 V to 0.36 V in 1.5 us as Qc and Qs turn on: a
+real event of the start-up, past which the other method steps. Since the
+rerun passes it, the stop is numerical, and the bench's ladder stands.
+
+Tried, not taken: a 500 ns largest step on the limit and start-up benches
+-------------------------------------------------------------------------
+
+To shorten them, the limit bench ran with a largest step of 500 ns: at fast it
+stopped at exactly 420.000 us, the onset of its 100 us release, and the
+start-up bench at tt stopped at 29.64 us (above). Both keep their steps.
+
+Trim switches: one device a switch in the simulated netlist
+-----------------------------------------------------------
+
+The fingers of the trim switches cannot be fewer than 40 at 10 um ("Trim
+switches in 33 um fingers left the model's range"), and Magic writes each
+finger as a device, so the extracted core had 681 devices, 400 of them the
+switches, and every whole-circuit transient evaluated them one by one. The
+kit's MOS subcircuits take w as the whole width and ng as the number of
+fingers, and give the model nf, so a switch of 40 fingers is one device to the
+model. Fix (commit e11e263): ``make layout`` runs ``signoff extract`` on the
+core and ``scripts/merge_fingers.py``, which writes the fingers that share gate,
+bulk and both diffusion nets, with the same model, length and finger width, as
+one device of ng fingers, with summed width and junction areas and perimeters
+(each finger's drain junction on the net that is its drain); every other line,
+the wiring capacitances included, stays as Magic wrote it. The whole circuit's
+configuration names that netlist as the core's extraction, which signoff matches
+against the schematic and compares with Magic's capacitance in every run; the
+core's own configuration still signs off Magic's netlist. The core falls from
+681 devices to 235 (529 MOS fingers as 83 devices, the switches as ten). In
+``signoff sim`` runs at commit 9cc360a the load bench at tt took 20.3 s
+against 36.6 s at commit ea35aff, with 0.5037 mV against 0.5036 mV, the sweep
+at tt gave the same 105.2 mV span and 3.388 and 3.428 mV steps, and a drift run
+without mismatch took 211 s at tt, 226 s at fast and 333 s at slow against
+313, 406 and 455 s at commit 8858d61, with the same figures to 2 uV. The drawn switches keep their 40 fingers; the plan's lever of
+at most 12 fingers each stays undone, since it needs fingers beyond the
+model's range.
+
+Clean-clone CI run of d25f370: runs voided by the words of their reruns
+-----------------------------------------------------------------------
+
+The clean-clone CI run of commit d25f370 took 54.4 minutes and ended SIGNOFF
+FAIL for ``tokar``:
+
+- accuracy, untrimmed and drift_startup: 23 of the 30 drift runs gave no
+  value, though each had printed its figures. A stalled segment's rerun note
+  quoted ngspice's "Timestep too small" line on the bench's error output, and
+  signoff takes such words, printed by a command, as a failed run; the
+  threshold and steady benches' notes name only the log. Fix (commit de677b1):
+  the segment note names the piece's log, and a test checks that it carries no
+  simulator message.
+- phase_margin at tt and no load: the loop bench's start-up to the settled
+  state stopped at 38.5 us on a NaN named in x680, where the merged core had
+  moved the step sequence. At the last accepted point every node lay between
+  0 V and vdd while the flag set (its filter node falling through 0.69 V); the
+  same deck ran through at 375 ns under gear and under the trapezoidal rule,
+  at 200 and 250 ns under gear, and stopped at 29.68 us under the trapezoidal
+  rule at 500 ns. Fix (commit 37582c3): the settled benches' start-up goes
+  again at three quarters of its step, then under the trapezoidal rule.
+- model_agreement, model_agreement_typ and bod_model at tt: the model bench's
+  threshold run at 0 C, which had no rerun, stopped on a bias-cell npn at
+  1.643 ms as the flag rose on the slower ramp; so the planted R2 slip, whose
+  row failed without it, could catch nothing. Fix (commit f1d38d9): the model
+  bench runs the threshold deck through the threshold bench's ladder.
+- bod_steady at fast stopped at 265.000 us as in the runs above; it is pending.
+
+Drift holds at slow and 0 C crawled for three samples
+-----------------------------------------------------
+
+In the same run three drift runs at slow (samples 5, 6 and 10) took 21
+minutes each, against 4 to 8 for the others: their 0 C hold's power-up piece
+(173 us) took 13 minutes and 7,280 time points, against 1,711 for sample 1. A
+copy of that piece to 40 us with every node saved takes steps of 19 ns
+(median, 28 to 40 us). No node oscillates there: vreg moves by 2 uV, the
+largest moves are the Rs string settling by 1.9 mV, and the nodes that turn
+most often (400 times in 12 us) are inner nodes of the comparator's enable
+line and of the flag's inverter, which move by 1e-8 V and less, the solver's
+own noise. So the step is held by the truncation error of small charges at
+chgtol 1e-16, not by an event of the circuit; chgtol 1e-14 had moved a hold's
+stop (Design failures, "CI run over its 40 minutes", item 2). Not fixed: these
+three runs are 63 of the drift bench's 215 minutes in that run.
+
+Clean-clone CI run of 2cd55ab: a drift sample out of reruns, and the flag's model
+---------------------------------------------------------------------------------
+
+The clean-clone CI run of commit 2cd55ab took 50.8 minutes and ended SIGNOFF
+FAIL for ``tokar``, with every other row met:
+
+- accuracy and drift_startup at fast, sample 4: the 27 C hold deck spent its
+  four reruns on two segments (segment 0 at 400 ns, segment 3 at 400 ns, under
+  the trapezoidal rule and at 100 ns), and when segment 6 of the mid code's
+  branch stalled it had none left. Fix (commit 570a241): at most eight reruns a
+  hold deck, each segment still its three ways at most.
+- bod_model at slow: 7.92 mV against 5 mV. The model's rising threshold was 8 mV
+  low at 0 C, 6.4 mV at 27 C and 3.9 mV at 70 C, while its falling threshold
+  agreed within 1.2 mV. The block run that reads the divider's ratios with Mh
+  on and off read the clear tap from 10 us after code_valid fell, and with the
+  new filter cell_ok, and so Mh, takes up to some 13 us at slow and 0 C to
+  follow. Fix (commit bbf4abb): each tap is read 30 us after its change; a
+  ``signoff sim`` run of the model bench at slow then gave 1.22 mV.
