@@ -38,9 +38,7 @@ HOLD_STEP = "500n"
 # then under the trapezoidal rule, then fine
 RERUNS = (("second", "at 400n"), ("trap", "under the trapezoidal rule"), ("fine", "at 100n"))
 RERUN_STEPS = {"second": "400n", "trap": HOLD_STEP, "fine": "100n"}
-# at most eight reruns a hold deck, each segment its three ways at most: in the clean-clone CI
-# run of 2cd55ab, fast sample 4's 27 C hold spent four on two segments and had none left for
-# a third; a segment rerun takes some 10 to 30 s
+# eight a hold; four ran out
 RERUN_LIMIT = 8
 # the model bench's hold: a stall runs again at 400 ns, then at 50 ns
 HOLD_STOP, SECOND_STEP, FINE_STEP = "108u", "400n", "50n"

@@ -71,8 +71,7 @@ def flag(header, netlist, folder):
     thresholds = {}
     for t in blocks.TEMPERATURES:
         deck = blocks.threshold_deck(corner_header(header, t, blocks.FLAG_VDD), netlist)
-        # the threshold bench's own ladder: at tt and 0 C its run stopped on the npn13G2's NaN
-        # as the flag rose on the slow ramp
+        # the threshold bench's ladder
         thresholds[t] = blocks.read_thresholds(flag_ladder(deck, folder, f"flag_thresholds{t:g}", "100n", "50n"), vregs)
     return parameters, offsets, thresholds
 

@@ -202,10 +202,7 @@ def fit(runs, zout, sline, load=tokar.TRIM_LOAD):
 FLAG_BENCH = "bod_threshold.spice"
 FLAG_VDD, FLAG_VREG = 1.35, 0.9
 FLAG_SUPPLY = f"vsupply supply 0 pwl(0 10m 10u {FLAG_VDD})"
-# set from the supply ramp, then cleared from code_valid at 80 us; each tap is read 30 us after
-# its change, over twice the filter's 13 us at slow and 0 C, so that Mh has switched: with the
-# clear tap read from 10 us after code_valid fell, the rising threshold's model read 8 mV low
-# at slow and 0 C (clean-clone CI run of 2cd55ab)
+# taps read after the filter
 RATIO_CODE_VALID = f"vcv cvs 0 pwl(0 {FLAG_VREG} 80u {FLAG_VREG} 81u 0)"
 RATIO_WINDOWS = {"set": (70e-6, 80e-6), "clear": (111e-6, 121e-6)}
 # vreg 10 mV under the clear tap sets the flag; it then goes slowly up through the set tap

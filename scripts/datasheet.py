@@ -178,7 +178,7 @@ def cell_kinds(text):
     kinds = {}
     for match in re.finditer(r"(?m)^\*\s+(\w+)(,\s*extracted\b.*)?\s*$", text):
         if match[1].lower() in defined:
-            # a netlist extracted by the project is written under both its source line and its name
+            # project extraction: two lines
             extracted = match[2] or kinds.get(match[1]) == "extracted"
             kinds[match[1]] = "extracted" if extracted else "schematic"
     if not kinds:

@@ -128,7 +128,7 @@ def simulate_segments(make, ends, folder, stem, ways, limit, origins=None, run=s
         if not tries or reruns == limit:
             raise SimulationError(f"{piece}: segment {stalled} stalled after {reruns} reruns: {stall}")
         reruns += 1
-        # the simulator's own words stay in the piece's log: signoff takes them, printed, as a failed run
+        # ngspice's words void runs
         print(f"{piece} stalled in segment {stalled} ({piece}.log); segment {stalled} again alone {tries[0][1]}",
               file=sys.stderr)
         first, piece = stalled, f"{stem}_segment{stalled}_{tries[0][0]}"
